@@ -1,0 +1,41 @@
+# TUTSA build: schematics, netlists, logic, model and tests
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON ?= python3
+BUILD := build
+CELLS := $(basename $(notdir $(wildcard xschem/src/*.cell)))
+NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all schematics netlists test signoff unit-tests clean
+all: netlists
+
+# SCHEMATICS
+schematics: $(CELLS:%=xschem/%.sch)
+
+xschem/%.sch xschem/%.sym: xschem/src/%.cell tools/draw_schematic.py
+	$(PYTHON) tools/draw_schematic.py $<
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+# xschem comments out the top .subckt card; the higher levels include these files, so it is restored.
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o ../$(BUILD)/xschem -N $*.spice $*.sch > ../$(BUILD)/xschem/$*.log 2>&1
+	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $@
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; exit 1; }
+
+# TESTS
+test: all unit-tests signoff
+
+unit-tests:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+clean:
+	rm -rf $(BUILD)
