@@ -9,8 +9,8 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlists test signoff unit-tests clean
-all: netlists
+.PHONY: all schematics netlists test signoff unit-tests python-packages clean
+all: netlists benches/reset_grouping.inc
 
 # SCHEMATICS
 schematics: $(CELLS:%=xschem/%.sch)
@@ -28,10 +28,19 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; exit 1; }
 
+# BENCH DATA
+benches/reset_grouping.inc: tools/grouping.py
+	$(PYTHON) tools/grouping.py $@
+
+-include rtl/cosim.mk
+
 # TESTS
 test: all unit-tests signoff
 
-unit-tests:
+python-packages:
+	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+
+unit-tests: python-packages
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

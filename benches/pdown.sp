@@ -1,0 +1,29 @@
+* pdown: analog current in power-down, from a transient
+.include ../spice/tutsa_subadc.spice
+.include ../spice/tutsa_mdac.spice
+.include ../spice/tutsa_stage.spice
+.include stage_bench.inc
+.include reset_grouping.inc
+
+* INPUT
+vinp_source vinp_drive 0 0.7
+rinp vinp_drive vinp 50
+vinn_source vinn_drive 0 0.5
+rinn vinn_drive vinn 50
+vpd pd_drive 0 {vdd}
+rpd pd_drive pd 100
+vcal cal_drive 0 0
+rcal cal_drive cal 100
+
+* The clock keeps running at the pin, as it does in the radio.
+.tran 100p 1200n
+.save i(vdda) i(vrefp_source) i(vrefn_source) i(vrefp_lad_source) i(vrefn_lad_source) i(vcm_source)
+.meas tran vdda_ua avg par('-1e6*i(vdda)') from=700n to=1200n
+.meas tran vrefp_ua avg par('-1e6*i(vrefp_source)') from=700n to=1200n
+.meas tran vrefn_ua avg par('-1e6*i(vrefn_source)') from=700n to=1200n
+.meas tran vrefp_lad_ua avg par('-1e6*i(vrefp_lad_source)') from=700n to=1200n
+.meas tran vrefn_lad_ua avg par('-1e6*i(vrefn_lad_source)') from=700n to=1200n
+.meas tran vcm_ua avg par('-1e6*i(vcm_source)') from=700n to=1200n
+* Every pin's current counts, whichever way it flows.
+.meas tran current_ua param='abs(vdda_ua)+abs(vrefp_ua)+abs(vrefn_ua)+abs(vrefp_lad_ua)+abs(vrefn_lad_ua)+abs(vcm_ua)'
+.end

@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+# The residue bench: the whole stage converting the eight levels, 0 V and one level over range.
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import MeasureError, conversions, read_wrdata, residue_figures  # noqa: E402
+
+ROOT = Path.cwd()
+PERIOD = 100e-9
+FIRST_EDGE = 20e-9  # first rising clk edge
+JUDGE_DELAY = 45e-9  # after the actual phi2 rise
+LEVELS = [0.03, -0.03, 0.16, -0.16, 0.29, -0.29, 0.5, -0.5]
+OVER_RANGE, AFTER_OVER_RANGE = 0.51, 0.16
+WARM_UP = 1  # conversions at 0 V before the judged ones
+SEQUENCE = [0.0] * WARM_UP + [0.0] + LEVELS + [OVER_RANGE, AFTER_OVER_RANGE]
+VECTORS = ["outd", "ind", "refd", "ladd", "phi1e", "phi2", "c0", "c1", "c2", "iladder"]
+
+
+def input_wave(levels):
+    """Piecewise-linear differential input; each level is set 15 ns into the amplify phase before its conversion."""
+    points = [(0.0, levels[0])]
+    for index, level in enumerate(levels[1:], 1):
+        change = FIRST_EDGE + (index - 1) * PERIOD + 65e-9
+        points += [(change, points[-1][1]), (change + 1e-9, level)]
+    return points
+
+
+def pwl(points, scale, offset):
+    return " ".join(f"{time * 1e9:.3f}n {offset + scale * level:.6f}" for time, level in points)
+
+
+def deck(header, netlist, stop):
+    points = input_wave(SEQUENCE)
+    return f"""* residue bench
+.include "{header}"
+.include "{netlist}"
+.include "{ROOT}/spice/tutsa_subadc.spice"
+.include "{ROOT}/spice/tutsa_mdac.spice"
+.include "{ROOT}/spice/tutsa_stage.spice"
+.include "{ROOT}/benches/stage_bench.inc"
+.include "{ROOT}/benches/reset_grouping.inc"
+
+* INPUT
+* 50 ohm source on each side around the 0.6 V common mode
+vinp_source vinp_drive 0 pwl({pwl(points, 0.5, 0.6)})
+rinp vinp_drive vinp 50
+vinn_source vinn_drive 0 pwl({pwl(points, -0.5, 0.6)})
+rinn vinn_drive vinn 50
+vpd pd_drive 0 0
+rpd pd_drive pd 100
+vcal cal_drive 0 0
+rcal cal_drive cal 100
+
+.tran 50p {stop * 1e9:.1f}n
+.save v(voutp) v(voutn) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vrefp_lad) v(vrefn_lad)
++ v(xstage.phi1e) v(xstage.phi2) v(code0) v(code1) v(code2) i(vrefp_lad_source)
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let outd = v(voutp) - v(voutn)
+let ind = v(vinp) - v(vinn)
+let refd = v(vrefp) - v(vrefn)
+let ladd = v(vrefp_lad) - v(vrefn_lad)
+let phi1e = v(xstage.phi1e)
+let phi2 = v(xstage.phi2)
+let c0 = v(code0)
+let c1 = v(code1)
+let c2 = v(code2)
+let iladder = -i(vrefp_lad_source)
+wrdata residue.dat {' '.join(VECTORS)}
+.endc
+.end
+"""
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    stop = FIRST_EDGE + len(SEQUENCE) * PERIOD + 5e-9
+    (folder / "residue.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], stop))
+    run = subprocess.run(["ngspice", "-b", "residue.sp"], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / "residue.log").write_text(log)
+    bad = re.findall(r"(?im)^.*(error|timestep too small|aborted).*$", log)
+    if run.returncode != 0 or bad:
+        print(f"ngspice failed (exit {run.returncode}): {bad[:3]}", file=sys.stderr)
+        return 1
+    try:
+        columns = read_wrdata(folder / "residue.dat", VECTORS)
+        found = conversions(columns, vdd, JUDGE_DELAY)
+        if len(found) != len(SEQUENCE):
+            raise MeasureError(f"found {len(found)} conversions, expected {len(SEQUENCE)}")
+        judged = found[WARM_UP:]
+        figures = residue_figures(judged[0], judged[1:9], judged[9], judged[10])
+    except MeasureError as error:
+        print(f"residue: {error}", file=sys.stderr)
+        return 1
+    for level, item in zip([0.0] + LEVELS + [OVER_RANGE, AFTER_OVER_RANGE], judged):
+        name = f"{'m' if level < 0 else 'p'}{abs(level) * 1000:03.0f}"
+        print(f"residue_{name}_v = {item.vout:.6f}")
+        print(f"code_{name} = {item.code}")
+    time = columns["time"]
+    ladder = sum((time[i] - time[i - 1]) * columns["iladder"][i] for i in range(1, len(time))) / (time[-1] - time[0])
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"ladder_current_ua = {ladder * 1e6:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,37 @@
+* TUTSA stage on its bench: supplies, references, clock, loads
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vlogic_high logic_high 0 {vddd}
+vlogic_low logic_low 0 0
+
+* REFERENCES
+* The DAC and the ladder have separate 10 ohm sources, so ladder current never moves the DAC reference.
+vrefp_source vrefp_drive 0 0.85
+rrefp vrefp_drive vrefp 10
+vrefn_source vrefn_drive 0 0.35
+rrefn vrefn_drive vrefn 10
+vrefp_lad_source vrefp_lad_drive 0 0.85
+rrefp_lad vrefp_lad_drive vrefp_lad 10
+vrefn_lad_source vrefn_lad_drive 0 0.35
+rrefn_lad vrefn_lad_drive vrefn_lad 10
+vcm_source vcm_drive 0 0.6
+rcm vcm_drive vcm 10
+
+* CLOCK
+vclk_source clk_drive 0 pulse(0 {vdd} 20n 200p 200p 49.8n 100n)
+rclk clk_drive clk 50
+
+* STAGE
+xstage vinp vinn vrefp vrefn vrefp_lad vrefn_lad vcm clk pd cal
++ addr0 addr1 addr2 addr3 addr4 addr5 addr6 addr7 addr8 addr9 addr10 addr11 addr12 addr13 addr14 addr15
++ addr16 addr17 addr18 addr19 addr20 addr21 addr22 addr23 addr24 addr25 addr26 addr27 addr28 addr29 addr30 addr31
++ voutp voutn code0 code1 code2 vdda 0 tutsa_stage
+
+* LOADS
+* Next-stage sampling capacitors, 0.8 pF each, and the code inputs of the back-end logic.
+xloadp voutp 0 cap_cmim w=23u l=23u
+xloadn voutn 0 cap_cmim w=23u l=23u
+xcode0 code0 0 cparasitic c=5f
+xcode1 code1 0 cparasitic c=5f
+xcode2 code2 0 cparasitic c=5f

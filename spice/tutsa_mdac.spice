@@ -1,0 +1,49 @@
+* TUTSA flip-around MDAC
+.subckt tutsa_mdac vinp vinn vrefp vrefn vcm voutp voutn phi1 phi1b phi1e phi1eb phi2 phi2b cal pd
++ sp1 sn1 sz1 sp2 sn2 sz2 sp3 sn3 sz3
++ addr0 addr1 addr2 addr3 addr4 addr5 addr6 addr7 addr8 addr9 addr10 addr11 addr12 addr13 addr14 addr15 addr16 addr17 addr18 addr19 addr20 addr21 addr22 addr23 addr24 addr25 addr26 addr27 addr28 addr29 addr30 addr31
++ ibias vbcm vdda vssa
+
+* UNIT ARRAY
+* Sixteen separate instances, so that each unit draws its own mismatch.
+xu0 addr0 addr1 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
+xu1 addr2 addr3 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
+xu2 addr4 addr5 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
+xu3 addr6 addr7 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
+xu4 addr8 addr9 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
+xu5 addr10 addr11 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
+xu6 addr12 addr13 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
+xu7 addr14 addr15 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
+xu8 addr16 addr17 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
+xu9 addr18 addr19 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
+xu10 addr20 addr21 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
+xu11 addr22 addr23 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
+xu12 addr24 addr25 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
+xu13 addr26 addr27 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
+xu14 addr28 addr29 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
+xu15 addr30 addr31 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
+
+* FEEDBACK BUS
+xfb phi1 phi1b phi2 phi2b cal gb0p gb0n vinp vinn vrefp vrefn voutp voutn vdda vssa tutsa_fbsw
+
+* DAC BUSES
+xd1 phi1 phi1b phi2 phi2b cal sp1 sn1 sz1 gb1p gb1n vinp vinn vrefp vrefn vcm vdda vssa tutsa_dacsw
+xd2 phi1 phi1b phi2 phi2b cal sp2 sn2 sz2 gb2p gb2n vinp vinn vrefp vrefn vcm vdda vssa tutsa_dacsw
+xd3 phi1 phi1b phi2 phi2b cal sp3 sn3 sz3 gb3p gb3n vinp vinn vrefp vrefn vcm vdda vssa tutsa_dacsw
+
+* TOP-PLATE SWITCHES
+* They open at phi1e fall, before the bus switches, so the sampled charge does not depend on the input.
+xmtpn topp phi1e vcm vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmtpp topp phi1eb vcm vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtnn topn phi1e vcm vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmtnp topn phi1eb vcm vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xwtp topp vssa cparasitic c=20f
+xwtn topn vssa cparasitic c=20f
+
+* AMPLIFIER
+* The p-side top plate feeds the inverting input, so the residue is not inverted.
+xota topn topp vcmfb phi1e phi1eb pd voutp voutn ibias vdda vssa tutsa_ota
+xcmfb voutp voutn vcm phi1 phi1b phi2 phi2b pd vcmfb vbcm vdda vssa tutsa_cmfb
+xwop voutp vssa cparasitic c=10f
+xwon voutn vssa cparasitic c=10f
+.ends tutsa_mdac

@@ -1,0 +1,190 @@
+# tutsa_config
+
+tutsa_config holds the sixteen 2-bit group addresses of the MDAC units and improves them by a random search. It measures a grouping by making each group the feedback group in turn, turns the four quantizer sums into group sizes, and keeps a trial grouping when its spread is smaller than or equal to the best one found so far. It runs on its own supply (vddd) and keeps the best grouping through power-down.
+
+## Ports
+
+| Port | Dir | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | 10 MHz, high is sample (phi1), low is amplify (phi2) |
+| rst_n | in | 1 | asynchronous reset, active low |
+| pd | in | 1 | power-down, high is down |
+| start | in | 1 | begins the search, a pulse of one cycle or a level |
+| q | in | 12 | code of the bench quantizer |
+| addr | out | 32 | unit u drives addr[2u+1:2u], its bus (0 is feedback) |
+| cal | out | 1 | measurement mode |
+| done | out | 1 | the search has ended |
+| decision | out | 1 | high for one cycle after each finished trial |
+| kept | out | 1 | valid with decision, the trial became (or refreshed) the best |
+| refresh | out | 1 | valid with decision, the trial was a measurement of the best grouping |
+
+decision, kept and refresh are for the benches only. addr, cal, done, decision, kept and refresh are registered on the rising clk edge.
+
+## Settings
+
+The registers of the plan are parameters in this cut, fixed at elaboration.
+
+| Parameter | Default | Cosim wrapper | Meaning |
+|---|---|---|---|
+| LOG2_COUNT | 6 | 0 | N = 2^LOG2_COUNT conversions a group |
+| REFRESH_PERIOD | 16 | 0 | swap trials between measurements of the best grouping, 0 is off |
+| TRIAL_LIMIT | 500 | 4 | decided trials before done |
+| WAKE_COUNT | 32 | 32 | cycles from the first edge that samples pd low to the next measurement |
+| SEED | 16'h1d2b | 16'h1d2b | LFSR start value, never zero |
+
+## Reset grouping
+
+Units sit in a 4 x 4 array on each side, unit u in row u / 4 and column u mod 4. The reset grouping is a Latin square in which every group has one unit in each row, each column and each quadrant, so the four centroids coincide at the array centre (1.5, 1.5).
+
+| Row | Column 0 | Column 1 | Column 2 | Column 3 |
+|---|---|---|---|---|
+| 0 (units 0 to 3) | 0 | 1 | 2 | 3 |
+| 1 (units 4 to 7) | 2 | 3 | 0 | 1 |
+| 2 (units 8 to 11) | 1 | 0 | 3 | 2 |
+| 3 (units 12 to 15) | 3 | 2 | 1 | 0 |
+
+As an addr word this is 32'h1bb1_4ee4. The layout must place unit u where this table puts it.
+
+## Measurement
+
+To measure group g the controller drives cal = 1 and addr[2u+1:2u] = (group[u] - g) mod 4, so group g sits on the feedback bus and group g+1 on the compared bus. It converts N times for g = 0, then N times for g = 1, and so on, and sums the codes of each group (S0 to S3, 12 + LOG2_COUNT bits).
+
+The spread is computed exactly in quarter codes:
+
+- T = S0 + S1 + S2 + S3, and 4 S_g - T is the sum of group g with the offset removed.
+- size_0 = 0 and size_g+1 = size_g - (4 S_g - T).
+- spread = max(size) - min(size), unsigned, 17 + LOG2_COUNT bits.
+
+The sign of the residue does not matter, because inverting every size leaves the spread unchanged.
+
+## Search
+
+- The first trial after start measures the reset grouping and sets the best spread. It is repeated until it has no clipped code.
+- A swap trial advances the LFSR (x^16 + x^14 + x^13 + x^11 + 1, Galois form, 16 steps a trial) and exchanges two units of the best grouping. Bits 3:0 select the first unit. Bits 9:4 modulo 12 select the partner among the twelve units outside the first unit's group, counted from unit 0 upwards. Every group therefore keeps exactly four units.
+- The trial becomes the best if its spread is smaller than or equal to the best spread, or else it is dropped.
+- After REFRESH_PERIOD swap trials, the next trial measures the best grouping again and its spread replaces the best spread.
+- A trial with a code of 0 or 4095 is discarded (decision with kept = 0). A discarded refresh is repeated at the next trial.
+- Every decided trial counts toward TRIAL_LIMIT, whether it was a swap, the first trial or a refresh, and whether it was kept, dropped or discarded. With N = 64 a trial takes 257 cycles, so 500 trials take 12.85 ms. When the count reaches TRIAL_LIMIT the controller sets done.
+
+## Schedule
+
+Each conversion is sampled by the quantizer 45 ns after the actual rise of phi2, which is about 2.5 ns before the next rising clk edge. That code is therefore captured on the following falling edge and credited to the conversion that has just ended. A trial is 4N measurement cycles and one idle cycle (TAIL). The spread is formed during the second half of TAIL and registered, together with the next trial's first addr, on the rising edge that ends it.
+
+For N = 1, with E0 the rising edge that launches a trial:
+
+| Cycle | From edge | State | cal | addr | Falling edge of the cycle |
+|---|---|---|---|---|---|
+| 0 | E0 | MEASURE g = 0 | 1 | trial - 0 | nothing |
+| 1 | E1 | MEASURE g = 1 | 1 | trial - 1 | S0 = code of cycle 0 (clears the clip flag) |
+| 2 | E2 | MEASURE g = 2 | 1 | trial - 2 | S1 = code of cycle 1 |
+| 3 | E3 | MEASURE g = 3 | 1 | trial - 3 | S2 = code of cycle 2 |
+| 4 | E4 | TAIL | 0 | best | S3 = code of cycle 3 |
+| 5 | E5 | MEASURE g = 0 of the next trial | 1 | next trial - 0 | nothing |
+
+At E5 the best grouping, the best spread and the next trial are registered, and decision, kept and refresh are high during cycle 5. For N > 1 each MEASURE row repeats N times with the same addr, and a group's first conversion loads its sum instead of adding to it.
+
+The path from the falling-edge sum registers through the spread, the comparison, the swap and the remap to the addr flops has half a cycle (50 ns). It is the longest path in the design and must be checked by the flow.
+
+## Start, power-down and done
+
+- Before start the controller is idle with cal = 0 and addr = best (the reset grouping). start is sampled on a rising edge and the first measurement cycle begins at the next one. A start seen during power-down is kept and acted on after wake-up.
+- pd is sampled by a single flop. At the edge after the one that samples it high, the controller enters HOLD, which drops the trial in progress (its LFSR draw is spent and it is not counted) and sets cal = 0 and addr = best. This catches every conversion whose quantizer sample could have seen pd, because a decision is taken one full cycle after its last conversion.
+- After the first edge that samples pd low the controller waits exactly WAKE_COUNT cycles, so the first measurement cycle begins WAKE_COUNT edges later. The wake counter is reloaded while pd is high, so the state after release does not depend on how long pd was high.
+- After the last trial the controller stays in FINISHED with done = 1, cal = 0 and addr = best. pd and start have no effect there, and only rst_n starts a new search.
+
+## Cosim wrapper
+
+rtl/tutsa_config_cosim.sv packs the pins for d_cosim. It has one input vector and two output vectors, because the vlnggen shim packs each port bit with a shift of a plain int, so bits above 31 come out wrong (checked with a 40-bit test port). Verilator orders the ports by size class, so the 8-bit class (status) comes before the 32-bit class (addr). rtl/cosim.mk checks that order after every build and fails if it changes.
+
+| d_cosim input pin | Signal |
+|---|---|
+| 0 | rst_n (din[15]) |
+| 1 | pd (din[14]) |
+| 2 | start (din[13]) |
+| 3 | clk (din[12]) |
+| 4 to 15 | q[11] to q[0] |
+
+| d_cosim output pin | Signal |
+|---|---|
+| 0 | cal (status[4]) |
+| 1 | done (status[3]) |
+| 2 | decision (status[2]) |
+| 3 | kept (status[1]) |
+| 4 | refresh (status[0]) |
+| 5 to 36 | addr[31] to addr[0] |
+
+The instance reads as follows:
+
+```
+aconfig [rst_n pd start clk q11 q10 ... q0] [cal done decision kept refresh a31 a30 ... a0] controller
+.model controller d_cosim(simulation="build/cosim/tutsa_config_cosim.so" delay=2n)
+```
+
+In a deck that signoff runs, the library path starts with $ROOT. The d_cosim output delay is 2 ns, so addr and cal move after phi2 has fallen (clk rise + t_d) and well inside the 10 ns window.
+
+## Bench quantizer
+
+benches/quantizer.inc holds the subcircuit tutsa_quantizer, which is bench equipment standing in for the back-end.
+
+| Port | Kind | Function |
+|---|---|---|
+| voutp, voutn | analog in | differential residue, no load |
+| trig | analog in | samples on the rising crossing of vth |
+| q11 to q0 | digital out | code, MSB first, held until the next sample and 0 before the first |
+| vth | parameter | trigger threshold, 0.6 V by default |
+
+The code is floor((v(voutp) - v(voutn) + 0.5) 4096), clipped to 0 to 4095, and the outputs change about 110 ps after the trigger. The sample is taken at the first time point after the crossing, so the residue must be flat at that instant, as it is at the end of phi2. The bench that drives trig must place it 45 ns after the measured rise of phi2.
+
+## Harness
+
+tests/cases/cosim_harness.sp runs the controller under d_cosim with the quantizer and an imitated stage made of B-sources. Every addr and cal bit reaches the imitated stage through a dac_bridge with 100 ps edges, 200 ohm and 10 fF. The stage takes its residue as Vref (C_fb - C_cmp) / C_fb plus 7 mV, from the unit capacitances on bus 0 and bus 1, drives 0.8 pF through 1 kohm on each side, and shorts its output while pd is high. Units 0 and 5 (groups 0 and 3) carry 4 fF more than the rest, which have a fixed scatter of up to 0.3 fF. The deck resets, starts, raises pd in the middle of the second swap trial, releases it, runs to done, and raises pd once more after done. Its control section recomputes every spread from the codes that it reads back from the quantizer and checks each decision, the power-down hold, the wake count and the final grouping.
+
+Build the library and run the harness from the project root:
+
+```
+make -f rtl/cosim.mk cosim
+ngspice -b tests/cases/cosim_harness.sp
+```
+
+Once the project Makefile includes rtl/cosim.mk, `make cosim` builds the same library. The run takes about 3 s.
+
+| Figure | Value | Meaning |
+|---|---|---|
+| decisions | 4 | the first trial and three swap trials |
+| refreshes | 1 | the first trial |
+| keeps | 2 | spreads of 88 and 86 quarter codes against 88 |
+| drops | 1 | spread of 90 against 88 |
+| discarded | 0 | |
+| decision_errors | 0 | decisions that disagree with the codes received, or whose conversions are not where the schedule puts them |
+| pd_errors | 0 | cycles in power-down with cal high or addr moving |
+| wake_cycles | 32 | first edge with pd low to the first measurement |
+| grouping_errors | 0 | final addr against 32'h37b1_4ea4 |
+| done | 1 | |
+| errors | 0 | sum of the error figures, plus one for each of: decisions other than 4, wake_cycles other than 32, done low |
+
+A copy of the controller with the comparison inverted, built in scratch, gives decision_errors = 2, grouping_errors = 1 and errors = 3 on the same deck. With the library missing, d_cosim only prints a message and the run goes on, so the deck then reports errors = 4.
+
+## Checks run
+
+- Verilator lint with -Wall on tutsa_config and on the wrapper: clean.
+- Icarus (iverilog -g2012) compiles both files. It prints only its notes on constant selects in always_comb.
+- Yosys, `read_slang rtl/tutsa_config.sv; synth -top tutsa_config` with the default parameters: 3260 generic cells, 253 of them flops. Removing the spread datapath saves about 1,400 cells and removing the swap about 650.
+- A scratch Icarus run with N = 64 and REFRESH_PERIOD = 4 ran 14 trials on a behavioural stage. The spreads were 64 times those of N = 1, two controllers given pd pulses of 0.3 us and 20 us made the same decisions after release, and a clipped refresh was discarded and repeated. That testbench is not part of the project.
+
+## Open items
+
+- The self-checking testbench, the Icarus reset test and the OpenROAD flow are not written.
+- The settings are parameters, not programmable registers.
+- rst_n is released asynchronously, without a reset synchronizer.
+- The harness uses an imitated stage. The transistor cosim bench, its two 4 fF capacitors and a seed that gives a keep and a drop on it are still to be chosen.
+- No cell count with sg13g2_stdcell mapping has been taken.
+
+## Failures met
+
+- A 40-bit output vector came out wrong above bit 31 in d_cosim, because the vlnggen shim shifts a plain int. The wrapper now has two output ports of at most 32 bits, and the build checks their order.
+- vlnggen names its library after the first argument ending in .v, and with only .sv files it produced empty names. The build links the wrapper in as tutsa_config_cosim.v and passes -sv.
+- The first cut waited WAKE_COUNT + 1 cycles after the first edge that sampled pd low, because the counter was loaded with WAKE_COUNT and the launch took one more edge. It now loads WAKE_COUNT - 1.
+- In the harness's control section, `>` was read as output redirection and wrote files named 0.5 and 0.6. The checks now use gt, lt, le and ne.
+- The harness read codes as voltages from a B-source sum, and an equal spread compared as larger by a rounding residue, which turned a keep into a reported error. Codes are now rounded to integers when read.
+- linearize on a loaded raw file chose its own step (0.63 ns), so the cycle indices were wrong. The checks now run inside the deck, after tran, where linearize takes the 1 ns step of the analysis.
+- The first harness printed errors = 0 when the library was missing, because d_cosim only prints a message and the run goes on with no decisions. errors now also counts a wrong number of decisions, a wrong wake count and done low.
