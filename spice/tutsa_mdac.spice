@@ -2,7 +2,7 @@
 .subckt tutsa_mdac vinp vinn vrefp vrefn vcm voutp voutn phi1 phi1b phi1e phi1eb phi2 phi2b cal pd
 + sp1 sn1 sz1 sp2 sn2 sz2 sp3 sn3 sz3
 + addr0 addr1 addr2 addr3 addr4 addr5 addr6 addr7 addr8 addr9 addr10 addr11 addr12 addr13 addr14 addr15 addr16 addr17 addr18 addr19 addr20 addr21 addr22 addr23 addr24 addr25 addr26 addr27 addr28 addr29 addr30 addr31
-+ ibias vbcm vdda vssa
++ ibias vdda vssa
 
 * UNIT ARRAY
 * Sixteen separate instances, so that each unit draws its own mismatch.
@@ -33,16 +33,18 @@ xd3 phi1 phi1b phi2 phi2b cal sp3 sn3 sz3 gb3p gb3n vinp vinn vrefp vrefn vcm vd
 
 * TOP-PLATE SWITCHES
 * They open at phi1e fall, before the bus switches, so the sampled charge does not depend on the input.
-xmtpn topp phi1e vcm vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmtpp topp phi1eb vcm vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmtnn topn phi1e vcm vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmtnp topn phi1eb vcm vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Wide, because vcm sits mid-rail where both devices are weak at 1.08 V; the reset must settle 1.7 pF well
+* inside phi1e, or the top plates keep a share of the previous residue.
+xmtpn topp phi1e vcm vssa sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmtpp topp phi1eb vcm vdda sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xmtnn topn phi1e vcm vssa sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmtnp topn phi1eb vcm vdda sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 xwtp topp vssa cparasitic c=20f
 xwtn topn vssa cparasitic c=20f
 
 * AMPLIFIER
 * The p-side top plate feeds the inverting input, so the residue is not inverted.
-xota topn topp vcmfb phi1e phi1eb pd voutp voutn ibias vdda vssa tutsa_ota
+xota topn topp vcmfb phi1e phi1eb pd voutp voutn ibias vbcm vdda vssa tutsa_ota
 xcmfb voutp voutn vcm phi1 phi1b phi2 phi2b pd vcmfb vbcm vdda vssa tutsa_cmfb
 xwop voutp vssa cparasitic c=10f
 xwon voutn vssa cparasitic c=10f

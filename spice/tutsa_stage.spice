@@ -5,7 +5,7 @@
 
 * CLOCKS AND BIAS
 xclk clk pd phi1 phi1b phi1e phi1eb phi2 phi2b strobe strobeb vdda vssa tutsa_clkgen
-xbias pd ibias vbcm vdda vssa tutsa_bias
+xbias pd ibias vdda vssa tutsa_bias
 
 * SUB-ADC
 xadc vinp vinn vrefp_lad vrefn_lad strobe strobeb cal pd code0 code1 code2
@@ -15,5 +15,5 @@ xadc vinp vinn vrefp_lad vrefn_lad strobe strobeb cal pd code0 code1 code2
 xmdac vinp vinn vrefp vrefn vcm voutp voutn phi1 phi1b phi1e phi1eb phi2 phi2b cal pd
 + sp1 sn1 sz1 sp2 sn2 sz2 sp3 sn3 sz3
 + addr0 addr1 addr2 addr3 addr4 addr5 addr6 addr7 addr8 addr9 addr10 addr11 addr12 addr13 addr14 addr15 addr16 addr17 addr18 addr19 addr20 addr21 addr22 addr23 addr24 addr25 addr26 addr27 addr28 addr29 addr30 addr31
-+ ibias vbcm vdda vssa tutsa_mdac
++ ibias vdda vssa tutsa_mdac
 .ends tutsa_stage
