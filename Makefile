@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all schematics netlists test signoff unit-tests python-packages clean
-all: netlists benches/reset_grouping.inc
+all: netlists benches/reset_grouping.inc cosim
 
 # SCHEMATICS
 schematics: $(CELLS:%=xschem/%.sch)
@@ -44,6 +44,7 @@ unit-tests: python-packages
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:

@@ -21,7 +21,8 @@ class Cycle:
 
 def read_cycles(columns, first_edge, period, count, vddd):
     """Samples the controller's pins and the quantizer's code once a cycle. Flags are read in the middle
-    of the cycle, pd also just before its edge, and the code late in the cycle, after the quantizer sampled."""
+    of the cycle and pd also just before its edge. The code of a cycle's conversion is read 30 % into the
+    next cycle, after the quantizer sampled it and before it samples again."""
     half = vddd / 2
     time = columns["time"]
     found = []
@@ -32,7 +33,7 @@ def read_cycles(columns, first_edge, period, count, vddd):
             return sample(time, columns[name], at) > half
 
         middle = edge + period / 2
-        late = edge + period * 0.99
+        late = edge + period * 1.3
         address = sum(level(f"a{bit}", middle) << bit for bit in range(32))
         code = round(sample(time, columns["code"], late))
         found.append(Cycle(level("cal", middle), level("pd", middle), level("pd", edge - period * 0.01),
@@ -112,7 +113,9 @@ def check(cycles, wake_count, decisions_expected):
     figures["wake_cycles"] = -1 if wake is None else wake
     figures["grouping_errors"] = int(best_grouping is None or last.addr != best_grouping)
     figures["done"] = int(last.done)
+    # A run that never keeps or never drops has not shown that the comparison can go both ways.
     figures["errors"] = (figures["decision_errors"] + figures["pd_errors"] + figures["grouping_errors"]
-                         + (figures["decisions"] != decisions_expected) + (wake != wake_count) + (not last.done))
+                         + (figures["decisions"] != decisions_expected) + (wake != wake_count) + (not last.done)
+                         + (figures["keeps"] == 0) + (figures["drops"] == 0))
     figures["trials"] = figures["decisions"]
     return figures

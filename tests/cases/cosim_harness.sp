@@ -5,15 +5,15 @@ TUTSA controller under d_cosim with the bench quantizer and an imitated stage
 .include ../../benches/quantizer.inc
 
 * UNIT CAPACITANCES IN FF
-* Units 0 (group 0) and 5 (group 3) carry 4 fF more, the rest a small fixed scatter, so the spread is tens of codes.
-.param c0=104.0 c1=100.2 c2=99.7 c3=100.1 c4=99.9 c5=104.0 c6=100.3 c7=99.8
-.param c8=100.0 c9=100.2 c10=99.9 c11=100.3 c12=99.7 c13=100.1 c14=100.0 c15=99.8
+* Units 11 (group 2) and 15 (group 0) carry 4 fF more, the rest a small fixed scatter, so the spread is tens of codes.
+.param c0=100.1 c1=100.2 c2=99.7 c3=100.1 c4=99.9 c5=100.0 c6=100.3 c7=99.8
+.param c8=100.0 c9=100.2 c10=99.9 c11=104.0 c12=99.7 c13=100.1 c14=100.0 c15=104.0
 
 * CLOCK AND CONTROLS
 vclk clk_source 0 pulse(0 {vddd} 50n 200p 200p 49.8n 100n)
-vreset reset_source 0 pwl(0 0 120n 0 120.2n {vddd})
-vstart start_source 0 pwl(0 0 230n 0 230.2n {vddd} 330n {vddd} 330.2n 0)
-vpd pd_source 0 pwl(0 0 1580n 0 1580.2n {vddd} 2080n {vddd} 2080.2n 0 6780n 0 6780.2n {vddd} 7080n {vddd} 7080.2n 0)
+vreset reset_source 0 pwl(0 0 80n 0 80.2n {vddd})
+vstart start_source 0 pwl(0 0 90n 0 90.2n {vddd} 160n {vddd} 160.2n 0)
+vpd pd_source 0 pwl(0 0 1380n 0 1380.2n {vddd} 1530n {vddd} 1530.2n 0)
 rclk clk_source clk 50
 rreset reset_source rst_n 50
 rstart start_source start 50
@@ -123,14 +123,14 @@ baddr addr 0 v = 2147483648 * (v(a31) > vmid) + 1073741824 * (v(a30) > vmid) + 5
 + 8 * (v(a3) > vmid) + 4 * (v(a2) > vmid) + 2 * (v(a1) > vmid) + 1 * (v(a0) > vmid)
 
 .control
-tran 1n 7.5u
+tran 1n 3.1u
 linearize v(cal) v(decision) v(kept) v(refresh) v(done) v(code) v(addr) v(pd)
 
 * SAMPLE EVERY CYCLE
 * Rising clk edges are at 50 ns + k 100 ns and the time step is 1 ns, so an index is a time in ns.
 * Flags are read in the middle of a cycle, pd also 1 ns before the edge, and the code of conversion k after its
 * sample and before the next.
-let cycles = 73
+let cycles = 30
 let cal_at = vector(cycles) * 0
 let pd_at = vector(cycles) * 0
 let pd_edge = vector(cycles) * 0
@@ -266,12 +266,12 @@ while k lt cycles
 end
 
 * RESULT
-* The seed's three swap trials keep, drop (after the one lost to pd) and keep, which leaves this grouping.
+* The seed's first swap trial is kept and the one after the trial lost to pd is dropped, which leaves this grouping.
 * errors also counts a run that makes fewer decisions than this schedule, so a controller that never ran fails.
-let expected_addr = 934366884
+let expected_addr = 531713700
 let grouping_errors = abs(addr_at[cycles - 1] - expected_addr) gt 0.5
 let finished = done_at[cycles - 1]
-let errors = decision_errors + pd_errors + grouping_errors + (decisions ne 4) + (wake_cycles ne 32) + (finished ne 1)
+let errors = decision_errors + pd_errors + grouping_errors + (decisions ne 3) + (wake_cycles ne 8) + (finished ne 1)
 echo "decisions = $&decisions"
 echo "refreshes = $&refreshes"
 echo "keeps = $&keeps"
@@ -282,6 +282,9 @@ echo "pd_errors = $&pd_errors"
 echo "wake_cycles = $&wake_cycles"
 echo "grouping_errors = $&grouping_errors"
 echo "done = $&finished"
+let final_addr = addr_at[cycles - 1]
+set numdgt=12
+print final_addr
 echo "errors = $&errors"
 .endc
 

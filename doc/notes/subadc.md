@@ -1,0 +1,115 @@
+# Sub-ADC and clock generator
+
+The sub-ADC resolves the 3-bit code of the stage with six StrongARM comparators on a 16-segment rsil ladder. A static decoder turns their thermometer bits into the code and into the tri-level controls of the three DAC buses. tutsa_clkgen derives every phase of the stage from clk through transistor delays, so the edge order holds at every corner without an ideal delay.
+
+## Cells
+
+| Cell | Form | Ports, in order |
+|---|---|---|
+| tutsa_clkgen | xschem leaf | clk pd phi1 phi1b phi1e phi1eb phi2 phi2b strobe strobeb vdda vssa |
+| tutsa_comp | xschem leaf | vinp vinn refp refn strobe strobeb q qb vdda vssa |
+| tutsa_ladder | xschem leaf | pd t3 t5 t7 t9 t11 t13 vrefp_lad vrefn_lad vdda vssa |
+| tutsa_dacdec | xschem leaf | c1 c2 c3 c4 c5 c6 cal code0 code1 code2 sp1 sn1 sz1 sp2 sn2 sz2 sp3 sn3 sz3 vdda vssa |
+| tutsa_subadc | SPICE | vinp vinn vrefp_lad vrefn_lad strobe strobeb cal pd code0 code1 code2 sp1 sn1 sz1 sp2 sn2 sz2 sp3 sn3 sz3 vdda vssa |
+
+All DAC controls are active high. c1 is the comparator with the lowest threshold (-5Vref/8).
+
+## Clock generator
+
+clk passes a NAND gate with the inverted pd, then a long-channel inverter loaded by a MIM capacitor, which sets t_d. Two cross-coupled gates make the non-overlap:
+
+- phi2 = nor(clk delayed, phi1 delayed by about 1 ns, pd)
+- phi1e = clk delayed and not (phi2 delayed by about 1 ns)
+- phi1 = phi1e or (phi1e delayed by about 0.5 ns)
+- strobe = nor(clk delayed, phi1e, pd)
+
+Each delay is a long-channel inverter (L = 1 um, or 0.6 um for the short one) with a MIM load, followed by a restoring inverter. The feedback is taken from the driven outputs, so each edge waits for the buffered edge that it follows. strobe also takes phi1e from the driven output, so it cannot rise before phi1e has fallen. strobe stays high through phi2 and falls with phi2, so the comparators reset during phi1.
+
+In power-down the NAND stops the clock at the input, and pd holds phi2 and strobe low through their NOR gates. phi1e and phi1 follow low, and every complement goes high.
+
+## Comparator
+
+The StrongARM has two NMOS input pairs on one tail. The left branch takes vinp and refn and the right branch takes vinn and refp, so q is high when (vinp - vinn) > (refp - refn). At the threshold both branches see the same gate voltages, so the threshold does not depend on the curvature of the pairs. The input devices are 6 um by 0.6 um and the regenerative NMOS 2 um by 0.4 um, which were sized from a mismatch run. The regenerating nodes drive two equal inverters, and these set or reset a NOR latch that holds the decision while strobe is low. strobeb is in the port list but the latch does not need it.
+
+## Ladder
+
+Sixteen rsil segments of 2 um by 27.6 um (about 100 ohm) run from vrefn_lad to vrefp_lad. A PMOS at the top (gate pd) and an NMOS at the bottom (gate pdb) open the string in power-down. One switch at each end keeps the taps symmetric about the middle tap, so the switch resistance only scales the thresholds. With the 10 ohm bench sources the scale is 3 % low at tt and 5 % low at ss_cold.
+
+Each used tap carries a 0.5 pF MIM capacitor, and tutsa_subadc puts 1.5 pF on vinp and on vinn. The comparators kick these nets when they strobe. vinp and vinn take the kick of six comparators and a tap that of two, so the 3 to 1 ratio keeps the kick roughly balanced at the thresholds. Note that the 1.5 pF is seen by the source that drives the stage input.
+
+## Decoder
+
+The decoder takes c1 to c6 and cal. For every thermometer code the binary code equals the count of ones:
+
+- code2 = c4
+- code1 = c6 or (c2 and not c4)
+- code0 = (c1 and not c2) or (c3 and not c4) or (c5 and not c6)
+
+Each bus is one-hot by construction. Bus 1 is P when c4, else N when not c3, else Z. Buses 2 and 3 follow with (c5, c2) and (c6, c1). cal forces P on bus 1 and Z on buses 2 and 3.
+
+The decoder assumes a thermometer code. With a bubble the code can differ from the count of ones and from the net DAC level (17 of the 25 single-bubble inputs disagree, and one gives code 7). The thresholds sit 125 mV apart, so a bubble needs a comparator error far beyond its offset.
+
+## Testbenches
+
+| Bench | Deck | Prints |
+|---|---|---|
+| clkgen | benches/clkgen.sp | t_d_rise_ns, t_d_fall_ns, nonoverlap_phi2_phi1_ns, nonoverlap_phi1e_phi1_ns, nonoverlap_phi1_phi2_ns, strobe_after_phi1e_ps, edge_order_errors, pd_low_errors, clock_power_uw, pd_current_na |
+| subadc | benches/subadc.sp | code_1 to code_10, code_errors, ladder_current_ua, subadc_power_uw, threshold_inner_mv, threshold_outer_mv |
+
+The clkgen bench drives clk through 50 ohm with 200 ps edges. phi1, phi1b, phi2 and phi2b carry 250 fF of wire load, phi1e and phi1eb 80 fF, and strobe drives six real comparators. The edges are read in the third cycle. edge_order_errors counts every pair of edges, true and complement alike, that comes out of the order of the timing table. pd rises at 290 ns, and pd_low_errors counts the phases that are not at their rail from 300 ns on. clock_power_uw and pd_current_na include the six comparators, which share the supply.
+
+The subadc bench feeds the ladder from 0.85 V and 0.35 V through 10 ohm each, the clock from tutsa_clkgen, and the input through 50 ohm per side. The levels, one a conversion, are 0, +0.030, -0.030, +0.160, -0.160, +0.290, -0.290, +0.500, -0.500 and +0.510 V, with ideal codes 3, 3, 3, 4, 2, 5, 1, 6, 0, 6. Each code is read 95 ns into its period. threshold_inner_mv and threshold_outer_mv are the ladder tap differences t9 - t7 and t13 - t3, not comparator thresholds.
+
+Both benches start from zero (uic) because the operating point diverges at ss_cold.
+
+## Results
+
+All figures are from the schematic, with estimated wire loads, through `signoff sim` on a private configuration.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| t_d_rise_ns | 1.13 | 1.61 | 0.89 |
+| t_d_fall_ns | 1.06 | 1.50 | 0.87 |
+| nonoverlap_phi2_phi1_ns | 1.28 | 1.94 | 0.95 |
+| nonoverlap_phi1e_phi1_ns | 0.59 | 0.91 | 0.44 |
+| nonoverlap_phi1_phi2_ns | 1.08 | 1.58 | 0.82 |
+| strobe_after_phi1e_ps | 292 | 483 | 200 |
+| edge_order_errors | 0 | 0 | 0 |
+| pd_low_errors | 0 | 0 | 0 |
+| clock_power_uw | 42.9 | 34.6 | 53.4 |
+| pd_current_na | 27 | 17 | 346 |
+| code_errors | 0 | 0 | 0 |
+| ladder_current_ua | 302 | 329 | 297 |
+| subadc_power_uw | 8.8 | 6.4 | 12.5 |
+| threshold_inner_mv | 60.5 | 59.3 | 60.8 |
+| threshold_outer_mv | 302.3 | 296.7 | 303.9 |
+
+Other runs, made with scratch decks in build/work/adc:
+
+- Comparator offset over 10 mismatch samples at tt: sigma 6.8 mV, range -12.4 to +10.6 mV (input ramp of 1 mV a strobe against ideal references).
+- Decoder at DC over all 128 inputs at tt: every bus one-hot, the code right for every thermometer code, cal overriding as intended.
+- Comparator thresholds inside the sub-ADC with the real ladder and the 10 ohm sources, input ramp of 2 mV a strobe (so each figure is good to 2 mV):
+
+| Threshold (mV) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| +62.5 | 59.1 | 57.2 | 59.1 |
+| +187.5 | 173.1 | 173.2 | 173.1 |
+| +312.5 | 297.1 | 295.2 | 297.1 |
+| -62.5 | -57.1 | -57.2 | -57.1 |
+| -187.5 | -173.1 | -173.2 | -173.1 |
+| -312.5 | -295.1 | -295.2 | -297.1 |
+
+- Ladder with pd high at ff_hot: 42 nA from vrefn_lad, 0.8 nA from vrefp_lad and 5 nA from vdda.
+
+The thresholds sit up to 17 mV inside their ideal values. About half of that is the ladder scale (bench sources and switches), and the rest is kickback that the decoupling leaves. With 3 sigma of comparator offset (20 mV) the worst case stays well inside the 62.5 mV of redundancy, but we have not run mismatch at the sub-ADC level.
+
+Not run yet: mismatch at the sub-ADC level, release from power-down, and cal = 1 in a transient.
+
+## Design failures met
+
+- A NAND latch hung directly on the StrongARM outputs loaded the two sides by its held state. The comparator showed 24 mV of offset toward its last decision. Two equal inverters now sit between the StrongARM and a NOR latch, and the threshold came within 1 mV at tt, ss_cold and ff_hot.
+- Comparators that share a ladder tap kicked it when they strobed, and a comparator that decided early pulled the tap of its neighbour. With bare taps the outer thresholds moved in by up to 57 mV (187.5 mV read as 140 mV and 312.5 mV as 256 mV at tt), and four of ten codes were wrong. A 0.5 pF capacitor on each used tap fixed the codes.
+- The first comparator (input devices 2 um by 0.26 um) had an offset sigma of 14.8 mV over 10 samples. Larger input and regenerative devices brought it to 6.8 mV. The larger inputs then kicked vinp and vinn harder than the taps and moved the outer threshold out by 21 mV, so 1.5 pF now sits on each input.
+- The operating point of the sub-ADC and of the clkgen bench with six comparators diverges at ss_cold (gmin and source stepping fail and the nodes go to NaN). Both benches start from zero with uic instead.
+- .meas results are not vectors in ngspice batch mode, so the expressions in .control failed. The benches measure with meas inside .control and end in quit, so the transient runs once.
+- The first clkgen run took 9.5 minutes for 500 ns because .tran 10p caps the step at 10 ps. .tran 100p gave the same edges within 6 ps in 40 s.
