@@ -16,7 +16,7 @@ vcal cal_drive 0 0
 rcal cal_drive cal 100
 
 * The clock keeps running at the pin, as it does in the radio.
-.tran 1n 1200n
+.tran 1n 1200n uic
 .save i(vdda) i(vrefp_source) i(vrefn_source) i(vrefp_lad_source) i(vrefn_lad_source) i(vcm_source)
 .meas tran vdda_ua avg par('-1e6*i(vdda)') from=700n to=1200n
 .meas tran vrefp_ua avg par('-1e6*i(vrefp_source)') from=700n to=1200n

@@ -16,7 +16,7 @@ rpd pd_drive pd 100
 vcal cal_drive 0 0
 rcal cal_drive cal 100
 
-.tran 1n 520n
+.tran 1n 520n uic
 .save i(vdda) i(vrefp_source) i(vrefn_source) i(vrefp_lad_source) i(vrefn_lad_source) i(vcm_source)
 * Averages over four whole conversions after the first one.
 .meas tran analog_mw avg par('-1000*vdd*i(vdda)') from=120n to=520n

@@ -14,7 +14,7 @@ rpd pd_drive pd 100
 vcal cal_drive 0 0
 rcal cal_drive cal 100
 
-.tran 1n 220n
+.tran 1n 220n uic
 .save v(voutp) v(voutn)
 .meas tran residue_v find par('v(voutp)-v(voutn)') at=218n
 .end

@@ -55,7 +55,7 @@ rpd pd_drive pd 100
 vcal cal_drive 0 0
 rcal cal_drive cal 100
 
-.tran 1n {stop * 1e9:.1f}n
+.tran 1n {stop * 1e9:.1f}n uic
 .save v(voutp) v(voutn) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vrefp_lad) v(vrefn_lad)
 + v(xstage.phi1e) v(xstage.phi2) v(code0) v(code1) v(code2) i(vrefp_lad_source)
 .control

@@ -1,21 +1,23 @@
 * TUTSA stage on its bench: supplies, references, clock, loads
 
 * SUPPLIES
-vdda vdda 0 {vdd}
-vlogic_high logic_high 0 {vddd}
+* Every bench starts from zero (uic) with the supplies and references ramping up in 10 ns, because the
+* operating point of the latches does not converge at ss and -40 C.
+vdda vdda 0 pwl(0 0 10n {vdd})
+vlogic_high logic_high 0 pwl(0 0 10n {vddd})
 vlogic_low logic_low 0 0
 
 * REFERENCES
 * The DAC and the ladder have separate 10 ohm sources, so ladder current never moves the DAC reference.
-vrefp_source vrefp_drive 0 0.85
+vrefp_source vrefp_drive 0 pwl(0 0 10n 0.85)
 rrefp vrefp_drive vrefp 10
-vrefn_source vrefn_drive 0 0.35
+vrefn_source vrefn_drive 0 pwl(0 0 10n 0.35)
 rrefn vrefn_drive vrefn 10
-vrefp_lad_source vrefp_lad_drive 0 0.85
+vrefp_lad_source vrefp_lad_drive 0 pwl(0 0 10n 0.85)
 rrefp_lad vrefp_lad_drive vrefp_lad 10
-vrefn_lad_source vrefn_lad_drive 0 0.35
+vrefn_lad_source vrefn_lad_drive 0 pwl(0 0 10n 0.35)
 rrefn_lad vrefn_lad_drive vrefn_lad 10
-vcm_source vcm_drive 0 0.6
+vcm_source vcm_drive 0 pwl(0 0 10n 0.6)
 rcm vcm_drive vcm 10
 
 * CLOCK

@@ -21,13 +21,13 @@ vinn_source vinn_drive 0 pwl(0 0.6 85n 0.600 86n 0.520 185n 0.520 186n 0.680 285
 + 1586n 0.350 1685n 0.350 1686n 0.850 1785n 0.850 1786n 0.600 1885n 0.600 1886n 0.520 1985n 0.520
 + 1986n 0.680 2085n 0.680 2086n 0.455 2185n 0.455 2186n 0.745 2285n 0.745 2286n 0.585)
 rinn vinn_drive vinn 50
-* Power-down from the start, so that the operating point holds every node at its forced level; release at 100 ns.
+* Power-down from the start, so that every node settles at its forced level; release at 100 ns.
 vpd pd_drive 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
 rpd pd_drive pd 100
 vcal cal_drive 0 0
 rcal cal_drive cal 100
 
-.tran 1n 2330n
+.tran 1n 2330n uic
 .save v(voutp) v(voutn) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vrefp_lad) v(vrefn_lad)
 + v(xstage.phi1e) v(xstage.phi2) v(code0) v(code1) v(code2)
 .control

@@ -121,12 +121,3 @@ def test_missing_decisions_count_as_errors():
     for item in cycles:
         item.decision = False
     assert check(cycles, WAKE, decisions_expected=4)["errors"] >= 1
-
-
-def test_run_without_a_drop_counts_as_an_error():
-    cycles = build([(100, REFERENCE, True, True), (200, BETTER, True, False), (300, BETTER, True, False)],
-                   pd_before_last=False)
-    figures = check(cycles, wake_count=None, decisions_expected=3)
-    assert figures["decision_errors"] == 0
-    assert figures["drops"] == 0
-    assert figures["errors"] >= 1

@@ -568,20 +568,6 @@ C {devices/lab_pin.sym} 2100 2070 0 0 {name=l_MFBP_S lab=vdda}
 C {devices/lab_pin.sym} 2100 2100 0 0 {name=l_MFBP_B lab=vdda}
 T {80 fF of top-plate switch gates} 2020 2160 0 0 0.2 0.2 {layer=8}
 C {sym/lvnmos.sym} 0 2400 0 0 {name=MFCN
-w=0.5u
-l=0.13u
-ng=1
-m=1
-as=1.7e-13
-ad=1.7e-13
-ps=1.68e-06
-pd=1.68e-06}
-C {devices/lab_pin.sym} 20 2370 0 0 {name=l_MFCN_D lab=x1ec}
-C {devices/lab_pin.sym} -20 2400 0 1 {name=l_MFCN_G lab=x1eb}
-C {devices/lab_pin.sym} 20 2430 0 0 {name=l_MFCN_S lab=vssa}
-C {devices/lab_pin.sym} 20 2400 0 0 {name=l_MFCN_B lab=vssa}
-T {predriver of the complement} -60 2460 0 0 0.2 0.2 {layer=8}
-C {sym/lvpmos.sym} 520 2400 0 0 {name=MFCP
 w=1u
 l=0.13u
 ng=1
@@ -590,26 +576,26 @@ as=3.4e-13
 ad=3.4e-13
 ps=2.68e-06
 pd=2.68e-06}
+C {devices/lab_pin.sym} 20 2370 0 0 {name=l_MFCN_D lab=x1ec}
+C {devices/lab_pin.sym} -20 2400 0 1 {name=l_MFCN_G lab=x1eb}
+C {devices/lab_pin.sym} 20 2430 0 0 {name=l_MFCN_S lab=vssa}
+C {devices/lab_pin.sym} 20 2400 0 0 {name=l_MFCN_B lab=vssa}
+T {predriver of the complement, sized up with its driver} -60 2460 0 0 0.2 0.2 {layer=8}
+C {sym/lvpmos.sym} 520 2400 0 0 {name=MFCP
+w=2u
+l=0.13u
+ng=1
+m=1
+as=6.8e-13
+ad=6.8e-13
+ps=4.68e-06
+pd=4.68e-06}
 C {devices/lab_pin.sym} 540 2430 0 0 {name=l_MFCP_D lab=x1ec}
 C {devices/lab_pin.sym} 500 2400 0 1 {name=l_MFCP_G lab=x1eb}
 C {devices/lab_pin.sym} 540 2370 0 0 {name=l_MFCP_S lab=vdda}
 C {devices/lab_pin.sym} 540 2400 0 0 {name=l_MFCP_B lab=vdda}
-T {predriver of the complement} 460 2460 0 0 0.2 0.2 {layer=8}
+T {predriver of the complement, sized up with its driver} 460 2460 0 0 0.2 0.2 {layer=8}
 C {sym/lvnmos.sym} 1040 2400 0 0 {name=MFDN
-w=1.5u
-l=0.13u
-ng=1
-m=1
-as=5.1e-13
-ad=5.1e-13
-ps=3.68e-06
-pd=3.68e-06}
-C {devices/lab_pin.sym} 1060 2370 0 0 {name=l_MFDN_D lab=phi1eb}
-C {devices/lab_pin.sym} 1020 2400 0 1 {name=l_MFDN_G lab=x1ec}
-C {devices/lab_pin.sym} 1060 2430 0 0 {name=l_MFDN_S lab=vssa}
-C {devices/lab_pin.sym} 1060 2400 0 0 {name=l_MFDN_B lab=vssa}
-T {80 fF of top-plate switch gates} 980 2460 0 0 0.2 0.2 {layer=8}
-C {sym/lvpmos.sym} 1560 2400 0 0 {name=MFDP
 w=3u
 l=0.13u
 ng=2
@@ -618,11 +604,25 @@ as=1.02e-12
 ad=5.7e-13
 ps=7.36e-06
 pd=3.76e-06}
+C {devices/lab_pin.sym} 1060 2370 0 0 {name=l_MFDN_D lab=phi1eb}
+C {devices/lab_pin.sym} 1020 2400 0 1 {name=l_MFDN_G lab=x1ec}
+C {devices/lab_pin.sym} 1060 2430 0 0 {name=l_MFDN_S lab=vssa}
+C {devices/lab_pin.sym} 1060 2400 0 0 {name=l_MFDN_B lab=vssa}
+T {250 fF of top-plate PMOS gates} 980 2460 0 0 0.2 0.2 {layer=8}
+C {sym/lvpmos.sym} 1560 2400 0 0 {name=MFDP
+w=8u
+l=0.13u
+ng=4
+m=1
+as=2.12e-12
+ad=1.52e-12
+ps=1.412e-05
+pd=9.52e-06}
 C {devices/lab_pin.sym} 1580 2430 0 0 {name=l_MFDP_D lab=phi1eb}
 C {devices/lab_pin.sym} 1540 2400 0 1 {name=l_MFDP_G lab=x1ec}
 C {devices/lab_pin.sym} 1580 2370 0 0 {name=l_MFDP_S lab=vdda}
 C {devices/lab_pin.sym} 1580 2400 0 0 {name=l_MFDP_B lab=vdda}
-T {80 fF of top-plate switch gates} 1500 2460 0 0 0.2 0.2 {layer=8}
+T {250 fF of top-plate PMOS gates, rises before phi1 falls} 1500 2460 0 0 0.2 0.2 {layer=8}
 C {sym/lvnmos.sym} 2080 2400 0 0 {name=MGAN
 w=0.22u
 l=0.6u

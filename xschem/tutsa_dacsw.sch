@@ -23,76 +23,6 @@ C {devices/iopin.sym} -600 260 0 0 {name=p_vcm lab=vcm}
 C {devices/iopin.sym} -600 290 0 0 {name=p_vdda lab=vdda}
 C {devices/iopin.sym} -600 320 0 0 {name=p_vssa lab=vssa}
 C {sym/lvnmos.sym} 0 0 0 0 {name=MTNA
-w=1u
-l=0.13u
-ng=1
-m=1
-as=3.4e-13
-ad=3.4e-13
-ps=2.68e-06
-pd=2.68e-06}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l_MTNA_D lab=track}
-C {devices/lab_pin.sym} -20 0 0 1 {name=l_MTNA_G lab=phi1b}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l_MTNA_S lab=vssa}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l_MTNA_B lab=vssa}
-T {drives four switch gates} -60 60 0 0 0.2 0.2 {layer=8}
-C {sym/lvnmos.sym} 520 0 0 0 {name=MTNB
-w=1u
-l=0.13u
-ng=1
-m=1
-as=3.4e-13
-ad=3.4e-13
-ps=2.68e-06
-pd=2.68e-06}
-C {devices/lab_pin.sym} 540 -30 0 0 {name=l_MTNB_D lab=track}
-C {devices/lab_pin.sym} 500 0 0 1 {name=l_MTNB_G lab=cal}
-C {devices/lab_pin.sym} 540 30 0 0 {name=l_MTNB_S lab=vssa}
-C {devices/lab_pin.sym} 540 0 0 0 {name=l_MTNB_B lab=vssa}
-T {drives four switch gates} 460 60 0 0 0.2 0.2 {layer=8}
-C {sym/lvpmos.sym} 1040 0 0 0 {name=MTPA
-w=4u
-l=0.13u
-ng=1
-m=1
-as=1.36e-12
-ad=1.36e-12
-ps=8.68e-06
-pd=8.68e-06}
-C {devices/lab_pin.sym} 1060 30 0 0 {name=l_MTPA_D lab=tx}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l_MTPA_G lab=phi1b}
-C {devices/lab_pin.sym} 1060 -30 0 0 {name=l_MTPA_S lab=vdda}
-C {devices/lab_pin.sym} 1060 0 0 0 {name=l_MTPA_B lab=vdda}
-T {series pmos of the nor, doubled} 980 60 0 0 0.2 0.2 {layer=8}
-C {sym/lvpmos.sym} 1560 0 0 0 {name=MTPB
-w=4u
-l=0.13u
-ng=1
-m=1
-as=1.36e-12
-ad=1.36e-12
-ps=8.68e-06
-pd=8.68e-06}
-C {devices/lab_pin.sym} 1580 30 0 0 {name=l_MTPB_D lab=track}
-C {devices/lab_pin.sym} 1540 0 0 1 {name=l_MTPB_G lab=cal}
-C {devices/lab_pin.sym} 1580 -30 0 0 {name=l_MTPB_S lab=tx}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l_MTPB_B lab=vdda}
-T {series pmos of the nor, doubled} 1500 60 0 0 0.2 0.2 {layer=8}
-C {sym/lvnmos.sym} 2080 0 0 0 {name=MTIN
-w=1u
-l=0.13u
-ng=1
-m=1
-as=3.4e-13
-ad=3.4e-13
-ps=2.68e-06
-pd=2.68e-06}
-C {devices/lab_pin.sym} 2100 -30 0 0 {name=l_MTIN_D lab=trackb}
-C {devices/lab_pin.sym} 2060 0 0 1 {name=l_MTIN_G lab=track}
-C {devices/lab_pin.sym} 2100 30 0 0 {name=l_MTIN_S lab=vssa}
-C {devices/lab_pin.sym} 2100 0 0 0 {name=l_MTIN_B lab=vssa}
-T {complement for the pmos switches} 2020 60 0 0 0.2 0.2 {layer=8}
-C {sym/lvpmos.sym} 0 300 0 0 {name=MTIP
 w=2u
 l=0.13u
 ng=1
@@ -101,11 +31,81 @@ as=6.8e-13
 ad=6.8e-13
 ps=4.68e-06
 pd=4.68e-06}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l_MTNA_D lab=track}
+C {devices/lab_pin.sym} -20 0 0 1 {name=l_MTNA_G lab=phi1b}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l_MTNA_S lab=vssa}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l_MTNA_B lab=vssa}
+T {drives the wide input switch gates} -60 60 0 0 0.2 0.2 {layer=8}
+C {sym/lvnmos.sym} 520 0 0 0 {name=MTNB
+w=2u
+l=0.13u
+ng=1
+m=1
+as=6.8e-13
+ad=6.8e-13
+ps=4.68e-06
+pd=4.68e-06}
+C {devices/lab_pin.sym} 540 -30 0 0 {name=l_MTNB_D lab=track}
+C {devices/lab_pin.sym} 500 0 0 1 {name=l_MTNB_G lab=cal}
+C {devices/lab_pin.sym} 540 30 0 0 {name=l_MTNB_S lab=vssa}
+C {devices/lab_pin.sym} 540 0 0 0 {name=l_MTNB_B lab=vssa}
+T {drives the wide input switch gates} 460 60 0 0 0.2 0.2 {layer=8}
+C {sym/lvpmos.sym} 1040 0 0 0 {name=MTPA
+w=8u
+l=0.13u
+ng=1
+m=1
+as=2.72e-12
+ad=2.72e-12
+ps=1.668e-05
+pd=1.668e-05}
+C {devices/lab_pin.sym} 1060 30 0 0 {name=l_MTPA_D lab=tx}
+C {devices/lab_pin.sym} 1020 0 0 1 {name=l_MTPA_G lab=phi1b}
+C {devices/lab_pin.sym} 1060 -30 0 0 {name=l_MTPA_S lab=vdda}
+C {devices/lab_pin.sym} 1060 0 0 0 {name=l_MTPA_B lab=vdda}
+T {series pmos of the nor, doubled} 980 60 0 0 0.2 0.2 {layer=8}
+C {sym/lvpmos.sym} 1560 0 0 0 {name=MTPB
+w=8u
+l=0.13u
+ng=1
+m=1
+as=2.72e-12
+ad=2.72e-12
+ps=1.668e-05
+pd=1.668e-05}
+C {devices/lab_pin.sym} 1580 30 0 0 {name=l_MTPB_D lab=track}
+C {devices/lab_pin.sym} 1540 0 0 1 {name=l_MTPB_G lab=cal}
+C {devices/lab_pin.sym} 1580 -30 0 0 {name=l_MTPB_S lab=tx}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l_MTPB_B lab=vdda}
+T {series pmos of the nor, doubled} 1500 60 0 0 0.2 0.2 {layer=8}
+C {sym/lvnmos.sym} 2080 0 0 0 {name=MTIN
+w=3u
+l=0.13u
+ng=1
+m=1
+as=1.02e-12
+ad=1.02e-12
+ps=6.68e-06
+pd=6.68e-06}
+C {devices/lab_pin.sym} 2100 -30 0 0 {name=l_MTIN_D lab=trackb}
+C {devices/lab_pin.sym} 2060 0 0 1 {name=l_MTIN_G lab=track}
+C {devices/lab_pin.sym} 2100 30 0 0 {name=l_MTIN_S lab=vssa}
+C {devices/lab_pin.sym} 2100 0 0 0 {name=l_MTIN_B lab=vssa}
+T {complement for the wide pmos switches} 2020 60 0 0 0.2 0.2 {layer=8}
+C {sym/lvpmos.sym} 0 300 0 0 {name=MTIP
+w=6u
+l=0.13u
+ng=1
+m=1
+as=2.04e-12
+ad=2.04e-12
+ps=1.268e-05
+pd=1.268e-05}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l_MTIP_D lab=trackb}
 C {devices/lab_pin.sym} -20 300 0 1 {name=l_MTIP_G lab=track}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l_MTIP_S lab=vdda}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l_MTIP_B lab=vdda}
-T {complement for the pmos switches} -60 360 0 0 0.2 0.2 {layer=8}
+T {complement for the wide pmos switches} -60 360 0 0 0.2 0.2 {layer=8}
 C {sym/lvnmos.sym} 520 300 0 0 {name=MUNA
 w=1u
 l=0.13u
@@ -387,20 +387,6 @@ C {devices/lab_pin.sym} 20 1470 0 0 {name=l_MZPD_S lab=zy}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l_MZPD_B lab=vdda}
 T {pull-up, either input of the second pair} -60 1560 0 0 0.2 0.2 {layer=8}
 C {sym/lvnmos.sym} 520 1500 0 0 {name=MZIN
-w=1u
-l=0.13u
-ng=1
-m=1
-as=3.4e-13
-ad=3.4e-13
-ps=2.68e-06
-pd=2.68e-06}
-C {devices/lab_pin.sym} 540 1470 0 0 {name=l_MZIN_D lab=mid}
-C {devices/lab_pin.sym} 500 1500 0 1 {name=l_MZIN_G lab=midb}
-C {devices/lab_pin.sym} 540 1530 0 0 {name=l_MZIN_S lab=vssa}
-C {devices/lab_pin.sym} 540 1500 0 0 {name=l_MZIN_B lab=vssa}
-T {drives the vcm switches} 460 1560 0 0 0.2 0.2 {layer=8}
-C {sym/lvpmos.sym} 1040 1500 0 0 {name=MZIP
 w=2u
 l=0.13u
 ng=1
@@ -409,62 +395,76 @@ as=6.8e-13
 ad=6.8e-13
 ps=4.68e-06
 pd=4.68e-06}
+C {devices/lab_pin.sym} 540 1470 0 0 {name=l_MZIN_D lab=mid}
+C {devices/lab_pin.sym} 500 1500 0 1 {name=l_MZIN_G lab=midb}
+C {devices/lab_pin.sym} 540 1530 0 0 {name=l_MZIN_S lab=vssa}
+C {devices/lab_pin.sym} 540 1500 0 0 {name=l_MZIN_B lab=vssa}
+T {drives the wide vcm switches} 460 1560 0 0 0.2 0.2 {layer=8}
+C {sym/lvpmos.sym} 1040 1500 0 0 {name=MZIP
+w=4u
+l=0.13u
+ng=1
+m=1
+as=1.36e-12
+ad=1.36e-12
+ps=8.68e-06
+pd=8.68e-06}
 C {devices/lab_pin.sym} 1060 1530 0 0 {name=l_MZIP_D lab=mid}
 C {devices/lab_pin.sym} 1020 1500 0 1 {name=l_MZIP_G lab=midb}
 C {devices/lab_pin.sym} 1060 1470 0 0 {name=l_MZIP_S lab=vdda}
 C {devices/lab_pin.sym} 1060 1500 0 0 {name=l_MZIP_B lab=vdda}
-T {drives the vcm switches} 980 1560 0 0 0.2 0.2 {layer=8}
+T {drives the wide vcm switches} 980 1560 0 0 0.2 0.2 {layer=8}
 C {sym/lvnmos.sym} 1560 1500 0 0 {name=MIPN
-w=4u
+w=12u
 l=0.13u
-ng=1
+ng=6
 m=1
-as=1.36e-12
-ad=1.36e-12
-ps=8.68e-06
-pd=8.68e-06}
+as=2.88e-12
+ad=2.28e-12
+ps=1.888e-05
+pd=1.428e-05}
 C {devices/lab_pin.sym} 1580 1470 0 0 {name=l_MIPN_D lab=gbp}
 C {devices/lab_pin.sym} 1540 1500 0 1 {name=l_MIPN_G lab=track}
 C {devices/lab_pin.sym} 1580 1530 0 0 {name=l_MIPN_S lab=vinp}
 C {devices/lab_pin.sym} 1580 1500 0 0 {name=l_MIPN_B lab=vssa}
-T {400 fF group tracks vin with about 80 ps} 1500 1560 0 0 0.2 0.2 {layer=8}
+T {400 fF group and bus settle to vin well inside phi1 at ss and -40 C} 1500 1560 0 0 0.2 0.2 {layer=8}
 C {sym/lvpmos.sym} 2080 1500 0 0 {name=MIPP
-w=8u
+w=24u
 l=0.13u
-ng=1
+ng=12
 m=1
-as=2.72e-12
-ad=2.72e-12
-ps=1.668e-05
-pd=1.668e-05}
+as=5.16e-12
+ad=4.56e-12
+ps=3.316e-05
+pd=2.856e-05}
 C {devices/lab_pin.sym} 2100 1530 0 0 {name=l_MIPP_D lab=gbp}
 C {devices/lab_pin.sym} 2060 1500 0 1 {name=l_MIPP_G lab=trackb}
 C {devices/lab_pin.sym} 2100 1470 0 0 {name=l_MIPP_S lab=vinp}
 C {devices/lab_pin.sym} 2100 1500 0 0 {name=l_MIPP_B lab=vdda}
-T {upper half of the input range} 2020 1560 0 0 0.2 0.2 {layer=8}
+T {carries mid-rail where the nmos is nearly off} 2020 1560 0 0 0.2 0.2 {layer=8}
 C {sym/lvnmos.sym} 0 1800 0 0 {name=MINN
-w=4u
+w=12u
 l=0.13u
-ng=1
+ng=6
 m=1
-as=1.36e-12
-ad=1.36e-12
-ps=8.68e-06
-pd=8.68e-06}
+as=2.88e-12
+ad=2.28e-12
+ps=1.888e-05
+pd=1.428e-05}
 C {devices/lab_pin.sym} 20 1770 0 0 {name=l_MINN_D lab=gbn}
 C {devices/lab_pin.sym} -20 1800 0 1 {name=l_MINN_G lab=track}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l_MINN_S lab=vinn}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l_MINN_B lab=vssa}
 T {mirror of the p side} -60 1860 0 0 0.2 0.2 {layer=8}
 C {sym/lvpmos.sym} 520 1800 0 0 {name=MINP
-w=8u
+w=24u
 l=0.13u
-ng=1
+ng=12
 m=1
-as=2.72e-12
-ad=2.72e-12
-ps=1.668e-05
-pd=1.668e-05}
+as=5.16e-12
+ad=4.56e-12
+ps=3.316e-05
+pd=2.856e-05}
 C {devices/lab_pin.sym} 540 1830 0 0 {name=l_MINP_D lab=gbn}
 C {devices/lab_pin.sym} 500 1800 0 1 {name=l_MINP_G lab=trackb}
 C {devices/lab_pin.sym} 540 1770 0 0 {name=l_MINP_S lab=vinn}
@@ -583,56 +583,56 @@ C {devices/lab_pin.sym} 2100 2070 0 0 {name=l_MDNP_S lab=vrefp}
 C {devices/lab_pin.sym} 2100 2100 0 0 {name=l_MDNP_B lab=vdda}
 T {crossed connection} 2020 2160 0 0 0.2 0.2 {layer=8}
 C {sym/lvnmos.sym} 0 2400 0 0 {name=MZPN
-w=2u
+w=8u
 l=0.13u
-ng=1
+ng=4
 m=1
-as=6.8e-13
-ad=6.8e-13
-ps=4.68e-06
-pd=4.68e-06}
+as=2.12e-12
+ad=1.52e-12
+ps=1.412e-05
+pd=9.52e-06}
 C {devices/lab_pin.sym} 20 2370 0 0 {name=l_MZPN_D lab=gbp}
 C {devices/lab_pin.sym} -20 2400 0 1 {name=l_MZPN_G lab=mid}
 C {devices/lab_pin.sym} 20 2430 0 0 {name=l_MZPN_S lab=vcm}
 C {devices/lab_pin.sym} 20 2400 0 0 {name=l_MZPN_B lab=vssa}
-T {mid-rail, both devices conduct} -60 2460 0 0 0.2 0.2 {layer=8}
+T {mid-rail, the bus must reach vcm in well under 45 ns at ss and -40 C} -60 2460 0 0 0.2 0.2 {layer=8}
 C {sym/lvpmos.sym} 520 2400 0 0 {name=MZPP
-w=4u
+w=16u
 l=0.13u
-ng=1
+ng=8
 m=1
-as=1.36e-12
-ad=1.36e-12
-ps=8.68e-06
-pd=8.68e-06}
+as=3.64e-12
+ad=3.04e-12
+ps=2.364e-05
+pd=1.904e-05}
 C {devices/lab_pin.sym} 540 2430 0 0 {name=l_MZPP_D lab=gbp}
 C {devices/lab_pin.sym} 500 2400 0 1 {name=l_MZPP_G lab=midb}
 C {devices/lab_pin.sym} 540 2370 0 0 {name=l_MZPP_S lab=vcm}
 C {devices/lab_pin.sym} 540 2400 0 0 {name=l_MZPP_B lab=vdda}
-T {mid-rail, both devices conduct} 460 2460 0 0 0.2 0.2 {layer=8}
+T {carries vcm where the nmos is nearly off} 460 2460 0 0 0.2 0.2 {layer=8}
 C {sym/lvnmos.sym} 1040 2400 0 0 {name=MZNN
-w=2u
+w=8u
 l=0.13u
-ng=1
+ng=4
 m=1
-as=6.8e-13
-ad=6.8e-13
-ps=4.68e-06
-pd=4.68e-06}
+as=2.12e-12
+ad=1.52e-12
+ps=1.412e-05
+pd=9.52e-06}
 C {devices/lab_pin.sym} 1060 2370 0 0 {name=l_MZNN_D lab=gbn}
 C {devices/lab_pin.sym} 1020 2400 0 1 {name=l_MZNN_G lab=mid}
 C {devices/lab_pin.sym} 1060 2430 0 0 {name=l_MZNN_S lab=vcm}
 C {devices/lab_pin.sym} 1060 2400 0 0 {name=l_MZNN_B lab=vssa}
 T {mirror of the p side} 980 2460 0 0 0.2 0.2 {layer=8}
 C {sym/lvpmos.sym} 1560 2400 0 0 {name=MZNP
-w=4u
+w=16u
 l=0.13u
-ng=1
+ng=8
 m=1
-as=1.36e-12
-ad=1.36e-12
-ps=8.68e-06
-pd=8.68e-06}
+as=3.64e-12
+ad=3.04e-12
+ps=2.364e-05
+pd=1.904e-05}
 C {devices/lab_pin.sym} 1580 2430 0 0 {name=l_MZNP_D lab=gbn}
 C {devices/lab_pin.sym} 1540 2400 0 1 {name=l_MZNP_G lab=midb}
 C {devices/lab_pin.sym} 1580 2370 0 0 {name=l_MZNP_S lab=vcm}
@@ -640,15 +640,15 @@ C {devices/lab_pin.sym} 1580 2400 0 0 {name=l_MZNP_B lab=vdda}
 T {mirror of the p side} 1500 2460 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cpara.sym} 2080 2400 0 0 {name=WGP
 model=cparasitic
-C=10f
+C=20f
 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 2370 0 0 {name=l_WGP_c0 lab=gbp}
 C {devices/lab_pin.sym} 2080 2430 0 0 {name=l_WGP_c1 lab=vssa}
-T {bus along four units of the array} 2020 2460 0 0 0.2 0.2 {layer=8}
+T {bus along the whole array} 2020 2460 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cpara.sym} 0 2700 0 0 {name=WGN
 model=cparasitic
-C=10f
+C=20f
 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2670 0 0 {name=l_WGN_c0 lab=gbn}
 C {devices/lab_pin.sym} 0 2730 0 0 {name=l_WGN_c1 lab=vssa}
-T {bus along four units of the array} -60 2760 0 0 0.2 0.2 {layer=8}
+T {bus along the whole array} -60 2760 0 0 0.2 0.2 {layer=8}

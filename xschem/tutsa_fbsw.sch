@@ -49,76 +49,6 @@ C {devices/lab_pin.sym} 540 -30 0 0 {name=l_MCP_S lab=vdda}
 C {devices/lab_pin.sym} 540 0 0 0 {name=l_MCP_B lab=vdda}
 T {cal changes once a conversion} 460 60 0 0 0.2 0.2 {layer=8}
 C {sym/lvnmos.sym} 1040 0 0 0 {name=MTNA
-w=1u
-l=0.13u
-ng=1
-m=1
-as=3.4e-13
-ad=3.4e-13
-ps=2.68e-06
-pd=2.68e-06}
-C {devices/lab_pin.sym} 1060 -30 0 0 {name=l_MTNA_D lab=track}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l_MTNA_G lab=phi1b}
-C {devices/lab_pin.sym} 1060 30 0 0 {name=l_MTNA_S lab=vssa}
-C {devices/lab_pin.sym} 1060 0 0 0 {name=l_MTNA_B lab=vssa}
-T {drives four switch gates} 980 60 0 0 0.2 0.2 {layer=8}
-C {sym/lvnmos.sym} 1560 0 0 0 {name=MTNB
-w=1u
-l=0.13u
-ng=1
-m=1
-as=3.4e-13
-ad=3.4e-13
-ps=2.68e-06
-pd=2.68e-06}
-C {devices/lab_pin.sym} 1580 -30 0 0 {name=l_MTNB_D lab=track}
-C {devices/lab_pin.sym} 1540 0 0 1 {name=l_MTNB_G lab=cal}
-C {devices/lab_pin.sym} 1580 30 0 0 {name=l_MTNB_S lab=vssa}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l_MTNB_B lab=vssa}
-T {drives four switch gates} 1500 60 0 0 0.2 0.2 {layer=8}
-C {sym/lvpmos.sym} 2080 0 0 0 {name=MTPA
-w=4u
-l=0.13u
-ng=1
-m=1
-as=1.36e-12
-ad=1.36e-12
-ps=8.68e-06
-pd=8.68e-06}
-C {devices/lab_pin.sym} 2100 30 0 0 {name=l_MTPA_D lab=tx}
-C {devices/lab_pin.sym} 2060 0 0 1 {name=l_MTPA_G lab=phi1b}
-C {devices/lab_pin.sym} 2100 -30 0 0 {name=l_MTPA_S lab=vdda}
-C {devices/lab_pin.sym} 2100 0 0 0 {name=l_MTPA_B lab=vdda}
-T {series pmos of the nor, doubled} 2020 60 0 0 0.2 0.2 {layer=8}
-C {sym/lvpmos.sym} 0 300 0 0 {name=MTPB
-w=4u
-l=0.13u
-ng=1
-m=1
-as=1.36e-12
-ad=1.36e-12
-ps=8.68e-06
-pd=8.68e-06}
-C {devices/lab_pin.sym} 20 330 0 0 {name=l_MTPB_D lab=track}
-C {devices/lab_pin.sym} -20 300 0 1 {name=l_MTPB_G lab=cal}
-C {devices/lab_pin.sym} 20 270 0 0 {name=l_MTPB_S lab=tx}
-C {devices/lab_pin.sym} 20 300 0 0 {name=l_MTPB_B lab=vdda}
-T {series pmos of the nor, doubled} -60 360 0 0 0.2 0.2 {layer=8}
-C {sym/lvnmos.sym} 520 300 0 0 {name=MTIN
-w=1u
-l=0.13u
-ng=1
-m=1
-as=3.4e-13
-ad=3.4e-13
-ps=2.68e-06
-pd=2.68e-06}
-C {devices/lab_pin.sym} 540 270 0 0 {name=l_MTIN_D lab=trackb}
-C {devices/lab_pin.sym} 500 300 0 1 {name=l_MTIN_G lab=track}
-C {devices/lab_pin.sym} 540 330 0 0 {name=l_MTIN_S lab=vssa}
-C {devices/lab_pin.sym} 540 300 0 0 {name=l_MTIN_B lab=vssa}
-T {complement for the pmos switches} 460 360 0 0 0.2 0.2 {layer=8}
-C {sym/lvpmos.sym} 1040 300 0 0 {name=MTIP
 w=2u
 l=0.13u
 ng=1
@@ -127,11 +57,81 @@ as=6.8e-13
 ad=6.8e-13
 ps=4.68e-06
 pd=4.68e-06}
+C {devices/lab_pin.sym} 1060 -30 0 0 {name=l_MTNA_D lab=track}
+C {devices/lab_pin.sym} 1020 0 0 1 {name=l_MTNA_G lab=phi1b}
+C {devices/lab_pin.sym} 1060 30 0 0 {name=l_MTNA_S lab=vssa}
+C {devices/lab_pin.sym} 1060 0 0 0 {name=l_MTNA_B lab=vssa}
+T {drives the wide input switch gates} 980 60 0 0 0.2 0.2 {layer=8}
+C {sym/lvnmos.sym} 1560 0 0 0 {name=MTNB
+w=2u
+l=0.13u
+ng=1
+m=1
+as=6.8e-13
+ad=6.8e-13
+ps=4.68e-06
+pd=4.68e-06}
+C {devices/lab_pin.sym} 1580 -30 0 0 {name=l_MTNB_D lab=track}
+C {devices/lab_pin.sym} 1540 0 0 1 {name=l_MTNB_G lab=cal}
+C {devices/lab_pin.sym} 1580 30 0 0 {name=l_MTNB_S lab=vssa}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l_MTNB_B lab=vssa}
+T {drives the wide input switch gates} 1500 60 0 0 0.2 0.2 {layer=8}
+C {sym/lvpmos.sym} 2080 0 0 0 {name=MTPA
+w=8u
+l=0.13u
+ng=1
+m=1
+as=2.72e-12
+ad=2.72e-12
+ps=1.668e-05
+pd=1.668e-05}
+C {devices/lab_pin.sym} 2100 30 0 0 {name=l_MTPA_D lab=tx}
+C {devices/lab_pin.sym} 2060 0 0 1 {name=l_MTPA_G lab=phi1b}
+C {devices/lab_pin.sym} 2100 -30 0 0 {name=l_MTPA_S lab=vdda}
+C {devices/lab_pin.sym} 2100 0 0 0 {name=l_MTPA_B lab=vdda}
+T {series pmos of the nor, doubled} 2020 60 0 0 0.2 0.2 {layer=8}
+C {sym/lvpmos.sym} 0 300 0 0 {name=MTPB
+w=8u
+l=0.13u
+ng=1
+m=1
+as=2.72e-12
+ad=2.72e-12
+ps=1.668e-05
+pd=1.668e-05}
+C {devices/lab_pin.sym} 20 330 0 0 {name=l_MTPB_D lab=track}
+C {devices/lab_pin.sym} -20 300 0 1 {name=l_MTPB_G lab=cal}
+C {devices/lab_pin.sym} 20 270 0 0 {name=l_MTPB_S lab=tx}
+C {devices/lab_pin.sym} 20 300 0 0 {name=l_MTPB_B lab=vdda}
+T {series pmos of the nor, doubled} -60 360 0 0 0.2 0.2 {layer=8}
+C {sym/lvnmos.sym} 520 300 0 0 {name=MTIN
+w=3u
+l=0.13u
+ng=1
+m=1
+as=1.02e-12
+ad=1.02e-12
+ps=6.68e-06
+pd=6.68e-06}
+C {devices/lab_pin.sym} 540 270 0 0 {name=l_MTIN_D lab=trackb}
+C {devices/lab_pin.sym} 500 300 0 1 {name=l_MTIN_G lab=track}
+C {devices/lab_pin.sym} 540 330 0 0 {name=l_MTIN_S lab=vssa}
+C {devices/lab_pin.sym} 540 300 0 0 {name=l_MTIN_B lab=vssa}
+T {complement for the wide pmos switches} 460 360 0 0 0.2 0.2 {layer=8}
+C {sym/lvpmos.sym} 1040 300 0 0 {name=MTIP
+w=6u
+l=0.13u
+ng=1
+m=1
+as=2.04e-12
+ad=2.04e-12
+ps=1.268e-05
+pd=1.268e-05}
 C {devices/lab_pin.sym} 1060 330 0 0 {name=l_MTIP_D lab=trackb}
 C {devices/lab_pin.sym} 1020 300 0 1 {name=l_MTIP_G lab=track}
 C {devices/lab_pin.sym} 1060 270 0 0 {name=l_MTIP_S lab=vdda}
 C {devices/lab_pin.sym} 1060 300 0 0 {name=l_MTIP_B lab=vdda}
-T {complement for the pmos switches} 980 360 0 0 0.2 0.2 {layer=8}
+T {complement for the wide pmos switches} 980 360 0 0 0.2 0.2 {layer=8}
 C {sym/lvnmos.sym} 1560 300 0 0 {name=MRNA
 w=0.5u
 l=0.13u
@@ -217,56 +217,56 @@ C {devices/lab_pin.sym} 1580 570 0 0 {name=l_MRIP_S lab=vdda}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l_MRIP_B lab=vdda}
 T {complement for the pmos switches} 1500 660 0 0 0.2 0.2 {layer=8}
 C {sym/lvnmos.sym} 2080 600 0 0 {name=MIPN
-w=4u
+w=12u
 l=0.13u
-ng=1
+ng=6
 m=1
-as=1.36e-12
-ad=1.36e-12
-ps=8.68e-06
-pd=8.68e-06}
+as=2.88e-12
+ad=2.28e-12
+ps=1.888e-05
+pd=1.428e-05}
 C {devices/lab_pin.sym} 2100 570 0 0 {name=l_MIPN_D lab=gb0p}
 C {devices/lab_pin.sym} 2060 600 0 1 {name=l_MIPN_G lab=track}
 C {devices/lab_pin.sym} 2100 630 0 0 {name=l_MIPN_S lab=vinp}
 C {devices/lab_pin.sym} 2100 600 0 0 {name=l_MIPN_B lab=vssa}
-T {400 fF group tracks vin with about 80 ps} 2020 660 0 0 0.2 0.2 {layer=8}
+T {400 fF group and bus settle to vin well inside phi1 at ss and -40 C} 2020 660 0 0 0.2 0.2 {layer=8}
 C {sym/lvpmos.sym} 0 900 0 0 {name=MIPP
-w=8u
+w=24u
 l=0.13u
-ng=1
+ng=12
 m=1
-as=2.72e-12
-ad=2.72e-12
-ps=1.668e-05
-pd=1.668e-05}
+as=5.16e-12
+ad=4.56e-12
+ps=3.316e-05
+pd=2.856e-05}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l_MIPP_D lab=gb0p}
 C {devices/lab_pin.sym} -20 900 0 1 {name=l_MIPP_G lab=trackb}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l_MIPP_S lab=vinp}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l_MIPP_B lab=vdda}
-T {upper half of the input range} -60 960 0 0 0.2 0.2 {layer=8}
+T {carries mid-rail where the nmos is nearly off} -60 960 0 0 0.2 0.2 {layer=8}
 C {sym/lvnmos.sym} 520 900 0 0 {name=MINN
-w=4u
+w=12u
 l=0.13u
-ng=1
+ng=6
 m=1
-as=1.36e-12
-ad=1.36e-12
-ps=8.68e-06
-pd=8.68e-06}
+as=2.88e-12
+ad=2.28e-12
+ps=1.888e-05
+pd=1.428e-05}
 C {devices/lab_pin.sym} 540 870 0 0 {name=l_MINN_D lab=gb0n}
 C {devices/lab_pin.sym} 500 900 0 1 {name=l_MINN_G lab=track}
 C {devices/lab_pin.sym} 540 930 0 0 {name=l_MINN_S lab=vinn}
 C {devices/lab_pin.sym} 540 900 0 0 {name=l_MINN_B lab=vssa}
 T {mirror of the p side} 460 960 0 0 0.2 0.2 {layer=8}
 C {sym/lvpmos.sym} 1040 900 0 0 {name=MINP
-w=8u
+w=24u
 l=0.13u
-ng=1
+ng=12
 m=1
-as=2.72e-12
-ad=2.72e-12
-ps=1.668e-05
-pd=1.668e-05}
+as=5.16e-12
+ad=4.56e-12
+ps=3.316e-05
+pd=2.856e-05}
 C {devices/lab_pin.sym} 1060 930 0 0 {name=l_MINP_D lab=gb0n}
 C {devices/lab_pin.sym} 1020 900 0 1 {name=l_MINP_G lab=trackb}
 C {devices/lab_pin.sym} 1060 870 0 0 {name=l_MINP_S lab=vinn}
@@ -329,56 +329,56 @@ C {devices/lab_pin.sym} 540 1170 0 0 {name=l_MRNP_S lab=vrefn}
 C {devices/lab_pin.sym} 540 1200 0 0 {name=l_MRNP_B lab=vdda}
 T {weak at 0.35 V, kept for symmetry of injection} 460 1260 0 0 0.2 0.2 {layer=8}
 C {sym/lvnmos.sym} 1040 1200 0 0 {name=MOPN
-w=4u
+w=16u
 l=0.13u
-ng=1
+ng=8
 m=1
-as=1.36e-12
-ad=1.36e-12
-ps=8.68e-06
-pd=8.68e-06}
+as=3.64e-12
+ad=3.04e-12
+ps=2.364e-05
+pd=1.904e-05}
 C {devices/lab_pin.sym} 1060 1170 0 0 {name=l_MOPN_D lab=gb0p}
 C {devices/lab_pin.sym} 1020 1200 0 1 {name=l_MOPN_G lab=phi2}
 C {devices/lab_pin.sym} 1060 1230 0 0 {name=l_MOPN_S lab=voutp}
 C {devices/lab_pin.sym} 1060 1200 0 0 {name=l_MOPN_B lab=vssa}
-T {inside the loop, pole far above the crossover} 980 1260 0 0 0.2 0.2 {layer=8}
+T {inside the loop, takes the lower half of the swing} 980 1260 0 0 0.2 0.2 {layer=8}
 C {sym/lvpmos.sym} 1560 1200 0 0 {name=MOPP
-w=8u
+w=32u
 l=0.13u
-ng=1
+ng=16
 m=1
-as=2.72e-12
-ad=2.72e-12
-ps=1.668e-05
-pd=1.668e-05}
+as=6.68e-12
+ad=6.08e-12
+ps=4.268e-05
+pd=3.808e-05}
 C {devices/lab_pin.sym} 1580 1230 0 0 {name=l_MOPP_D lab=gb0p}
 C {devices/lab_pin.sym} 1540 1200 0 1 {name=l_MOPP_G lab=phi2b}
 C {devices/lab_pin.sym} 1580 1170 0 0 {name=l_MOPP_S lab=voutp}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l_MOPP_B lab=vdda}
-T {inside the loop, pole far above the crossover} 1500 1260 0 0 0.2 0.2 {layer=8}
+T {about 2.5 kohm at mid-rail, ss and -40 C; wider made the residue worse} 1500 1260 0 0 0.2 0.2 {layer=8}
 C {sym/lvnmos.sym} 2080 1200 0 0 {name=MONN
-w=4u
+w=16u
 l=0.13u
-ng=1
+ng=8
 m=1
-as=1.36e-12
-ad=1.36e-12
-ps=8.68e-06
-pd=8.68e-06}
+as=3.64e-12
+ad=3.04e-12
+ps=2.364e-05
+pd=1.904e-05}
 C {devices/lab_pin.sym} 2100 1170 0 0 {name=l_MONN_D lab=gb0n}
 C {devices/lab_pin.sym} 2060 1200 0 1 {name=l_MONN_G lab=phi2}
 C {devices/lab_pin.sym} 2100 1230 0 0 {name=l_MONN_S lab=voutn}
 C {devices/lab_pin.sym} 2100 1200 0 0 {name=l_MONN_B lab=vssa}
 T {mirror of the p side} 2020 1260 0 0 0.2 0.2 {layer=8}
 C {sym/lvpmos.sym} 0 1500 0 0 {name=MONP
-w=8u
+w=32u
 l=0.13u
-ng=1
+ng=16
 m=1
-as=2.72e-12
-ad=2.72e-12
-ps=1.668e-05
-pd=1.668e-05}
+as=6.68e-12
+ad=6.08e-12
+ps=4.268e-05
+pd=3.808e-05}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l_MONP_D lab=gb0n}
 C {devices/lab_pin.sym} -20 1500 0 1 {name=l_MONP_G lab=phi2b}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l_MONP_S lab=voutn}
@@ -386,18 +386,18 @@ C {devices/lab_pin.sym} 20 1500 0 0 {name=l_MONP_B lab=vdda}
 T {mirror of the p side} -60 1560 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cpara.sym} 520 1500 0 0 {name=WGP
 model=cparasitic
-C=10f
+C=20f
 spiceprefix=X}
 C {devices/lab_pin.sym} 520 1470 0 0 {name=l_WGP_c0 lab=gb0p}
 C {devices/lab_pin.sym} 520 1530 0 0 {name=l_WGP_c1 lab=vssa}
-T {bus along four units of the array} 460 1560 0 0 0.2 0.2 {layer=8}
+T {bus along the whole array} 460 1560 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cpara.sym} 1040 1500 0 0 {name=WGN
 model=cparasitic
-C=10f
+C=20f
 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 1470 0 0 {name=l_WGN_c0 lab=gb0n}
 C {devices/lab_pin.sym} 1040 1530 0 0 {name=l_WGN_c1 lab=vssa}
-T {bus along four units of the array} 980 1560 0 0 0.2 0.2 {layer=8}
+T {bus along the whole array} 980 1560 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cpara.sym} 1560 1500 0 0 {name=WTR
 model=cparasitic
 C=2f

@@ -430,224 +430,224 @@ C {devices/lab_pin.sym} 2100 1470 0 0 {name=l_M3IP_S lab=vdda}
 C {devices/lab_pin.sym} 2100 1500 0 0 {name=l_M3IP_B lab=vdda}
 T {static inverter} 2020 1560 0 0 0.2 0.2 {layer=8}
 C {sym/lvnmos.sym} 0 1800 0 0 {name=MS0PN
-w=1u
+w=4u
 l=0.13u
-ng=1
+ng=2
 m=1
-as=3.4e-13
-ad=3.4e-13
-ps=2.68e-06
-pd=2.68e-06}
+as=1.36e-12
+ad=7.6e-13
+ps=9.36e-06
+pd=4.76e-06}
 C {devices/lab_pin.sym} 20 1770 0 0 {name=l_MS0PN_D lab=botp}
 C {devices/lab_pin.sym} -20 1800 0 1 {name=l_MS0PN_G lab=sel0}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l_MS0PN_S lab=gb0p}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l_MS0PN_B lab=vssa}
-T {100 fF through about 1 kohm, far above the loop bandwidth} -60 1860 0 0 0.2 0.2 {layer=8}
+T {100 fF pole stays above 300 MHz at ss and -40 C mid-rail} -60 1860 0 0 0.2 0.2 {layer=8}
 C {sym/lvpmos.sym} 520 1800 0 0 {name=MS0PP
-w=2u
+w=8u
 l=0.13u
-ng=1
+ng=4
 m=1
-as=6.8e-13
-ad=6.8e-13
-ps=4.68e-06
-pd=4.68e-06}
+as=2.12e-12
+ad=1.52e-12
+ps=1.412e-05
+pd=9.52e-06}
 C {devices/lab_pin.sym} 540 1830 0 0 {name=l_MS0PP_D lab=botp}
 C {devices/lab_pin.sym} 500 1800 0 1 {name=l_MS0PP_G lab=sel0b}
 C {devices/lab_pin.sym} 540 1770 0 0 {name=l_MS0PP_S lab=gb0p}
 C {devices/lab_pin.sym} 540 1800 0 0 {name=l_MS0PP_B lab=vdda}
-T {passes the upper half of the swing} 460 1860 0 0 0.2 0.2 {layer=8}
+T {about 10 kohm at mid-rail, ss and -40 C, where the nmos is nearly off} 460 1860 0 0 0.2 0.2 {layer=8}
 C {sym/lvnmos.sym} 1040 1800 0 0 {name=MS1PN
-w=1u
+w=4u
 l=0.13u
-ng=1
+ng=2
 m=1
-as=3.4e-13
-ad=3.4e-13
-ps=2.68e-06
-pd=2.68e-06}
+as=1.36e-12
+ad=7.6e-13
+ps=9.36e-06
+pd=4.76e-06}
 C {devices/lab_pin.sym} 1060 1770 0 0 {name=l_MS1PN_D lab=botp}
 C {devices/lab_pin.sym} 1020 1800 0 1 {name=l_MS1PN_G lab=sel1}
 C {devices/lab_pin.sym} 1060 1830 0 0 {name=l_MS1PN_S lab=gb1p}
 C {devices/lab_pin.sym} 1060 1800 0 0 {name=l_MS1PN_B lab=vssa}
 T {as group 0} 980 1860 0 0 0.2 0.2 {layer=8}
 C {sym/lvpmos.sym} 1560 1800 0 0 {name=MS1PP
-w=2u
+w=8u
 l=0.13u
-ng=1
+ng=4
 m=1
-as=6.8e-13
-ad=6.8e-13
-ps=4.68e-06
-pd=4.68e-06}
+as=2.12e-12
+ad=1.52e-12
+ps=1.412e-05
+pd=9.52e-06}
 C {devices/lab_pin.sym} 1580 1830 0 0 {name=l_MS1PP_D lab=botp}
 C {devices/lab_pin.sym} 1540 1800 0 1 {name=l_MS1PP_G lab=sel1b}
 C {devices/lab_pin.sym} 1580 1770 0 0 {name=l_MS1PP_S lab=gb1p}
 C {devices/lab_pin.sym} 1580 1800 0 0 {name=l_MS1PP_B lab=vdda}
 T {as group 0} 1500 1860 0 0 0.2 0.2 {layer=8}
 C {sym/lvnmos.sym} 2080 1800 0 0 {name=MS2PN
-w=1u
+w=4u
 l=0.13u
-ng=1
+ng=2
 m=1
-as=3.4e-13
-ad=3.4e-13
-ps=2.68e-06
-pd=2.68e-06}
+as=1.36e-12
+ad=7.6e-13
+ps=9.36e-06
+pd=4.76e-06}
 C {devices/lab_pin.sym} 2100 1770 0 0 {name=l_MS2PN_D lab=botp}
 C {devices/lab_pin.sym} 2060 1800 0 1 {name=l_MS2PN_G lab=sel2}
 C {devices/lab_pin.sym} 2100 1830 0 0 {name=l_MS2PN_S lab=gb2p}
 C {devices/lab_pin.sym} 2100 1800 0 0 {name=l_MS2PN_B lab=vssa}
 T {as group 0} 2020 1860 0 0 0.2 0.2 {layer=8}
 C {sym/lvpmos.sym} 0 2100 0 0 {name=MS2PP
-w=2u
+w=8u
 l=0.13u
-ng=1
+ng=4
 m=1
-as=6.8e-13
-ad=6.8e-13
-ps=4.68e-06
-pd=4.68e-06}
+as=2.12e-12
+ad=1.52e-12
+ps=1.412e-05
+pd=9.52e-06}
 C {devices/lab_pin.sym} 20 2130 0 0 {name=l_MS2PP_D lab=botp}
 C {devices/lab_pin.sym} -20 2100 0 1 {name=l_MS2PP_G lab=sel2b}
 C {devices/lab_pin.sym} 20 2070 0 0 {name=l_MS2PP_S lab=gb2p}
 C {devices/lab_pin.sym} 20 2100 0 0 {name=l_MS2PP_B lab=vdda}
 T {as group 0} -60 2160 0 0 0.2 0.2 {layer=8}
 C {sym/lvnmos.sym} 520 2100 0 0 {name=MS3PN
-w=1u
+w=4u
 l=0.13u
-ng=1
+ng=2
 m=1
-as=3.4e-13
-ad=3.4e-13
-ps=2.68e-06
-pd=2.68e-06}
+as=1.36e-12
+ad=7.6e-13
+ps=9.36e-06
+pd=4.76e-06}
 C {devices/lab_pin.sym} 540 2070 0 0 {name=l_MS3PN_D lab=botp}
 C {devices/lab_pin.sym} 500 2100 0 1 {name=l_MS3PN_G lab=sel3}
 C {devices/lab_pin.sym} 540 2130 0 0 {name=l_MS3PN_S lab=gb3p}
 C {devices/lab_pin.sym} 540 2100 0 0 {name=l_MS3PN_B lab=vssa}
 T {as group 0} 460 2160 0 0 0.2 0.2 {layer=8}
 C {sym/lvpmos.sym} 1040 2100 0 0 {name=MS3PP
-w=2u
+w=8u
 l=0.13u
-ng=1
+ng=4
 m=1
-as=6.8e-13
-ad=6.8e-13
-ps=4.68e-06
-pd=4.68e-06}
+as=2.12e-12
+ad=1.52e-12
+ps=1.412e-05
+pd=9.52e-06}
 C {devices/lab_pin.sym} 1060 2130 0 0 {name=l_MS3PP_D lab=botp}
 C {devices/lab_pin.sym} 1020 2100 0 1 {name=l_MS3PP_G lab=sel3b}
 C {devices/lab_pin.sym} 1060 2070 0 0 {name=l_MS3PP_S lab=gb3p}
 C {devices/lab_pin.sym} 1060 2100 0 0 {name=l_MS3PP_B lab=vdda}
 T {as group 0} 980 2160 0 0 0.2 0.2 {layer=8}
 C {sym/lvnmos.sym} 1560 2100 0 0 {name=MS0NN
-w=1u
+w=4u
 l=0.13u
-ng=1
+ng=2
 m=1
-as=3.4e-13
-ad=3.4e-13
-ps=2.68e-06
-pd=2.68e-06}
+as=1.36e-12
+ad=7.6e-13
+ps=9.36e-06
+pd=4.76e-06}
 C {devices/lab_pin.sym} 1580 2070 0 0 {name=l_MS0NN_D lab=botn}
 C {devices/lab_pin.sym} 1540 2100 0 1 {name=l_MS0NN_G lab=sel0}
 C {devices/lab_pin.sym} 1580 2130 0 0 {name=l_MS0NN_S lab=gb0n}
 C {devices/lab_pin.sym} 1580 2100 0 0 {name=l_MS0NN_B lab=vssa}
 T {mirror of the p side} 1500 2160 0 0 0.2 0.2 {layer=8}
 C {sym/lvpmos.sym} 2080 2100 0 0 {name=MS0NP
-w=2u
+w=8u
 l=0.13u
-ng=1
+ng=4
 m=1
-as=6.8e-13
-ad=6.8e-13
-ps=4.68e-06
-pd=4.68e-06}
+as=2.12e-12
+ad=1.52e-12
+ps=1.412e-05
+pd=9.52e-06}
 C {devices/lab_pin.sym} 2100 2130 0 0 {name=l_MS0NP_D lab=botn}
 C {devices/lab_pin.sym} 2060 2100 0 1 {name=l_MS0NP_G lab=sel0b}
 C {devices/lab_pin.sym} 2100 2070 0 0 {name=l_MS0NP_S lab=gb0n}
 C {devices/lab_pin.sym} 2100 2100 0 0 {name=l_MS0NP_B lab=vdda}
 T {mirror of the p side} 2020 2160 0 0 0.2 0.2 {layer=8}
 C {sym/lvnmos.sym} 0 2400 0 0 {name=MS1NN
-w=1u
+w=4u
 l=0.13u
-ng=1
+ng=2
 m=1
-as=3.4e-13
-ad=3.4e-13
-ps=2.68e-06
-pd=2.68e-06}
+as=1.36e-12
+ad=7.6e-13
+ps=9.36e-06
+pd=4.76e-06}
 C {devices/lab_pin.sym} 20 2370 0 0 {name=l_MS1NN_D lab=botn}
 C {devices/lab_pin.sym} -20 2400 0 1 {name=l_MS1NN_G lab=sel1}
 C {devices/lab_pin.sym} 20 2430 0 0 {name=l_MS1NN_S lab=gb1n}
 C {devices/lab_pin.sym} 20 2400 0 0 {name=l_MS1NN_B lab=vssa}
 T {mirror of the p side} -60 2460 0 0 0.2 0.2 {layer=8}
 C {sym/lvpmos.sym} 520 2400 0 0 {name=MS1NP
-w=2u
+w=8u
 l=0.13u
-ng=1
+ng=4
 m=1
-as=6.8e-13
-ad=6.8e-13
-ps=4.68e-06
-pd=4.68e-06}
+as=2.12e-12
+ad=1.52e-12
+ps=1.412e-05
+pd=9.52e-06}
 C {devices/lab_pin.sym} 540 2430 0 0 {name=l_MS1NP_D lab=botn}
 C {devices/lab_pin.sym} 500 2400 0 1 {name=l_MS1NP_G lab=sel1b}
 C {devices/lab_pin.sym} 540 2370 0 0 {name=l_MS1NP_S lab=gb1n}
 C {devices/lab_pin.sym} 540 2400 0 0 {name=l_MS1NP_B lab=vdda}
 T {mirror of the p side} 460 2460 0 0 0.2 0.2 {layer=8}
 C {sym/lvnmos.sym} 1040 2400 0 0 {name=MS2NN
-w=1u
+w=4u
 l=0.13u
-ng=1
+ng=2
 m=1
-as=3.4e-13
-ad=3.4e-13
-ps=2.68e-06
-pd=2.68e-06}
+as=1.36e-12
+ad=7.6e-13
+ps=9.36e-06
+pd=4.76e-06}
 C {devices/lab_pin.sym} 1060 2370 0 0 {name=l_MS2NN_D lab=botn}
 C {devices/lab_pin.sym} 1020 2400 0 1 {name=l_MS2NN_G lab=sel2}
 C {devices/lab_pin.sym} 1060 2430 0 0 {name=l_MS2NN_S lab=gb2n}
 C {devices/lab_pin.sym} 1060 2400 0 0 {name=l_MS2NN_B lab=vssa}
 T {mirror of the p side} 980 2460 0 0 0.2 0.2 {layer=8}
 C {sym/lvpmos.sym} 1560 2400 0 0 {name=MS2NP
-w=2u
+w=8u
 l=0.13u
-ng=1
+ng=4
 m=1
-as=6.8e-13
-ad=6.8e-13
-ps=4.68e-06
-pd=4.68e-06}
+as=2.12e-12
+ad=1.52e-12
+ps=1.412e-05
+pd=9.52e-06}
 C {devices/lab_pin.sym} 1580 2430 0 0 {name=l_MS2NP_D lab=botn}
 C {devices/lab_pin.sym} 1540 2400 0 1 {name=l_MS2NP_G lab=sel2b}
 C {devices/lab_pin.sym} 1580 2370 0 0 {name=l_MS2NP_S lab=gb2n}
 C {devices/lab_pin.sym} 1580 2400 0 0 {name=l_MS2NP_B lab=vdda}
 T {mirror of the p side} 1500 2460 0 0 0.2 0.2 {layer=8}
 C {sym/lvnmos.sym} 2080 2400 0 0 {name=MS3NN
-w=1u
+w=4u
 l=0.13u
-ng=1
+ng=2
 m=1
-as=3.4e-13
-ad=3.4e-13
-ps=2.68e-06
-pd=2.68e-06}
+as=1.36e-12
+ad=7.6e-13
+ps=9.36e-06
+pd=4.76e-06}
 C {devices/lab_pin.sym} 2100 2370 0 0 {name=l_MS3NN_D lab=botn}
 C {devices/lab_pin.sym} 2060 2400 0 1 {name=l_MS3NN_G lab=sel3}
 C {devices/lab_pin.sym} 2100 2430 0 0 {name=l_MS3NN_S lab=gb3n}
 C {devices/lab_pin.sym} 2100 2400 0 0 {name=l_MS3NN_B lab=vssa}
 T {mirror of the p side} 2020 2460 0 0 0.2 0.2 {layer=8}
 C {sym/lvpmos.sym} 0 2700 0 0 {name=MS3NP
-w=2u
+w=8u
 l=0.13u
-ng=1
+ng=4
 m=1
-as=6.8e-13
-ad=6.8e-13
-ps=4.68e-06
-pd=4.68e-06}
+as=2.12e-12
+ad=1.52e-12
+ps=1.412e-05
+pd=9.52e-06}
 C {devices/lab_pin.sym} 20 2730 0 0 {name=l_MS3NP_D lab=botn}
 C {devices/lab_pin.sym} -20 2700 0 1 {name=l_MS3NP_G lab=sel3b}
 C {devices/lab_pin.sym} 20 2670 0 0 {name=l_MS3NP_S lab=gb3n}

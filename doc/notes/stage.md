@@ -11,3 +11,35 @@
   plates were still 4 to 5 mV away from vcm when they were released, and that offset came from the
   previous amplify phase.
 - Fix: 8 um NMOS and 16 um PMOS. Their charge injection is signal-independent and common to both sides.
+
+### Switches too weak at ss and -40 C
+- Seen: with the reset fixed, the residue bench at ss_cold (`signoff sim signoff/tutsa.toml residue --corner
+  ss_cold`, schematic) gave 13 % of full scale at -40 C and 0.085 % at 85 C. The amplify phase still rang
+  44 ns after phi2 rose.
+- Cause: at 1.08 V and -40 C an sg13_lv NMOS with its gate at vdda hardly conducts at 0.6 V, so every
+  transmission gate near mid-rail runs on its PMOS alone. A gate of 8 um and 16 um measured 4.9 kohm at
+  0.6 V there, against 0.58 kohm at tt. The unit address switches (1 um and 2 um) put about 40 kohm in
+  series with each 100 fF feedback unit, a pole near the loop crossover, and the feedback switch of
+  tutsa_fbsw added more.
+- Fix: unit switches 4 um and 8 um, feedback switches 16 um and 32 um, input switches 12 um and 24 um, vcm
+  switches 8 um and 16 um, with wider drivers for their gates. The error at ss_cold and -40 C fell to 4.3 %.
+
+## Residue error at ss_cold and -40 C
+
+The row residue_error is still missed there. These are the three recorded attempts, each a run of
+`signoff sim signoff/tutsa.toml residue --corner ss_cold --samples 0` on the schematic.
+
+| Attempt | Change | -40 C | 85 C |
+|---|---|---|---|
+| 1 | switch widths above | 4.35 % | 0.085 % |
+| 2 | top-plate reset PMOS 16 um to 64 um (4.9 kohm to about 1.2 kohm at vcm), phi1eb driver 3 um to 8 um | 0.361 % | 0.234 % |
+| 3 | unit PMOS 8 um to 16 um, feedback PMOS 32 um to 64 um | 0.425 % | 0.240 % |
+
+- Attempt 2 removed the memory of the previous residue: the top plates now reach vcm within 0.1 mV before
+  phi1e falls.
+- Attempt 3 made -40 C worse, so it was taken back. The wider switches load the buses and the output.
+- What is left at -40 C is largest at +-0.16 V (about 4 mV at the output), where two DAC buses sit at vcm,
+  and the output has settled by 45 ns. We have not found its cause yet. At 85 C the error grows with the
+  input and reaches 2.4 mV at full scale.
+- The loop bench does not carry the switch resistances of the feedback path, so its 78 degrees at
+  ss_cold overstates the margin of the stage, whose residue still moved by 2 mV between 35 and 40 ns.
