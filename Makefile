@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlists test signoff unit-tests python-packages clean
+.PHONY: all schematics netlists test signoff unit-tests python-packages plots clean
 all: netlists benches/reset_grouping.inc cosim
 
 # SCHEMATICS
@@ -46,6 +46,13 @@ unit-tests: python-packages
 signoff: all
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# PLOTS
+# Drawn from the residue bench of the last signoff run; the PNG is committed with this rule as its generator.
+plots:
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) tools/plot_residue.py $(BUILD)/signoff/tutsa/spec/residue/tt doc/residue_tt.png 1.2 \
+	  "tt, 27 C, 1.2 V, schematic, residue bench of signoff run signoff/tutsa.toml"
 
 clean:
 	rm -rf $(BUILD)

@@ -124,9 +124,13 @@ def residue_figures(zero, levels, over_range, after_over_range):
     }
 
 
+INPUT_LEAD = 1e-9  # the input is read this long before the sampling edge
+
+
 def conversions(columns, vdd, judge_delay):
     """One Conversion for each sampling instant (phi1e fall) whose judging instant, judge_delay after the
-    next phi2 rise, lies inside the run."""
+    next phi2 rise, lies inside the run. The input is the one applied, read 1 ns before the sampling edge,
+    because the edge itself kicks the input pins after the top plates have opened."""
     time = columns["time"]
     half = vdd / 2
     samples = crossings(time, columns["phi1e"], half, rising=False)
@@ -138,7 +142,7 @@ def conversions(columns, vdd, judge_delay):
             continue
         judge = after[0] + judge_delay
         code = sum((sample(time, columns[f"c{bit}"], judge) > half) << bit for bit in range(3))
-        found.append(Conversion(vin=sample(time, columns["ind"], instant), vout=sample(time, columns["outd"], judge),
+        found.append(Conversion(vin=sample(time, columns["ind"], instant - INPUT_LEAD), vout=sample(time, columns["outd"], judge),
                                 code=code, vref=sample(time, columns["refd"], judge),
                                 vref_ladder=sample(time, columns["ladd"], instant), at=judge))
     return found

@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan of the stage was reviewed against its specification before any circuit was drawn. Each finding
-below is a failing case that was worked out by hand or by a short estimate, with the fix that went into the
-plan and the test or run that now covers it. A second set of cases (C1, C2) came from a later reading of the
-plan. "Pending" means that the covering part is not built yet and stands in signoff/pending.
+The architecture of the stage (TUTSA architecture) was read against the specification before any circuit
+was drawn. Each finding below is a failing case that was worked out by hand or by a short estimate, with the
+fix that went into the architecture and the test or run that now covers it. A second set of cases (C1, C2)
+came from a later reading of the architecture and was not simulated. "Pending" means that the covering
+part is not built yet and stands in the list of open items.
 
 Findings
 --------
@@ -30,7 +31,8 @@ Findings
      - blocker
      - Phase margin target of 70 degrees at every corner, unity-gain frequency sized at ss with wcs
        parasitics, two-pole settling in the model.
-     - loop bench (pm_deg at every corner and both temperature ends), residue bench; model pending
+     - loop bench (pm_deg at every corner and both temperature ends, on a copy of the amplify network without
+       the switch resistances), residue bench; model pending
    * - R3
      - One conversion a group cannot resolve a 0.21 mV group error under 0.3 mV rms of noise, so the search
        keeps lucky noise draws.
@@ -70,7 +72,7 @@ Findings
      - The simulation rate was assumed, not measured, and could put one wake run past the CI limit.
      - major
      - A one-cycle whole-stage transient measures the rate before bench lengths are fixed.
-     - rate run recorded in doc/simulation_rate.md
+     - the rate bench, recorded in the Simulation rate note
    * - R10
      - phi1e could not fall before the clk edge that ends phi1, so the bus switches would open first.
      - minor
@@ -82,11 +84,12 @@ Findings
      - major
      - The controller has a start input, a trial limit and a done output. When done, before start and in
        power-down it holds cal = 0 and addr at the best grouping.
-     - cosim bench (finished search unchanged through pd); controller testbench pending
+     - cosim bench (done after the trial limit, final grouping); the case of a finished search across a pd
+       pulse is pending for the controller testbench
    * - C2
      - The quantizer's code arrives about 2.5 ns before the rising clk edge that would capture it, and
        later at the slow corner.
      - major
      - The controller captures q on the following falling clk edge and decides in an idle cycle between
        trials.
-     - cosim bench; the flow's q input delay is pending
+     - cosim bench, which samples q 45 ns after the measured phi2 rise; the flow's q input delay is pending

@@ -135,22 +135,24 @@ def test_waveform_file_checks(tmp_path):
 # CONVERSIONS FROM WAVEFORMS
 
 def test_conversions_sample_at_the_right_edges():
-    time = [0.0, 1.0, 1.1, 1.2, 1.3, 2.0]
+    # times in units of 10 ns: phi1e falls at 1.05, phi2 rises at 1.15
+    scale = 1e-8
+    time = [value * scale for value in (0.0, 1.0, 1.1, 1.2, 1.3, 2.0)]
     columns = {
         "time": time,
-        "phi1e": [1.0, 1.0, 0.0, 0.0, 0.0, 0.0],  # falls at 1.05
-        "phi2": [0.0, 0.0, 0.0, 1.0, 1.0, 1.0],  # rises at 1.15
-        "ind": [0.1, 0.1, 0.3, 0.3, 0.3, 0.3],  # 0.2 at the sampling instant
+        "phi1e": [1.0, 1.0, 0.0, 0.0, 0.0, 0.0],
+        "phi2": [0.0, 0.0, 0.0, 1.0, 1.0, 1.0],
+        "ind": [0.2, 0.2, 0.1, 0.1, 0.1, 0.1],  # 0.2 applied, kicked down at the edge
         "outd": [0.0, 0.0, 0.0, 0.0, 0.0, 1.75],  # 0.5 at 1.15 + 0.35 = 1.5
         "refd": [0.5] * 6, "ladd": [0.5] * 6,
         "c0": [0, 0, 0, 1, 1, 1], "c1": [0] * 6, "c2": [1] * 6,
     }
-    found = conversions(columns, 1.0, 0.35)
+    found = conversions(columns, 1.0, 0.35 * scale)
     assert len(found) == 1
     assert found[0].vin == pytest.approx(0.2)
     assert found[0].vout == pytest.approx(0.5)
     assert found[0].code == 5
-    assert found[0].at == pytest.approx(1.5)
+    assert found[0].at == pytest.approx(1.5 * scale)
 
 
 # WAKE-UP

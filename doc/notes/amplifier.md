@@ -88,7 +88,7 @@ Checks from scratch decks in build/work/amp (not benches):
 ## Open points
 
 - The common-mode return ratio at vcmfb also contains a positive path (output common mode through the feedback capacitors to the input pair and the tail's output conductance). It shows as a flat, in-phase loop gain below 1 MHz and costs about 2 degrees near crossover.
-- OTA power is 1.31 mW at tt, above the plan's 1.10 mW and inside its 0.6 mW allowance.
+- OTA power is 1.31 mW at tt, above the 1.10 mW of the power budget in TUTSA architecture (Budgets) and inside its 0.6 mW allowance.
 - The output common mode sits up to 16 mV from vcm, because the fixed and controlled sink currents do not track exactly over temperature.
 - Not run: mismatch (offset stored in reset), .noise, the gain at swing as a separate DC sweep, startup at the far temperature of each corner, and the stage-level wake bench.
 

@@ -22,7 +22,7 @@ decision, kept and refresh are for the benches only. addr, cal, done, decision, 
 
 ## Settings
 
-The registers of the plan are parameters in this cut, fixed at elaboration.
+The registers named in TUTSA architecture (Modes) are parameters in this cut, fixed at elaboration.
 
 | Parameter | Default | Cosim wrapper | Meaning |
 |---|---|---|---|

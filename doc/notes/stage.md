@@ -26,8 +26,9 @@
 
 ## Residue error at ss_cold and -40 C
 
-The row residue_error is still missed there. These are the three recorded attempts, each a run of
-`signoff sim signoff/tutsa.toml residue --corner ss_cold --samples 0` on the schematic.
+These are the three recorded attempts on the circuit, each a run of
+`signoff sim signoff/tutsa.toml residue --corner ss_cold --samples 0` on the schematic, with the input still
+read at the sampling edge (see the next note).
 
 | Attempt | Change | -40 C | 85 C |
 |---|---|---|---|
@@ -38,8 +39,20 @@ The row residue_error is still missed there. These are the three recorded attemp
 - Attempt 2 removed the memory of the previous residue: the top plates now reach vcm within 0.1 mV before
   phi1e falls.
 - Attempt 3 made -40 C worse, so it was taken back. The wider switches load the buses and the output.
-- What is left at -40 C is largest at +-0.16 V (about 4 mV at the output), where two DAC buses sit at vcm,
-  and the output has settled by 45 ns. We have not found its cause yet. At 85 C the error grows with the
-  input and reaches 2.4 mV at full scale.
+- What was left at -40 C was largest at +-0.16 V (about 4 mV at the output), where two DAC buses sit at vcm,
+  and the output had settled by 45 ns. Most of it, and the error that grew with the input at 85 C, came
+  from the measurement, as the next note shows.
 - The loop bench does not carry the switch resistances of the feedback path, so its 78 degrees at
   ss_cold overstates the margin of the stage, whose residue still moved by 2 mV between 35 and 40 ns.
+
+### The residue bench read the input inside the sampling edge's kick
+- Seen: the first whole sign-off run gave 0.135 % at tt and 0.473 % at ff_hot and -40 C, with errors that
+  grew with the input. The residue matched 4 x (applied input) within 0.1 mV while the input read by the
+  bench was 0.1 % low.
+- Cause: the bench read vin at the 50 % crossing of phi1e. The top-plate switches have opened by then, and
+  the edge itself pulls the input pins through the 50 ohm sources, so the bench read a dip that the
+  stage never sampled.
+- Fix: the bench reads the input 1 ns before the sampling edge, which is the level applied. Its unit test
+  now has a kick after the edge. Recomputed from the waveforms of the same run, the worst errors became
+  0.046 % at tt, 0.273 % at ss_cold and -40 C, 0.080 % at ss_cold and 85 C, 0.039 % at ff_hot and -40 C
+  and 0.079 % at ff_hot and 85 C.
