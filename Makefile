@@ -1,4 +1,3 @@
-# TUTSA build: schematics, netlists, logic, model and tests
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-# Reads the cosim bench's waveforms and checks every decision of the controller against the codes it received.
 import os
 import sys
 from pathlib import Path

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-# The residue bench: the whole stage converting the eight levels, 0 V and one level over range.
 import os
 import re
 import subprocess

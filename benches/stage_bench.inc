@@ -1,4 +1,3 @@
-* TUTSA stage on its bench: supplies, references, clock, loads
 
 * SUPPLIES
 * Every bench starts from zero (uic) with the supplies and references ramping up in 10 ns, because the

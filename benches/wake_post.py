@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-# Reads the wake bench's waveforms and prints the wake-up time.
 import os
 import sys
 from pathlib import Path

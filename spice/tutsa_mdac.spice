@@ -1,4 +1,3 @@
-* TUTSA flip-around MDAC
 .subckt tutsa_mdac vinp vinn vrefp vrefn vcm voutp voutn phi1 phi1b phi1e phi1eb phi2 phi2b cal pd
 + sp1 sn1 sz1 sp2 sn2 sz2 sp3 sn3 sz3
 + addr0 addr1 addr2 addr3 addr4 addr5 addr6 addr7 addr8 addr9 addr10 addr11 addr12 addr13 addr14 addr15 addr16 addr17 addr18 addr19 addr20 addr21 addr22 addr23 addr24 addr25 addr26 addr27 addr28 addr29 addr30 addr31

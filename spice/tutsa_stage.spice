@@ -1,4 +1,3 @@
-* TUTSA stage
 .subckt tutsa_stage vinp vinn vrefp vrefn vrefp_lad vrefn_lad vcm clk pd cal
 + addr0 addr1 addr2 addr3 addr4 addr5 addr6 addr7 addr8 addr9 addr10 addr11 addr12 addr13 addr14 addr15 addr16 addr17 addr18 addr19 addr20 addr21 addr22 addr23 addr24 addr25 addr26 addr27 addr28 addr29 addr30 addr31
 + voutp voutn code0 code1 code2 vdda vssa

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-# Draws an xschem schematic and symbol from a leaf cell's device list (xschem/src/CELL.cell).
 import math
 import re
 import sys

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-# Writes the reset grouping's address ties for the decks (benches/reset_grouping.inc).
 import sys
 from pathlib import Path
 

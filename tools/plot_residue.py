@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-# Plots the residue bench's waveform and transfer from one run folder (written by make plots).
 import sys
 from pathlib import Path
 
