@@ -4,6 +4,7 @@ from dataclasses import dataclass
 FULL_SCALE = 1.0  # V differential, peak to peak
 RESIDUE_LIMIT = 0.52  # V, a residue beyond this leaves the next stage's range
 CLEAN_ERROR = 0.003  # V, 0.3 % of full scale
+ZERO_INPUT = 0.005  # V, an input this small is the 0 V level
 
 
 class MeasureError(Exception):
@@ -152,11 +153,14 @@ def conversions(columns, vdd, judge_delay):
 
 def wake_time(found, release, limit=CLEAN_ERROR):
     """Time from release to the first judged residue after which every residue stays within limit
-    of the ideal. The last conversion's error is taken as the settled offset."""
+    of the ideal, less the stage offset. The offset is the error of the last conversion of 0 V."""
     after = [item for item in found if item.at > release]
     if len(after) < 3:
         raise MeasureError(f"only {len(after)} conversions after the release")
-    offset = residue_error(after[-1])
+    zeros = [item for item in after if abs(item.vin) < ZERO_INPUT]
+    if not zeros:
+        raise MeasureError("no conversion of 0 V after the release, so the offset is unknown")
+    offset = residue_error(zeros[-1])
     good_from = None
     for item in after:
         bad = abs(residue_error(item) - offset) > limit or abs(item.code - ideal_code(item.vin, item.vref_ladder)) > 1

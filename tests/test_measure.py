@@ -157,24 +157,36 @@ def test_conversions_sample_at_the_right_edges():
 
 # WAKE-UP
 
-def settled(at, offset=0.0):
-    item = stage(0.16, offset=offset)
+def settled(at, offset=0.0, vin=0.16):
+    item = stage(vin, offset=offset)
     item.at = at
     return item
 
 
 def test_wake_time_known_answer():
-    found = [settled(0.5, 0.05), settled(1.5, 0.02), settled(2.5, 0.001), settled(3.5), settled(4.5)]
+    found = [settled(0.5, 0.05), settled(1.5, 0.02), settled(2.5, 0.001), settled(3.5), settled(4.5, vin=0.0)]
     assert wake_time(found, release=1.0) == pytest.approx(1.5)
 
 
 def test_wake_time_restarts_after_a_late_miss():
-    found = [settled(1.5), settled(2.5, 0.01), settled(3.5), settled(4.5), settled(5.5)]
+    found = [settled(1.5), settled(2.5, 0.01), settled(3.5), settled(4.5), settled(5.5, vin=0.0)]
     assert wake_time(found, release=1.0) == pytest.approx(2.5)
+
+
+def test_wake_time_takes_the_offset_from_the_zero_level():
+    # the stage offset is 1 mV; a level error of 2.5 mV is inside 3 mV of it, but 5 mV from a last
+    # conversion that errs by -2.5 mV
+    found = [settled(1.5, 0.001, vin=0.0), settled(2.5, 0.0035), settled(3.5, 0.001, vin=0.0), settled(4.5, -0.0015)]
+    assert wake_time(found, release=1.0) == pytest.approx(0.5)
 
 
 def test_wake_time_needs_a_settled_run():
     with pytest.raises(MeasureError):
-        wake_time([settled(1.5), settled(2.5, 0.01), settled(3.5, 0.02)], release=1.0)
+        wake_time([settled(1.5), settled(2.5, 0.01), settled(3.5, 0.02, vin=0.0)], release=1.0)
     with pytest.raises(MeasureError):
         wake_time([settled(1.5)], release=1.0)
+
+
+def test_wake_time_needs_a_zero_level():
+    with pytest.raises(MeasureError):
+        wake_time([settled(1.5), settled(2.5), settled(3.5)], release=1.0)

@@ -56,7 +56,60 @@ Until every row is met it ends with `SIGNOFF OPEN`, and signoff/pending lists wh
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic netlists (every block as transistors, estimated wire loads, no
+layout), made by `signoff run signoff/tutsa.toml` on 2026-12-20 unless the row says otherwise. Nothing is
+from a model or an extracted layout yet.
+
+| Row | Limit | tt | ss_cold (-40 C / 85 C) | ff_hot (-40 C / 85 C) | Status |
+|---|---|---|---|---|---|
+| function_tt, function (errors) | 0 | 0 | 0 / 0 | 0 / 0 | met |
+| residue_error (% FS) | 0.3 | 0.046 (27 C), 0.037 (-40 C), 0.063 (85 C) | 0.273 / 0.080 | 0.039 / 0.079 | met |
+| residue_error_mismatch (% FS, five draws at tt) | 0.3 | 0.046 to 0.116 | | | met on the reset grouping, no search yet |
+| loop_pm (deg) | 55 | 77.4 / 77.8 | 78.1 / 78.4 | 76.3 / 76.9 | met, on a copy of the amplify network |
+| cm_loop_pm (deg) | 55 | 72.3 / 71.7 | 72.8 / 72.3 | 71.6 / 71.1 | met, as above |
+| wakeup (us) | 2 | WAKE_TT | WAKE_SS (-40 C) | WAKE_FF (85 C) | WAKE_STATUS |
+| pd_current (uA) | 5 | 0.065 | 0.026 (-40 C) | 1.49 (85 C) | met |
+| power (mW) | 2.5 | 1.51 (vdda 1.36, references 0.15) | | | met |
+| startup (us) | 2 | 0.042 | 0.065 | 0.058 | met |
+| cosim (errors) | 0 | COSIM_TT | COSIM_SS | COSIM_FF | COSIM_STATUS |
+| noise (uV rms at the input, estimate) | stretch | 108 | 92 | 122 | printed |
+| model_agreement, spread_ratio_median, inl, rtl_bench, rtl_reset, flow_* | | | | | not built, in signoff/pending |
+
+The loop rows come from a copy of the amplify-phase network built from kit capacitors, which leaves out
+the resistance of the feedback switches. The noise figure is an estimate: `.noise` of the amplify-phase
+network referred to the input by the gain of 4, plus 2kT/C of the 1.6 pF sampling capacitors. ngspice has no
+periodic noise analysis.
+
+Residue at tt, 27 C, 1.2 V (residue bench, input read 1 ns before the sampling edge, judged 45 ns after
+the rise of phi2, offset 0.003 mV removed, Vref 0.500 V at the DAC pins, ladder current 301 uA):
+
+| Input (V) | Code | Residue (V) | Error (mV) |
+|---|---|---|---|
+| +0.030 | 3 | +0.11990 | -0.10 |
+| -0.030 | 3 | -0.11990 | +0.10 |
+| +0.160 | 4 | +0.13988 | -0.13 |
+| -0.160 | 2 | -0.13988 | +0.12 |
+| +0.290 | 6 | -0.33971 | +0.29 |
+| -0.290 | 0 | +0.33971 | -0.29 |
+| +0.500 | 6 | +0.49954 | -0.46 |
+| -0.500 | 0 | -0.49954 | +0.46 |
+| +0.510 (over range) | 6 | +0.53950 | judged on its code |
+
+The +-0.290 V levels resolve one code high, because the sub-ADC's outer thresholds sit about 15 mV inside
+312.5 mV in the stage. The DAC follows the code it was given, so the residue stays inside +-0.52 V, which the
+redundancy of the 2.5-bit stage allows.
+
+![Residue at tt](doc/residue_tt.png)
+
+The plot is drawn by `make plots` from the residue bench of the sign-off run.
+
+The whole-stage simulation rate is 5.5 to 8.2 minutes per microsecond on one thread (Simulation rate note).
+The controller synthesises to 3,260 generic Yosys cells with its default parameters (not mapped to
+sg13g2_stdcell yet).
+
+What is not built yet, and the rows that it leaves open, is listed in signoff/pending, which `make test`
+prints before the sign-off run. The design review of the architecture, with the cases found since, and the
+notes on each design failure met so far, with its cause and fix, are in doc/.
 
 ## Layout of the repository
 

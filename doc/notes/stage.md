@@ -56,3 +56,12 @@ read at the sampling edge (see the next note).
   now has a kick after the edge. Recomputed from the waveforms of the same run, the worst errors became
   0.046 % at tt, 0.273 % at ss_cold and -40 C, 0.080 % at ss_cold and 85 C, 0.039 % at ff_hot and -40 C
   and 0.079 % at ff_hot and 85 C.
+
+### The wake bench took the last conversion's error as the offset
+- Seen: the sign-off run of 2026-12-20 gave a wake-up of 2.12 us at ss_cold, while every residue after the
+  second conversion was within 3 mV of the ideal less the offset.
+- Cause: the bench took the error of the last conversion as the stage offset. That conversion was a
+  +0.16 V level with its own error of about -1.7 mV at ss and -40 C, so a level erring by +2.7 mV counted
+  as 4.4 mV off.
+- Fix: the offset is the error of the last conversion of 0 V, as in the residue bench. The same waveforms
+  then give 0.219 us at ss_cold, and 0.117 us at tt and ff_hot.
