@@ -67,11 +67,11 @@ from a model or an extracted layout yet.
 | residue_error_mismatch (% FS, five draws at tt) | 0.3 | 0.046 to 0.116 | | | met on the reset grouping, no search yet |
 | loop_pm (deg) | 55 | 77.4 / 77.8 | 78.1 / 78.4 | 76.3 / 76.9 | met, on a copy of the amplify network |
 | cm_loop_pm (deg) | 55 | 72.3 / 71.7 | 72.8 / 72.3 | 71.6 / 71.1 | met, as above |
-| wakeup (us) | 2 | WAKE_TT | WAKE_SS (-40 C) | WAKE_FF (85 C) | WAKE_STATUS |
+| wakeup (us) | 2 | 0.117 | 0.219 (-40 C) | 0.117 (85 C) | met, with the offset taken from the 0 V conversions (Stage integration notes) |
 | pd_current (uA) | 5 | 0.065 | 0.026 (-40 C) | 1.49 (85 C) | met |
 | power (mW) | 2.5 | 1.51 (vdda 1.36, references 0.15) | | | met |
 | startup (us) | 2 | 0.042 | 0.065 | 0.058 | met |
-| cosim (errors) | 0 | COSIM_TT | COSIM_SS | COSIM_FF | COSIM_STATUS |
+| cosim (errors) | 0 | 0 (1 keep, 1 drop, 8-cycle wake) | 0 (1 keep, 1 drop) | 0 (1 keep, 1 drop) | met |
 | noise (uV rms at the input, estimate) | stretch | 108 | 92 | 122 | printed |
 | model_agreement, spread_ratio_median, inl, rtl_bench, rtl_reset, flow_* | | | | | not built, in signoff/pending |
 
