@@ -3,19 +3,13 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
 BUILD := build
-CELLS := $(basename $(notdir $(wildcard xschem/src/*.cell)))
+CELLS := $(basename $(notdir $(wildcard xschem/tutsa_*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlists test signoff unit-tests python-packages plots clean
+.PHONY: all netlists test signoff unit-tests python-packages plots clean
 all: netlists benches/reset_grouping.inc cosim
-
-# SCHEMATICS
-schematics: $(CELLS:%=xschem/%.sch)
-
-xschem/%.sch xschem/%.sym: xschem/src/%.cell tools/draw_schematic.py
-	$(PYTHON) tools/draw_schematic.py $<
 
 # NETLISTS
 netlists: $(NETLISTS)

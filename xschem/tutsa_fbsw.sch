@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tutsa_fbsw: drawn by tools/draw_schematic.py from xschem/src/tutsa_fbsw.cell} -600 -260 0 0 0.4 0.4 {}
+T {tutsa_fbsw} -600 -260 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -600 -160 0 0 {name=p_phi1 lab=phi1}
 C {devices/ipin.sym} -600 -130 0 0 {name=p_phi1b lab=phi1b}
 C {devices/ipin.sym} -600 -100 0 0 {name=p_phi2 lab=phi2}
@@ -20,365 +20,313 @@ C {devices/iopin.sym} -600 170 0 0 {name=p_voutp lab=voutp}
 C {devices/iopin.sym} -600 200 0 0 {name=p_voutn lab=voutn}
 C {devices/iopin.sym} -600 230 0 0 {name=p_vdda lab=vdda}
 C {devices/iopin.sym} -600 260 0 0 {name=p_vssa lab=vssa}
-C {sym/lvnmos.sym} 0 0 0 0 {name=MCN
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MCN
 w=0.5u
 l=0.13u
 ng=1
 m=1
-as=1.7e-13
-ad=1.7e-13
-ps=1.68e-06
-pd=1.68e-06}
+model=sg13_lv_nmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l_MCN_D lab=calb}
 C {devices/lab_pin.sym} -20 0 0 1 {name=l_MCN_G lab=cal}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l_MCN_S lab=vssa}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l_MCN_B lab=vssa}
 T {cal changes once a conversion} -60 60 0 0 0.2 0.2 {layer=8}
-C {sym/lvpmos.sym} 520 0 0 0 {name=MCP
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MCP
 w=1u
 l=0.13u
 ng=1
 m=1
-as=3.4e-13
-ad=3.4e-13
-ps=2.68e-06
-pd=2.68e-06}
+model=sg13_lv_pmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 540 30 0 0 {name=l_MCP_D lab=calb}
 C {devices/lab_pin.sym} 500 0 0 1 {name=l_MCP_G lab=cal}
 C {devices/lab_pin.sym} 540 -30 0 0 {name=l_MCP_S lab=vdda}
 C {devices/lab_pin.sym} 540 0 0 0 {name=l_MCP_B lab=vdda}
 T {cal changes once a conversion} 460 60 0 0 0.2 0.2 {layer=8}
-C {sym/lvnmos.sym} 1040 0 0 0 {name=MTNA
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MTNA
 w=2u
 l=0.13u
 ng=1
 m=1
-as=6.8e-13
-ad=6.8e-13
-ps=4.68e-06
-pd=4.68e-06}
+model=sg13_lv_nmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -30 0 0 {name=l_MTNA_D lab=track}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l_MTNA_G lab=phi1b}
 C {devices/lab_pin.sym} 1060 30 0 0 {name=l_MTNA_S lab=vssa}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l_MTNA_B lab=vssa}
 T {drives the wide input switch gates} 980 60 0 0 0.2 0.2 {layer=8}
-C {sym/lvnmos.sym} 1560 0 0 0 {name=MTNB
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MTNB
 w=2u
 l=0.13u
 ng=1
 m=1
-as=6.8e-13
-ad=6.8e-13
-ps=4.68e-06
-pd=4.68e-06}
+model=sg13_lv_nmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -30 0 0 {name=l_MTNB_D lab=track}
 C {devices/lab_pin.sym} 1540 0 0 1 {name=l_MTNB_G lab=cal}
 C {devices/lab_pin.sym} 1580 30 0 0 {name=l_MTNB_S lab=vssa}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l_MTNB_B lab=vssa}
 T {drives the wide input switch gates} 1500 60 0 0 0.2 0.2 {layer=8}
-C {sym/lvpmos.sym} 2080 0 0 0 {name=MTPA
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 0 0 0 {name=MTPA
 w=8u
 l=0.13u
 ng=1
 m=1
-as=2.72e-12
-ad=2.72e-12
-ps=1.668e-05
-pd=1.668e-05}
+model=sg13_lv_pmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l_MTPA_D lab=tx}
 C {devices/lab_pin.sym} 2060 0 0 1 {name=l_MTPA_G lab=phi1b}
 C {devices/lab_pin.sym} 2100 -30 0 0 {name=l_MTPA_S lab=vdda}
 C {devices/lab_pin.sym} 2100 0 0 0 {name=l_MTPA_B lab=vdda}
 T {series pmos of the nor, doubled} 2020 60 0 0 0.2 0.2 {layer=8}
-C {sym/lvpmos.sym} 0 300 0 0 {name=MTPB
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MTPB
 w=8u
 l=0.13u
 ng=1
 m=1
-as=2.72e-12
-ad=2.72e-12
-ps=1.668e-05
-pd=1.668e-05}
+model=sg13_lv_pmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l_MTPB_D lab=track}
 C {devices/lab_pin.sym} -20 300 0 1 {name=l_MTPB_G lab=cal}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l_MTPB_S lab=tx}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l_MTPB_B lab=vdda}
 T {series pmos of the nor, doubled} -60 360 0 0 0.2 0.2 {layer=8}
-C {sym/lvnmos.sym} 520 300 0 0 {name=MTIN
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 300 0 0 {name=MTIN
 w=3u
 l=0.13u
 ng=1
 m=1
-as=1.02e-12
-ad=1.02e-12
-ps=6.68e-06
-pd=6.68e-06}
+model=sg13_lv_nmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 540 270 0 0 {name=l_MTIN_D lab=trackb}
 C {devices/lab_pin.sym} 500 300 0 1 {name=l_MTIN_G lab=track}
 C {devices/lab_pin.sym} 540 330 0 0 {name=l_MTIN_S lab=vssa}
 C {devices/lab_pin.sym} 540 300 0 0 {name=l_MTIN_B lab=vssa}
 T {complement for the wide pmos switches} 460 360 0 0 0.2 0.2 {layer=8}
-C {sym/lvpmos.sym} 1040 300 0 0 {name=MTIP
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 300 0 0 {name=MTIP
 w=6u
 l=0.13u
 ng=1
 m=1
-as=2.04e-12
-ad=2.04e-12
-ps=1.268e-05
-pd=1.268e-05}
+model=sg13_lv_pmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 1060 330 0 0 {name=l_MTIP_D lab=trackb}
 C {devices/lab_pin.sym} 1020 300 0 1 {name=l_MTIP_G lab=track}
 C {devices/lab_pin.sym} 1060 270 0 0 {name=l_MTIP_S lab=vdda}
 C {devices/lab_pin.sym} 1060 300 0 0 {name=l_MTIP_B lab=vdda}
 T {complement for the wide pmos switches} 980 360 0 0 0.2 0.2 {layer=8}
-C {sym/lvnmos.sym} 1560 300 0 0 {name=MRNA
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 300 0 0 {name=MRNA
 w=0.5u
 l=0.13u
 ng=1
 m=1
-as=1.7e-13
-ad=1.7e-13
-ps=1.68e-06
-pd=1.68e-06}
+model=sg13_lv_nmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 1580 270 0 0 {name=l_MRNA_D lab=charge}
 C {devices/lab_pin.sym} 1540 300 0 1 {name=l_MRNA_G lab=phi1b}
 C {devices/lab_pin.sym} 1580 330 0 0 {name=l_MRNA_S lab=vssa}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l_MRNA_B lab=vssa}
 T {reference switches are small} 1500 360 0 0 0.2 0.2 {layer=8}
-C {sym/lvnmos.sym} 2080 300 0 0 {name=MRNB
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 300 0 0 {name=MRNB
 w=0.5u
 l=0.13u
 ng=1
 m=1
-as=1.7e-13
-ad=1.7e-13
-ps=1.68e-06
-pd=1.68e-06}
+model=sg13_lv_nmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 2100 270 0 0 {name=l_MRNB_D lab=charge}
 C {devices/lab_pin.sym} 2060 300 0 1 {name=l_MRNB_G lab=calb}
 C {devices/lab_pin.sym} 2100 330 0 0 {name=l_MRNB_S lab=vssa}
 C {devices/lab_pin.sym} 2100 300 0 0 {name=l_MRNB_B lab=vssa}
 T {reference switches are small} 2020 360 0 0 0.2 0.2 {layer=8}
-C {sym/lvpmos.sym} 0 600 0 0 {name=MRPA
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MRPA
 w=2u
 l=0.13u
 ng=1
 m=1
-as=6.8e-13
-ad=6.8e-13
-ps=4.68e-06
-pd=4.68e-06}
+model=sg13_lv_pmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l_MRPA_D lab=rx}
 C {devices/lab_pin.sym} -20 600 0 1 {name=l_MRPA_G lab=phi1b}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l_MRPA_S lab=vdda}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l_MRPA_B lab=vdda}
 T {series pmos of the nor} -60 660 0 0 0.2 0.2 {layer=8}
-C {sym/lvpmos.sym} 520 600 0 0 {name=MRPB
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 600 0 0 {name=MRPB
 w=2u
 l=0.13u
 ng=1
 m=1
-as=6.8e-13
-ad=6.8e-13
-ps=4.68e-06
-pd=4.68e-06}
+model=sg13_lv_pmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 540 630 0 0 {name=l_MRPB_D lab=charge}
 C {devices/lab_pin.sym} 500 600 0 1 {name=l_MRPB_G lab=calb}
 C {devices/lab_pin.sym} 540 570 0 0 {name=l_MRPB_S lab=rx}
 C {devices/lab_pin.sym} 540 600 0 0 {name=l_MRPB_B lab=vdda}
 T {series pmos of the nor} 460 660 0 0 0.2 0.2 {layer=8}
-C {sym/lvnmos.sym} 1040 600 0 0 {name=MRIN
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 600 0 0 {name=MRIN
 w=0.5u
 l=0.13u
 ng=1
 m=1
-as=1.7e-13
-ad=1.7e-13
-ps=1.68e-06
-pd=1.68e-06}
+model=sg13_lv_nmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 1060 570 0 0 {name=l_MRIN_D lab=chargeb}
 C {devices/lab_pin.sym} 1020 600 0 1 {name=l_MRIN_G lab=charge}
 C {devices/lab_pin.sym} 1060 630 0 0 {name=l_MRIN_S lab=vssa}
 C {devices/lab_pin.sym} 1060 600 0 0 {name=l_MRIN_B lab=vssa}
 T {complement for the pmos switches} 980 660 0 0 0.2 0.2 {layer=8}
-C {sym/lvpmos.sym} 1560 600 0 0 {name=MRIP
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 600 0 0 {name=MRIP
 w=1u
 l=0.13u
 ng=1
 m=1
-as=3.4e-13
-ad=3.4e-13
-ps=2.68e-06
-pd=2.68e-06}
+model=sg13_lv_pmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 1580 630 0 0 {name=l_MRIP_D lab=chargeb}
 C {devices/lab_pin.sym} 1540 600 0 1 {name=l_MRIP_G lab=charge}
 C {devices/lab_pin.sym} 1580 570 0 0 {name=l_MRIP_S lab=vdda}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l_MRIP_B lab=vdda}
 T {complement for the pmos switches} 1500 660 0 0 0.2 0.2 {layer=8}
-C {sym/lvnmos.sym} 2080 600 0 0 {name=MIPN
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 600 0 0 {name=MIPN
 w=12u
 l=0.13u
 ng=6
 m=1
-as=2.88e-12
-ad=2.28e-12
-ps=1.888e-05
-pd=1.428e-05}
+model=sg13_lv_nmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 2100 570 0 0 {name=l_MIPN_D lab=gb0p}
 C {devices/lab_pin.sym} 2060 600 0 1 {name=l_MIPN_G lab=track}
 C {devices/lab_pin.sym} 2100 630 0 0 {name=l_MIPN_S lab=vinp}
 C {devices/lab_pin.sym} 2100 600 0 0 {name=l_MIPN_B lab=vssa}
 T {400 fF group and bus settle to vin well inside phi1 at ss and -40 C} 2020 660 0 0 0.2 0.2 {layer=8}
-C {sym/lvpmos.sym} 0 900 0 0 {name=MIPP
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MIPP
 w=24u
 l=0.13u
 ng=12
 m=1
-as=5.16e-12
-ad=4.56e-12
-ps=3.316e-05
-pd=2.856e-05}
+model=sg13_lv_pmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l_MIPP_D lab=gb0p}
 C {devices/lab_pin.sym} -20 900 0 1 {name=l_MIPP_G lab=trackb}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l_MIPP_S lab=vinp}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l_MIPP_B lab=vdda}
 T {carries mid-rail where the nmos is nearly off} -60 960 0 0 0.2 0.2 {layer=8}
-C {sym/lvnmos.sym} 520 900 0 0 {name=MINN
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 900 0 0 {name=MINN
 w=12u
 l=0.13u
 ng=6
 m=1
-as=2.88e-12
-ad=2.28e-12
-ps=1.888e-05
-pd=1.428e-05}
+model=sg13_lv_nmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 540 870 0 0 {name=l_MINN_D lab=gb0n}
 C {devices/lab_pin.sym} 500 900 0 1 {name=l_MINN_G lab=track}
 C {devices/lab_pin.sym} 540 930 0 0 {name=l_MINN_S lab=vinn}
 C {devices/lab_pin.sym} 540 900 0 0 {name=l_MINN_B lab=vssa}
 T {mirror of the p side} 460 960 0 0 0.2 0.2 {layer=8}
-C {sym/lvpmos.sym} 1040 900 0 0 {name=MINP
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 900 0 0 {name=MINP
 w=24u
 l=0.13u
 ng=12
 m=1
-as=5.16e-12
-ad=4.56e-12
-ps=3.316e-05
-pd=2.856e-05}
+model=sg13_lv_pmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 1060 930 0 0 {name=l_MINP_D lab=gb0n}
 C {devices/lab_pin.sym} 1020 900 0 1 {name=l_MINP_G lab=trackb}
 C {devices/lab_pin.sym} 1060 870 0 0 {name=l_MINP_S lab=vinn}
 C {devices/lab_pin.sym} 1060 900 0 0 {name=l_MINP_B lab=vdda}
 T {mirror of the p side} 980 960 0 0 0.2 0.2 {layer=8}
-C {sym/lvnmos.sym} 1560 900 0 0 {name=MRPN
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 900 0 0 {name=MRPN
 w=1u
 l=0.13u
 ng=1
 m=1
-as=3.4e-13
-ad=3.4e-13
-ps=2.68e-06
-pd=2.68e-06}
+model=sg13_lv_nmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 1580 870 0 0 {name=l_MRPN_D lab=gb0p}
 C {devices/lab_pin.sym} 1540 900 0 1 {name=l_MRPN_G lab=charge}
 C {devices/lab_pin.sym} 1580 930 0 0 {name=l_MRPN_S lab=vrefp}
 C {devices/lab_pin.sym} 1580 900 0 0 {name=l_MRPN_B lab=vssa}
 T {cal only, 0.85 V passes mainly through the pmos} 1500 960 0 0 0.2 0.2 {layer=8}
-C {sym/lvpmos.sym} 2080 900 0 0 {name=MRPP
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 900 0 0 {name=MRPP
 w=4u
 l=0.13u
 ng=1
 m=1
-as=1.36e-12
-ad=1.36e-12
-ps=8.68e-06
-pd=8.68e-06}
+model=sg13_lv_pmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 2100 930 0 0 {name=l_MRPP_D lab=gb0p}
 C {devices/lab_pin.sym} 2060 900 0 1 {name=l_MRPP_G lab=chargeb}
 C {devices/lab_pin.sym} 2100 870 0 0 {name=l_MRPP_S lab=vrefp}
 C {devices/lab_pin.sym} 2100 900 0 0 {name=l_MRPP_B lab=vdda}
 T {carries vrefp} 2020 960 0 0 0.2 0.2 {layer=8}
-C {sym/lvnmos.sym} 0 1200 0 0 {name=MRNN
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MRNN
 w=2u
 l=0.13u
 ng=1
 m=1
-as=6.8e-13
-ad=6.8e-13
-ps=4.68e-06
-pd=4.68e-06}
+model=sg13_lv_nmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l_MRNN_D lab=gb0n}
 C {devices/lab_pin.sym} -20 1200 0 1 {name=l_MRNN_G lab=charge}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l_MRNN_S lab=vrefn}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l_MRNN_B lab=vssa}
 T {carries vrefn at 0.35 V} -60 1260 0 0 0.2 0.2 {layer=8}
-C {sym/lvpmos.sym} 520 1200 0 0 {name=MRNP
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1200 0 0 {name=MRNP
 w=2u
 l=0.13u
 ng=1
 m=1
-as=6.8e-13
-ad=6.8e-13
-ps=4.68e-06
-pd=4.68e-06}
+model=sg13_lv_pmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 540 1230 0 0 {name=l_MRNP_D lab=gb0n}
 C {devices/lab_pin.sym} 500 1200 0 1 {name=l_MRNP_G lab=chargeb}
 C {devices/lab_pin.sym} 540 1170 0 0 {name=l_MRNP_S lab=vrefn}
 C {devices/lab_pin.sym} 540 1200 0 0 {name=l_MRNP_B lab=vdda}
 T {weak at 0.35 V, kept for symmetry of injection} 460 1260 0 0 0.2 0.2 {layer=8}
-C {sym/lvnmos.sym} 1040 1200 0 0 {name=MOPN
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1200 0 0 {name=MOPN
 w=16u
 l=0.13u
 ng=8
 m=1
-as=3.64e-12
-ad=3.04e-12
-ps=2.364e-05
-pd=1.904e-05}
+model=sg13_lv_nmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 1060 1170 0 0 {name=l_MOPN_D lab=gb0p}
 C {devices/lab_pin.sym} 1020 1200 0 1 {name=l_MOPN_G lab=phi2}
 C {devices/lab_pin.sym} 1060 1230 0 0 {name=l_MOPN_S lab=voutp}
 C {devices/lab_pin.sym} 1060 1200 0 0 {name=l_MOPN_B lab=vssa}
 T {inside the loop, takes the lower half of the swing} 980 1260 0 0 0.2 0.2 {layer=8}
-C {sym/lvpmos.sym} 1560 1200 0 0 {name=MOPP
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1200 0 0 {name=MOPP
 w=32u
 l=0.13u
 ng=16
 m=1
-as=6.68e-12
-ad=6.08e-12
-ps=4.268e-05
-pd=3.808e-05}
+model=sg13_lv_pmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 1580 1230 0 0 {name=l_MOPP_D lab=gb0p}
 C {devices/lab_pin.sym} 1540 1200 0 1 {name=l_MOPP_G lab=phi2b}
 C {devices/lab_pin.sym} 1580 1170 0 0 {name=l_MOPP_S lab=voutp}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l_MOPP_B lab=vdda}
 T {about 2.5 kohm at mid-rail, ss and -40 C; wider made the residue worse} 1500 1260 0 0 0.2 0.2 {layer=8}
-C {sym/lvnmos.sym} 2080 1200 0 0 {name=MONN
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1200 0 0 {name=MONN
 w=16u
 l=0.13u
 ng=8
 m=1
-as=3.64e-12
-ad=3.04e-12
-ps=2.364e-05
-pd=1.904e-05}
+model=sg13_lv_nmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 2100 1170 0 0 {name=l_MONN_D lab=gb0n}
 C {devices/lab_pin.sym} 2060 1200 0 1 {name=l_MONN_G lab=phi2}
 C {devices/lab_pin.sym} 2100 1230 0 0 {name=l_MONN_S lab=voutn}
 C {devices/lab_pin.sym} 2100 1200 0 0 {name=l_MONN_B lab=vssa}
 T {mirror of the p side} 2020 1260 0 0 0.2 0.2 {layer=8}
-C {sym/lvpmos.sym} 0 1500 0 0 {name=MONP
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MONP
 w=32u
 l=0.13u
 ng=16
 m=1
-as=6.68e-12
-ad=6.08e-12
-ps=4.268e-05
-pd=3.808e-05}
+model=sg13_lv_pmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l_MONP_D lab=gb0n}
 C {devices/lab_pin.sym} -20 1500 0 1 {name=l_MONP_G lab=phi2b}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l_MONP_S lab=voutn}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tutsa_ladder: drawn by tools/draw_schematic.py from xschem/src/tutsa_ladder.cell} -600 -260 0 0 0.4 0.4 {}
+T {tutsa_ladder} -600 -260 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -600 -160 0 0 {name=p_pd lab=pd}
 C {devices/opin.sym} -600 -130 0 0 {name=p_t3 lab=t3}
 C {devices/opin.sym} -600 -100 0 0 {name=p_t5 lab=t5}
@@ -16,57 +16,49 @@ C {devices/iopin.sym} -600 50 0 0 {name=p_vrefp_lad lab=vrefp_lad}
 C {devices/iopin.sym} -600 80 0 0 {name=p_vrefn_lad lab=vrefn_lad}
 C {devices/iopin.sym} -600 110 0 0 {name=p_vdda lab=vdda}
 C {devices/iopin.sym} -600 140 0 0 {name=p_vssa lab=vssa}
-C {sym/lvnmos.sym} 0 0 0 0 {name=MIN
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MIN
 w=0.3u
 l=0.13u
 ng=1
 m=1
-as=1.02e-13
-ad=1.02e-13
-ps=1.28e-06
-pd=1.28e-06}
+model=sg13_lv_nmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l_MIN_D lab=pdb}
 C {devices/lab_pin.sym} -20 0 0 1 {name=l_MIN_G lab=pd}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l_MIN_S lab=vssa}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l_MIN_B lab=vssa}
 T {drives the bottom switch gate} -60 60 0 0 0.2 0.2 {layer=8}
-C {sym/lvpmos.sym} 520 0 0 0 {name=MIP
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MIP
 w=0.6u
 l=0.13u
 ng=1
 m=1
-as=2.04e-13
-ad=2.04e-13
-ps=1.88e-06
-pd=1.88e-06}
+model=sg13_lv_pmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 540 30 0 0 {name=l_MIP_D lab=pdb}
 C {devices/lab_pin.sym} 500 0 0 1 {name=l_MIP_G lab=pd}
 C {devices/lab_pin.sym} 540 -30 0 0 {name=l_MIP_S lab=vdda}
 C {devices/lab_pin.sym} 540 0 0 0 {name=l_MIP_B lab=vdda}
 T {drives the bottom switch gate} 460 60 0 0 0.2 0.2 {layer=8}
-C {sym/lvpmos.sym} 1040 0 0 0 {name=MST
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MST
 w=200u
 l=0.13u
 ng=20
 m=1
-as=4.1e-11
-ad=3.8e-11
-ps=0.0002282
-pd=0.0002076}
+model=sg13_lv_pmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 1060 30 0 0 {name=l_MST_D lab=top}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l_MST_G lab=pd}
 C {devices/lab_pin.sym} 1060 -30 0 0 {name=l_MST_S lab=vrefp_lad}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l_MST_B lab=vdda}
 T {about 15 ohm at 0.85 V source, 1 % of the string} 980 60 0 0 0.2 0.2 {layer=8}
-C {sym/lvnmos.sym} 1560 0 0 0 {name=MSB
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MSB
 w=100u
 l=0.13u
 ng=10
 m=1
-as=2.2e-11
-ad=1.9e-11
-ps=0.0001244
-pd=0.0001038}
+model=sg13_lv_nmos
+spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -30 0 0 {name=l_MSB_D lab=bottom}
 C {devices/lab_pin.sym} 1540 0 0 1 {name=l_MSB_G lab=pdb}
 C {devices/lab_pin.sym} 1580 30 0 0 {name=l_MSB_S lab=vrefn_lad}

@@ -115,7 +115,7 @@ notes on each design failure met so far, with its cause and fix, are in doc/.
 
 | Folder | Holds |
 |---|---|
-| xschem/ | leaf schematics and symbols, drawn by tools/draw_schematic.py from xschem/src/*.cell |
+| xschem/ | leaf schematics and symbols, edited in xschem with the kit's device symbols |
 | spice/ | tutsa_mdac, tutsa_subadc, tutsa_stage |
 | benches/ | ngspice decks and the residue, wake and cosim measurement scripts |
 | rtl/ | tutsa_config and its d_cosim wrapper |

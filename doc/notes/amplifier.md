@@ -1,6 +1,6 @@
 # Amplifier core
 
-The residue amplifier is a two-stage fully differential Miller OTA (tutsa_ota) with a switched-capacitor CMFB (tutsa_cmfb), biased from a beta multiplier (tutsa_bias). All three are xschem leaf cells drawn from their device lists in xschem/src. This note covers the first cut, which is sized and simulated at tt, ss_cold and ff_hot at both temperature ends.
+The residue amplifier is a two-stage fully differential Miller OTA (tutsa_ota) with a switched-capacitor CMFB (tutsa_cmfb), biased from a beta multiplier (tutsa_bias). All three are xschem leaf cells. This note covers the first cut, which is sized and simulated at tt, ss_cold and ff_hot at both temperature ends.
 
 ## Cells
 
