@@ -18,6 +18,11 @@ vinp_source vinp_drive 0 0.6
 rinp vinp_drive vinp 50
 vinn_source vinn_drive 0 0.6
 rinn vinn_drive vinn 50
+* The next stage's capacitors swing between the two full-scale residues from one conversion to the next.
+vnextp_source next_drive_p_source 0 pulse(0.35 0.85 85n 1n 1n 99n 200n)
+rnextp next_drive_p_source next_drive_p 50
+vnextn_source next_drive_n_source 0 pulse(0.85 0.35 85n 1n 1n 99n 200n)
+rnextn next_drive_n_source next_drive_n 50
 
 * CONTROLS
 * Reset released in cycle 0, start sampled at the edge of cycle 1, pd raised in the middle of the second swap

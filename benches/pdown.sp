@@ -10,6 +10,9 @@ vinp_source vinp_drive 0 0.7
 rinp vinp_drive vinp 50
 vinn_source vinn_drive 0 0.5
 rinn vinn_drive vinn 50
+* The next stage is powered down too, with its capacitors at the common mode.
+vnextp_source next_drive_p 0 0.6
+vnextn_source next_drive_n 0 0.6
 vpd pd_drive 0 {vdd}
 rpd pd_drive pd 100
 vcal cal_drive 0 0

@@ -11,6 +11,11 @@ vinp_source vinp_drive 0 sin(0.6 0.24 1.27meg 0 0 0)
 rinp vinp_drive vinp 50
 vinn_source vinn_drive 0 sin(0.6 -0.24 1.27meg 0 0 0)
 rinn vinn_drive vinn 50
+* The next stage's capacitors swing between the two full-scale residues from one conversion to the next.
+vnextp_source next_drive_p_source 0 pulse(0.35 0.85 85n 1n 1n 99n 200n)
+rnextp next_drive_p_source next_drive_p 50
+vnextn_source next_drive_n_source 0 pulse(0.85 0.35 85n 1n 1n 99n 200n)
+rnextn next_drive_n_source next_drive_n 50
 vpd pd_drive 0 0
 rpd pd_drive pd 100
 vcal cal_drive 0 0

@@ -9,6 +9,8 @@ vinp_source vinp_drive 0 0.7
 rinp vinp_drive vinp 50
 vinn_source vinn_drive 0 0.5
 rinn vinn_drive vinn 50
+vnextp_source next_drive_p 0 0.6
+vnextn_source next_drive_n 0 0.6
 vpd pd_drive 0 0
 rpd pd_drive pd 100
 vcal cal_drive 0 0

@@ -6,13 +6,13 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, conversions, read_wrdata, residue_figures  # noqa: E402
+from measure import MeasureError, conversions, ideal_code, read_wrdata, residue_figures  # noqa: E402
 
 ROOT = Path.cwd()
 PERIOD = 100e-9
 FIRST_EDGE = 20e-9  # first rising clk edge
 JUDGE_DELAY = 45e-9  # after the actual phi2 rise
-LEVELS = [0.03, -0.03, 0.16, -0.16, 0.29, -0.29, 0.5, -0.5]
+LEVELS = [0.03, -0.03, 0.16, -0.16, 0.29, -0.29, -0.5, 0.5]  # +0.5 V follows -0.5 V
 OVER_RANGE, AFTER_OVER_RANGE = 0.51, 0.16
 WARM_UP = 1  # conversions at 0 V before the judged ones
 SEQUENCE = [0.0] * WARM_UP + [0.0] + LEVELS + [OVER_RANGE, AFTER_OVER_RANGE]
@@ -28,12 +28,19 @@ def input_wave(levels):
     return points
 
 
+def next_stage_drive(levels, vref=0.5):
+    """Differential level of the next stage's capacitors in the phi1 before each conversion: the full-scale
+    residue of the opposite sign to the one that the conversion should give."""
+    return [-vref if 4 * level - (ideal_code(level, vref) - 3) * vref >= 0 else vref for level in levels]
+
+
 def pwl(points, scale, offset):
     return " ".join(f"{time * 1e9:.3f}n {offset + scale * level:.6f}" for time, level in points)
 
 
 def deck(header, netlist, stop):
     points = input_wave(SEQUENCE)
+    drive = input_wave(next_stage_drive(SEQUENCE))
     return f"""* residue bench
 .include "{header}"
 .include "{netlist}"
@@ -43,12 +50,16 @@ def deck(header, netlist, stop):
 .include "{ROOT}/benches/stage_bench.inc"
 .include "{ROOT}/benches/reset_grouping.inc"
 
-* INPUT
+* INPUT AND NEXT STAGE
 * 50 ohm source on each side around the 0.6 V common mode
 vinp_source vinp_drive 0 pwl({pwl(points, 0.5, 0.6)})
 rinp vinp_drive vinp 50
 vinn_source vinn_drive 0 pwl({pwl(points, -0.5, 0.6)})
 rinn vinn_drive vinn 50
+vnextp_source next_drive_p_source 0 pwl({pwl(drive, 0.5, 0.6)})
+rnextp next_drive_p_source next_drive_p 50
+vnextn_source next_drive_n_source 0 pwl({pwl(drive, -0.5, 0.6)})
+rnextn next_drive_n_source next_drive_n 50
 vpd pd_drive 0 0
 rpd pd_drive pd 100
 vcal cal_drive 0 0

@@ -29,10 +29,23 @@ xstage vinp vinn vrefp vrefn vrefp_lad vrefn_lad vcm clk pd cal
 + addr16 addr17 addr18 addr19 addr20 addr21 addr22 addr23 addr24 addr25 addr26 addr27 addr28 addr29 addr30 addr31
 + voutp voutn code0 code1 code2 vdda 0 tutsa_stage
 
-* LOADS
-* Next-stage sampling capacitors, 0.8 pF each, and the code inputs of the back-end logic.
-xloadp voutp 0 cap_cmim w=23u l=23u
-xloadn voutn 0 cap_cmim w=23u l=23u
+* NEXT STAGE
+* Its 0.8 pF sampling capacitors follow the output through its sampling switch in phi2. In phi1 the next
+* stage amplifies, so each deck drives them to the opposite full-scale residue (next_drive_p, next_drive_n),
+* and the OTA must take that charge back at every phi2. The switches run on the stage's own phases, as in a
+* pipeline that shares its clock generator.
+xnsp voutp xstage.phi2 nextp 0 sg13_lv_nmos w=16u l=0.13u ng=8
+xnspp voutp xstage.phi2b nextp vdda sg13_lv_pmos w=32u l=0.13u ng=16
+xnsn voutn xstage.phi2 nextn 0 sg13_lv_nmos w=16u l=0.13u ng=8
+xnsnp voutn xstage.phi2b nextn vdda sg13_lv_pmos w=32u l=0.13u ng=16
+xndp next_drive_p xstage.phi1 nextp 0 sg13_lv_nmos w=8u l=0.13u ng=4
+xndpp next_drive_p xstage.phi1b nextp vdda sg13_lv_pmos w=16u l=0.13u ng=8
+xndn next_drive_n xstage.phi1 nextn 0 sg13_lv_nmos w=8u l=0.13u ng=4
+xndnp next_drive_n xstage.phi1b nextn vdda sg13_lv_pmos w=16u l=0.13u ng=8
+xloadp nextp 0 cap_cmim w=23u l=23u
+xloadn nextn 0 cap_cmim w=23u l=23u
+
+* BACK-END LOGIC
 xcode0 code0 0 cparasitic c=5f
 xcode1 code1 0 cparasitic c=5f
 xcode2 code2 0 cparasitic c=5f
