@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test signoff unit-tests python-packages plots clean
+.PHONY: all netlists test signoff unit-tests python-packages plots clean rate mismatch-ss crossings
 all: netlists benches/reset_grouping.inc cosim
 
 # NETLISTS
@@ -39,6 +39,21 @@ unit-tests: python-packages
 signoff: all
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# SWEEPS
+# Runs outside the sign-off, each into its own folder under build/sweeps. Their figures are recorded in doc/.
+SWEEPS := $(BUILD)/sweeps
+CROSSINGS := ff_low_supply,ss_high_supply,tt_low_supply,tt_high_supply,ss_fast_passives,ff_slow_passives
+
+rate: all
+	signoff sim benches/sweeps.toml rate --corner tt --out $(SWEEPS)/rate
+
+mismatch-ss: all
+	signoff sim signoff/tutsa.toml residue --corner ss_cold --samples 5 --at temp=-40 --out $(SWEEPS)/mismatch_ss
+
+crossings: all
+	signoff sim benches/crossings.toml residue loop startup settle clkgen subadc --samples 0 \
+	  --corner $(CROSSINGS) --at temp=-40,85 --out $(SWEEPS)/crossings
 
 # PLOTS
 # Drawn from the residue bench of the last signoff run; the PNG is committed with this rule as its generator.

@@ -105,7 +105,7 @@ amonitor [q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] [qa11 qa10 qa9 qa8 qa7 qa6 qa5 
 bcode code 0 v = 2048 * v(qa11) + 1024 * v(qa10) + 512 * v(qa9) + 256 * v(qa8) + 128 * v(qa7) + 64 * v(qa6) +
 + 32 * v(qa5) + 16 * v(qa4) + 8 * v(qa3) + 4 * v(qa2) + 2 * v(qa1) + 1 * v(qa0)
 
-.tran 1n 3000n uic
+.tran 1n 2400n uic
 .save v(cal) v(pd) v(done) v(decision) v(kept) v(refresh) v(code) v(voutp) v(voutn)
 + v(addr0) v(addr1) v(addr2) v(addr3) v(addr4) v(addr5) v(addr6) v(addr7) v(addr8) v(addr9) v(addr10) v(addr11) v(addr12) v(addr13) v(addr14) v(addr15) v(addr16) v(addr17) v(addr18) v(addr19) v(addr20) v(addr21) v(addr22) v(addr23) v(addr24) v(addr25) v(addr26) v(addr27) v(addr28) v(addr29) v(addr30) v(addr31)
 .control

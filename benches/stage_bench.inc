@@ -34,13 +34,13 @@ xstage vinp vinn vrefp vrefn vrefp_lad vrefn_lad vcm clk pd cal
 * stage amplifies, so each deck drives them to the opposite full-scale residue (next_drive_p, next_drive_n),
 * and the OTA must take that charge back at every phi2. The switches run on the stage's own phases, as in a
 * pipeline that shares its clock generator.
-xnsp voutp xstage.phi2 nextp 0 sg13_lv_nmos w=16u l=0.13u ng=8
+xnsp voutp xstage.phi2 nextp 0 sg13_lv_nmos w=16u l=0.5u ng=8
 xnspp voutp xstage.phi2b nextp vdda sg13_lv_pmos w=32u l=0.13u ng=16
-xnsn voutn xstage.phi2 nextn 0 sg13_lv_nmos w=16u l=0.13u ng=8
+xnsn voutn xstage.phi2 nextn 0 sg13_lv_nmos w=16u l=0.5u ng=8
 xnsnp voutn xstage.phi2b nextn vdda sg13_lv_pmos w=32u l=0.13u ng=16
-xndp next_drive_p xstage.phi1 nextp 0 sg13_lv_nmos w=8u l=0.13u ng=4
+xndp next_drive_p xstage.phi1 nextp 0 sg13_lv_nmos w=8u l=0.5u ng=4
 xndpp next_drive_p xstage.phi1b nextp vdda sg13_lv_pmos w=16u l=0.13u ng=8
-xndn next_drive_n xstage.phi1 nextn 0 sg13_lv_nmos w=8u l=0.13u ng=4
+xndn next_drive_n xstage.phi1 nextn 0 sg13_lv_nmos w=8u l=0.5u ng=4
 xndnp next_drive_n xstage.phi1b nextn vdda sg13_lv_pmos w=16u l=0.13u ng=8
 xloadp nextp 0 cap_cmim w=23u l=23u
 xloadn nextn 0 cap_cmim w=23u l=23u

@@ -3,7 +3,7 @@ module tutsa_config_cosim #(
   parameter int unsigned LOG2_COUNT     = 0,
   parameter int unsigned REFRESH_PERIOD = 0,
   parameter int unsigned TRIAL_LIMIT    = 3,
-  parameter int unsigned WAKE_COUNT     = 8,
+  parameter int unsigned WAKE_COUNT     = 2,
   parameter logic [15:0] SEED           = 16'h1d2b
 ) (
   input  logic [15:0] din,     // {rst_n, pd, start, clk, q[11:0]}

@@ -33,11 +33,11 @@ xd3 phi1 phi1b phi2 phi2b cal sp3 sn3 sz3 gb3p gb3n vinp vinn vrefp vrefn vcm vd
 * TOP-PLATE SWITCHES
 * They open at phi1e fall, before the bus switches, so the sampled charge does not depend on the input.
 * The reset must settle 1.9 pF well inside phi1e, or the top plates keep a share of the previous residue.
-* At 1.08 V and -40 C the NMOS hardly conducts at vcm, so the PMOS alone is sized for about 1.2 kohm there.
-xmtpn topp phi1e vcm vssa sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xmtpp topp phi1eb vcm vdda sg13_lv_pmos w=64u l=0.13u ng=32 as=12.76p ad=12.16p ps=78.76u pd=76.16u
-xmtnn topn phi1e vcm vssa sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xmtnp topn phi1eb vcm vdda sg13_lv_pmos w=64u l=0.13u ng=32 as=12.76p ad=12.16p ps=78.76u pd=76.16u
+* The NMOS halves are 0.5 um long, because at 0.13 um they hardly conduct at vcm at 1.08 V and -40 C.
+xmtpn topp phi1e vcm vssa sg13_lv_nmos w=8u l=0.5u ng=4
+xmtpp topp phi1eb vcm vdda sg13_lv_pmos w=64u l=0.13u ng=32
+xmtnn topn phi1e vcm vssa sg13_lv_nmos w=8u l=0.5u ng=4
+xmtnp topn phi1eb vcm vdda sg13_lv_pmos w=64u l=0.13u ng=32
 xwtp topp vssa cparasitic c=20f
 xwtn topn vssa cparasitic c=20f
 

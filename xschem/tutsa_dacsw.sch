@@ -360,7 +360,7 @@ C {devices/lab_pin.sym} 1060 1500 0 0 {name=l_MZIP_B lab=vdda}
 T {drives the wide vcm switches} 980 1560 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1500 0 0 {name=MIPN
 w=12u
-l=0.13u
+l=0.5u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -369,7 +369,7 @@ C {devices/lab_pin.sym} 1580 1470 0 0 {name=l_MIPN_D lab=gbp}
 C {devices/lab_pin.sym} 1540 1500 0 1 {name=l_MIPN_G lab=track}
 C {devices/lab_pin.sym} 1580 1530 0 0 {name=l_MIPN_S lab=vinp}
 C {devices/lab_pin.sym} 1580 1500 0 0 {name=l_MIPN_B lab=vssa}
-T {400 fF group and bus settle to vin well inside phi1 at ss and -40 C} 1500 1560 0 0 0.2 0.2 {layer=8}
+T {0.5 um: threshold near 0.40 V at ss and -40 C, 0.9 kohm at 0.52 V where 0.13 um gave 6.8 kohm} 1500 1560 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1500 0 0 {name=MIPP
 w=24u
 l=0.13u
@@ -384,7 +384,7 @@ C {devices/lab_pin.sym} 2100 1500 0 0 {name=l_MIPP_B lab=vdda}
 T {carries mid-rail where the nmos is nearly off} 2020 1560 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MINN
 w=12u
-l=0.13u
+l=0.5u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -504,7 +504,7 @@ C {devices/lab_pin.sym} 2100 2100 0 0 {name=l_MDNP_B lab=vdda}
 T {crossed connection} 2020 2160 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MZPN
 w=8u
-l=0.13u
+l=0.5u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -513,7 +513,7 @@ C {devices/lab_pin.sym} 20 2370 0 0 {name=l_MZPN_D lab=gbp}
 C {devices/lab_pin.sym} -20 2400 0 1 {name=l_MZPN_G lab=mid}
 C {devices/lab_pin.sym} 20 2430 0 0 {name=l_MZPN_S lab=vcm}
 C {devices/lab_pin.sym} 20 2400 0 0 {name=l_MZPN_B lab=vssa}
-T {mid-rail, the bus must reach vcm in well under 45 ns at ss and -40 C} -60 2460 0 0 0.2 0.2 {layer=8}
+T {0.5 um so it conducts at vcm at ss and -40 C (2.8 kohm, 155 kohm at 0.13 um)} -60 2460 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 2400 0 0 {name=MZPP
 w=16u
 l=0.13u
@@ -528,7 +528,7 @@ C {devices/lab_pin.sym} 540 2400 0 0 {name=l_MZPP_B lab=vdda}
 T {carries vcm where the nmos is nearly off} 460 2460 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2400 0 0 {name=MZNN
 w=8u
-l=0.13u
+l=0.5u
 ng=4
 m=1
 model=sg13_lv_nmos

@@ -190,7 +190,7 @@ C {devices/lab_pin.sym} 1580 600 0 0 {name=l_MRIP_B lab=vdda}
 T {complement for the pmos switches} 1500 660 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 600 0 0 {name=MIPN
 w=12u
-l=0.13u
+l=0.5u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -199,7 +199,7 @@ C {devices/lab_pin.sym} 2100 570 0 0 {name=l_MIPN_D lab=gb0p}
 C {devices/lab_pin.sym} 2060 600 0 1 {name=l_MIPN_G lab=track}
 C {devices/lab_pin.sym} 2100 630 0 0 {name=l_MIPN_S lab=vinp}
 C {devices/lab_pin.sym} 2100 600 0 0 {name=l_MIPN_B lab=vssa}
-T {400 fF group and bus settle to vin well inside phi1 at ss and -40 C} 2020 660 0 0 0.2 0.2 {layer=8}
+T {0.5 um: threshold near 0.40 V at ss and -40 C, so it tracks mid-rail inputs} 2020 660 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MIPP
 w=24u
 l=0.13u
@@ -214,7 +214,7 @@ C {devices/lab_pin.sym} 20 900 0 0 {name=l_MIPP_B lab=vdda}
 T {carries mid-rail where the nmos is nearly off} -60 960 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 900 0 0 {name=MINN
 w=12u
-l=0.13u
+l=0.5u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -286,7 +286,7 @@ C {devices/lab_pin.sym} 540 1200 0 0 {name=l_MRNP_B lab=vdda}
 T {weak at 0.35 V, kept for symmetry of injection} 460 1260 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1200 0 0 {name=MOPN
 w=16u
-l=0.13u
+l=0.5u
 ng=8
 m=1
 model=sg13_lv_nmos
@@ -295,7 +295,7 @@ C {devices/lab_pin.sym} 1060 1170 0 0 {name=l_MOPN_D lab=gb0p}
 C {devices/lab_pin.sym} 1020 1200 0 1 {name=l_MOPN_G lab=phi2}
 C {devices/lab_pin.sym} 1060 1230 0 0 {name=l_MOPN_S lab=voutp}
 C {devices/lab_pin.sym} 1060 1200 0 0 {name=l_MOPN_B lab=vssa}
-T {inside the loop, takes the lower half of the swing} 980 1260 0 0 0.2 0.2 {layer=8}
+T {inside the loop; 0.5 um keeps it on at mid-rail at ss and -40 C} 980 1260 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1200 0 0 {name=MOPP
 w=32u
 l=0.13u
@@ -310,7 +310,7 @@ C {devices/lab_pin.sym} 1580 1200 0 0 {name=l_MOPP_B lab=vdda}
 T {about 2.5 kohm at mid-rail, ss and -40 C; wider made the residue worse} 1500 1260 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1200 0 0 {name=MONN
 w=16u
-l=0.13u
+l=0.5u
 ng=8
 m=1
 model=sg13_lv_nmos

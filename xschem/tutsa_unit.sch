@@ -375,7 +375,7 @@ C {devices/lab_pin.sym} 2100 1500 0 0 {name=l_M3IP_B lab=vdda}
 T {static inverter} 2020 1560 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MS0PN
 w=4u
-l=0.13u
+l=0.5u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -384,7 +384,7 @@ C {devices/lab_pin.sym} 20 1770 0 0 {name=l_MS0PN_D lab=botp}
 C {devices/lab_pin.sym} -20 1800 0 1 {name=l_MS0PN_G lab=sel0}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l_MS0PN_S lab=gb0p}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l_MS0PN_B lab=vssa}
-T {100 fF pole stays above 300 MHz at ss and -40 C mid-rail} -60 1860 0 0 0.2 0.2 {layer=8}
+T {0.5 um keeps the feedback unit switch on at mid-rail at ss and -40 C} -60 1860 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 1800 0 0 {name=MS0PP
 w=8u
 l=0.13u
@@ -399,7 +399,7 @@ C {devices/lab_pin.sym} 540 1800 0 0 {name=l_MS0PP_B lab=vdda}
 T {about 10 kohm at mid-rail, ss and -40 C, where the nmos is nearly off} 460 1860 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1800 0 0 {name=MS1PN
 w=4u
-l=0.13u
+l=0.5u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -423,7 +423,7 @@ C {devices/lab_pin.sym} 1580 1800 0 0 {name=l_MS1PP_B lab=vdda}
 T {as group 0} 1500 1860 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1800 0 0 {name=MS2PN
 w=4u
-l=0.13u
+l=0.5u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -447,7 +447,7 @@ C {devices/lab_pin.sym} 20 2100 0 0 {name=l_MS2PP_B lab=vdda}
 T {as group 0} -60 2160 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 2100 0 0 {name=MS3PN
 w=4u
-l=0.13u
+l=0.5u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -471,7 +471,7 @@ C {devices/lab_pin.sym} 1060 2100 0 0 {name=l_MS3PP_B lab=vdda}
 T {as group 0} 980 2160 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2100 0 0 {name=MS0NN
 w=4u
-l=0.13u
+l=0.5u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -495,7 +495,7 @@ C {devices/lab_pin.sym} 2100 2100 0 0 {name=l_MS0NP_B lab=vdda}
 T {mirror of the p side} 2020 2160 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MS1NN
 w=4u
-l=0.13u
+l=0.5u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -519,7 +519,7 @@ C {devices/lab_pin.sym} 540 2400 0 0 {name=l_MS1NP_B lab=vdda}
 T {mirror of the p side} 460 2460 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2400 0 0 {name=MS2NN
 w=4u
-l=0.13u
+l=0.5u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -543,7 +543,7 @@ C {devices/lab_pin.sym} 1580 2400 0 0 {name=l_MS2NP_B lab=vdda}
 T {mirror of the p side} 1500 2460 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 2400 0 0 {name=MS3NN
 w=4u
-l=0.13u
+l=0.5u
 ng=2
 m=1
 model=sg13_lv_nmos

@@ -271,7 +271,7 @@ end
 let expected_addr = 531713700
 let grouping_errors = abs(addr_at[cycles - 1] - expected_addr) gt 0.5
 let finished = done_at[cycles - 1]
-let errors = decision_errors + pd_errors + grouping_errors + (decisions ne 3) + (wake_cycles ne 8) + (finished ne 1)
+let errors = decision_errors + pd_errors + grouping_errors + (decisions ne 3) + (wake_cycles ne 2) + (finished ne 1)
 echo "decisions = $&decisions"
 echo "refreshes = $&refreshes"
 echo "keeps = $&keeps"

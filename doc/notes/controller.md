@@ -28,8 +28,8 @@ The registers named in TUTSA architecture (Modes) are parameters in this cut, fi
 |---|---|---|---|
 | LOG2_COUNT | 6 | 0 | N = 2^LOG2_COUNT conversions a group |
 | REFRESH_PERIOD | 16 | 0 | swap trials between measurements of the best grouping, 0 is off |
-| TRIAL_LIMIT | 500 | 4 | decided trials before done |
-| WAKE_COUNT | 32 | 32 | cycles from the first edge that samples pd low to the next measurement |
+| TRIAL_LIMIT | 500 | 3 | decided trials before done |
+| WAKE_COUNT | 32 | 2 | cycles from the first edge that samples pd low to the next measurement |
 | SEED | 16'h1d2b | 16'h1d2b | LFSR start value, never zero |
 
 ## Reset grouping

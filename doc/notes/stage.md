@@ -65,3 +65,22 @@ read at the sampling edge (see the next note).
   as 4.4 mV off.
 - Fix: the offset is the error of the last conversion of 0 V, as in the residue bench. The same waveforms
   then give 0.219 us at ss_cold, and 0.117 us at tt and ff_hot.
+
+## Mid-rail switches at ss and -40 C (D2)
+
+- Seen: with the next-stage load in place, `signoff sim signoff/tutsa.toml residue --corner ss_cold --samples 0
+  --at temp=-40` (schematic) gave 0.271 % of full scale, all of it at the +-0.160 V levels (D = +-1). The
+  error there was static from 35 ns on (-1.85 mV at +0.160 V) and depended on the conversion before it (the
+  second +0.160 V conversion, after +0.510 V, erred by +0.46 mV).
+- Cause: a probe run of the same deck that saved the bus nets showed the n-side buses still 0.19 mV from
+  vin at the sampling edge and the top plates 0.11 mV from vcm, after 50 ns of tracking. A DC sweep at ss,
+  1.08 V and -40 C gave the reason. A 12 um NMOS of L = 0.13 um measures 6.8 kohm at 0.52 V and 155 kohm at
+  0.60 V, and a 24 um PMOS of the same length 44 kohm at 0.52 V, so every mid-rail transmission gate was
+  nearly off at the end of its transition. At L = 0.5 um the same 12 um NMOS measures 0.86 kohm at 0.52 V
+  and 2.8 kohm at 0.60 V, because its threshold is near 0.40 V there.
+- Fix (attempt 1 of this issue): the NMOS halves of every mid-rail switch are 0.5 um long at the same width.
+  These are the input and vcm switches of tutsa_dacsw, the input and feedback switches of tutsa_fbsw, the
+  unit bus switches of tutsa_unit, the top-plate reset of tutsa_mdac and the next stage's switches in the
+  bench. The same run then gave 0.036 % at -40 C and 0.070 % at 85 C (it was 0.080 %), with every level
+  settled within 0.1 mV by 35 ns. What is left is the finite gain at full scale (0.36 mV at -40 C, 0.70 mV at
+  85 C).
