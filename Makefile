@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists test signoff unit-tests python-packages plots clean
-all: netlists benches/reset_grouping.inc cosim
+all: netlists benches/reset_grouping.inc cosim $(BUILD)/loop/tutsa_mdac_open.spice
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -22,6 +22,15 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; exit 1; }
 
 # BENCH DATA
+# The loop bench breaks the amplify loop at the OTA's outputs and its vcmfb pin. Only the OTA's own
+# connections are renamed, so the rest of the network is the MDAC as it stands.
+$(BUILD)/loop/tutsa_mdac_open.spice: spice/tutsa_mdac.spice
+	@mkdir -p $(BUILD)/loop
+	sed -e 's/^\.subckt tutsa_mdac /.subckt tutsa_mdac_open /; s/^\.ends tutsa_mdac$$/.ends tutsa_mdac_open/' \
+	  -e '/^xota /{s/ vcmfb / ota_vcmfb /; s/ voutp voutn / ota_outp ota_outn /}' $< > $@
+	@grep -q '^xota topn topp ota_vcmfb .* ota_outp ota_outn .* tutsa_ota$$' $@ || { echo "$@: the OTA line was not renamed"; rm -f $@; exit 1; }
+	@grep -q '^\.ends tutsa_mdac_open$$' $@ || { echo "$@: no .ends tutsa_mdac_open"; rm -f $@; exit 1; }
+
 benches/reset_grouping.inc: tools/grouping.py
 	$(PYTHON) tools/grouping.py $@
 

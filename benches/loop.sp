@@ -1,138 +1,175 @@
-TUTSA amplify-phase loop gain, differential and common mode
+* loop: amplify-phase loop gain of the MDAC, opened at the OTA outputs and at its vcmfb pin
+.include ../build/loop/tutsa_mdac_open.spice
+.include reset_grouping.inc
 
-* SUPPLIES AND LEVELS
-vsupply vdda 0 {vdd}
-vcmsrc vcmsrc 0 0.6
-rcm vcmsrc vcm 10
-rlow low 0 1k
-rhigh high vdda 1k
+* SUPPLIES AND REFERENCES
+vdda vdda 0 {vdd}
+vlogic_high logic_high 0 {vddd}
+vlogic_low logic_low 0 0
+vrefp_source vrefp_drive 0 0.85
+rrefp vrefp_drive vrefp 10
+vrefn_source vrefn_drive 0 0.35
+rrefn vrefn_drive vrefn 10
+vcm_source vcm_drive 0 0.6
+rcm vcm_drive vcm 10
+vinp_source vinp_drive 0 0.6
+rinp vinp_drive vinp 50
+vinn_source vinn_drive 0 0.6
+rinn vinn_drive vinn 50
 
-* DIFFERENTIAL LOOP
-* The loop is opened at the output plates of the feedback capacitors. A 1e12 H choke keeps the
-* DC path, a 1 F capacitor injects the test signal, and a copy of the feedback network loads the
-* outputs in place of the real one.
-xbiasd low ibiasd vdda 0 tutsa_bias
-xotad tpnd tppd cmfbd low high low outpd outnd ibiasd vbcmd vdda 0 tutsa_ota
-xcmfbd outpd outnd vcm low high high low low cmfbd vbcmd vdda 0 tutsa_cmfb
+* PHASES AT THEIR AMPLIFY LEVELS
+rphi1 phi1 0 100
+rphi1b phi1b vdda 100
+rphi1e phi1e 0 100
+rphi1eb phi1eb vdda 100
+rphi2 phi2 vdda 100
+rphi2b phi2b 0 100
+rcal cal logic_low 100
+rpd pd 0 100
 
-lbreakp outpd fbpd 1e12
-lbreakn outnd fbnd 1e12
-cinjp fbpd injp 1
-cinjn fbnd injn 1
-vinjp injp 0 dc 0 ac 0.5
-vinjn injn 0 dc 0 ac -0.5
+* BUS CONTROLS
+* D = 0 puts every DAC bus on vcm. The control section moves them to the references (D = +3).
+vselect_up select_up 0 0
+vselect_zero select_zero 0 {vdd}
+rsp1 sp1 select_up 100
+rsp2 sp2 select_up 100
+rsp3 sp3 select_up 100
+rsn1 sn1 0 100
+rsn2 sn2 0 100
+rsn3 sn3 0 100
+rsz1 sz1 select_zero 100
+rsz2 sz2 select_zero 100
+rsz3 sz3 select_zero 100
 
-xcfpd fbpd tppd cap_cmim w=8.1u l=8.1u m=4
-xcspd tppd vcm cap_cmim w=8.1u l=8.1u m=12
-xwpd tppd 0 cparasitic C=150f
-xcfnd fbnd tpnd cap_cmim w=8.1u l=8.1u m=4
-xcsnd tpnd vcm cap_cmim w=8.1u l=8.1u m=12
-xwnd tpnd 0 cparasitic C=150f
+* STAGE
+xbias pd ibias vdda 0 tutsa_bias
+xmdac vinp vinn vrefp vrefn vcm voutp voutn phi1 phi1b phi1e phi1eb phi2 phi2b cal pd
++ sp1 sn1 sz1 sp2 sn2 sz2 sp3 sn3 sz3
++ addr0 addr1 addr2 addr3 addr4 addr5 addr6 addr7 addr8 addr9 addr10 addr11 addr12 addr13 addr14 addr15
++ addr16 addr17 addr18 addr19 addr20 addr21 addr22 addr23 addr24 addr25 addr26 addr27 addr28 addr29 addr30 addr31
++ ibias vdda 0 tutsa_mdac_open
+xloadp voutp 0 cap_cmim w=23u l=23u
+xloadn voutn 0 cap_cmim w=23u l=23u
 
-xcfpr outpd reppd cap_cmim w=8.1u l=8.1u m=4
-xcspr reppd vcm cap_cmim w=8.1u l=8.1u m=12
-xwpr reppd 0 cparasitic C=150f
-xcfnr outnd repnd cap_cmim w=8.1u l=8.1u m=4
-xcsnr repnd vcm cap_cmim w=8.1u l=8.1u m=12
-xwnr repnd 0 cparasitic C=150f
+* BREAKS
+* Tian's injection: each source adds in the direction of the loop, and the current goes into the node
+* downstream of it. The sources are zero except in their own run.
+vbreakp voutp xmdac.ota_outp dc 0 ac 0
+vbreakn voutn xmdac.ota_outn dc 0 ac 0 180
+ibreakp 0 voutp dc 0 ac 0
+ibreakn 0 voutn dc 0 ac 0 180
+vbreakc xmdac.ota_vcmfb xmdac.vcmfb dc 0 ac 0
+ibreakc 0 xmdac.ota_vcmfb dc 0 ac 0
 
-xloadpd outpd 0 cap_cmim w=23.1u l=23.1u
-xloadnd outnd 0 cap_cmim w=23.1u l=23.1u
+* DC LEVELS
+* The top plates and vcmfb float in amplify. Chokes give them their level at DC only: the top plates
+* sit at vcm, their reset level, and vcmfb takes the level that the CMFB refresh leaves on it, vbcm
+* plus the output common-mode error. vbcm is copied into vcmfb_reference after a first operating
+* point, because a behavioural source that reads vbcm directly stops every stepping method.
+* The differential loop stays open at DC, which holds the outputs only while the OTA is symmetric.
+ltopp vcm xmdac.topp 1e12
+ltopn vcm xmdac.topn 1e12
+vcmfb_reference cmfb_reference 0 {vdd-0.5}
+bcmfb_level cmfb_level 0 v=v(cmfb_reference)+0.5*(v(voutp)+v(voutn))-v(vcm)
+lcmfb_level cmfb_level xmdac.vcmfb 1e12
 
-* Chokes give the floating nodes their DC level. The top plates follow the outputs, which closes
-* the differential loop at DC only, and the CMFB node takes the value that its refresh would leave.
-ltoppd outpd tppd 1e12
-ltopnd outnd tpnd 1e12
-lreppd reppd vcm 1e12
-lrepnd repnd vcm 1e12
-bfixd fixd 0 v=v(vbcmd)+0.5*(v(outpd)+v(outnd))-v(vcm)
-lfixd fixd cmfbd 1e12
+* Starting guesses relative to the supply. Without them the operating point of some netlists fails
+* every stepping method and falls back to a transient one, in which the chokes are open.
+.nodeset v(voutp)=0.6 v(voutn)=0.6 v(xmdac.ota_outp)=0.6 v(xmdac.ota_outn)=0.6
+.nodeset v(xmdac.xota.xp)={vdd-0.6} v(xmdac.xota.xn)={vdd-0.6} v(xmdac.xota.foldp)={vdd-0.22} v(xmdac.xota.foldn)={vdd-0.22}
+.nodeset v(xmdac.xota.vbp)={vdd-0.53} v(xmdac.xota.vcp)={vdd-0.8} v(xmdac.vbcm)={vdd-0.5} v(xmdac.vcmfb)={vdd-0.5}
+.nodeset v(xmdac.ota_vcmfb)={vdd-0.5} v(xmdac.xota.tail)=0.2 v(xmdac.xota.vcmn)=0.4 v(ibias)=0.38 v(xmdac.xota.vcn)=0.62
 
-* OPEN-LOOP GAIN
-* The inputs are driven through 1 F from a 1 V differential source, and chokes from the outputs
-* close the loop at DC only.
-xbiasa low ibiasa vdda 0 tutsa_bias
-xotaa inpa inna cmfba low high low outpa outna ibiasa vbcma vdda 0 tutsa_ota
-xcmfba outpa outna vcm low high high low low cmfba vbcma vdda 0 tutsa_cmfb
+.save v(vdda) v(xmdac.vbcm) v(voutp) v(voutn) v(xmdac.ota_outp) v(xmdac.ota_outn) v(xmdac.topp) v(xmdac.topn) v(xmdac.ota_vcmfb)
++ i(vbreakp) i(vbreakn) i(vbreakc)
 
-ldcp outpa inna 1e12
-ldcn outna inpa 1e12
-cdrvp inpa drvp 1
-cdrvn inna drvn 1
-vdrvp drvp 0 dc 0 ac 0.5
-vdrvn drvn 0 dc 0 ac -0.5
+.control
+set wr_singlescale
+set wr_vecnames
 
-xcfpa outpa reppa cap_cmim w=8.1u l=8.1u m=4
-xcspa reppa vcm cap_cmim w=8.1u l=8.1u m=12
-xwpa reppa 0 cparasitic C=150f
-xcfna outna repna cap_cmim w=8.1u l=8.1u m=4
-xcsna repna vcm cap_cmim w=8.1u l=8.1u m=12
-xwna repna 0 cparasitic C=150f
-lreppa reppa vcm 1e12
-lrepna repna vcm 1e12
+op
+let supply = v(vdda)
+set supply_volts = "$&supply"
+let refresh_level = v(xmdac.vbcm)
+alter vcmfb_reference dc = $&refresh_level
 
-xloadpa outpa 0 cap_cmim w=23.1u l=23.1u
-xloadna outna 0 cap_cmim w=23.1u l=23.1u
+* D = 0
+* Each code gets the voltage and current runs of the differential and the common-mode break. The
+* differential quantities are p minus n, so 0.5 V (or A) on each side injects exactly 1.
+alter vbreakp acmag = 0.5
+alter vbreakn acmag = 0.5
+ac dec 40 10 10g
+let loop_v = v(voutp) - v(voutn)
+let loop_i = i(vbreakn) - i(vbreakp)
+let ota_in = v(xmdac.topn) - v(xmdac.topp)
+let ota_out = v(xmdac.ota_outp) - v(xmdac.ota_outn)
+wrdata loop_d0.diff_voltage.dat loop_v loop_i ota_in ota_out
+alter vbreakp acmag = 0
+alter vbreakn acmag = 0
 
-bfixa fixa 0 v=v(vbcma)+0.5*(v(outpa)+v(outna))-v(vcm)
-lfixa fixa cmfba 1e12
+alter ibreakp acmag = 0.5
+alter ibreakn acmag = 0.5
+ac dec 40 10 10g
+let loop_v = v(voutp) - v(voutn)
+let loop_i = i(vbreakn) - i(vbreakp)
+let ota_in = v(xmdac.topn) - v(xmdac.topp)
+let ota_out = v(xmdac.ota_outp) - v(xmdac.ota_outn)
+wrdata loop_d0.diff_current.dat loop_v loop_i ota_in ota_out
+alter ibreakp acmag = 0
+alter ibreakn acmag = 0
 
-* COMMON-MODE LOOP
-* The loop is opened at the vcmfb pin. A PMOS of the OTA's sense-device size puts the pin's
-* gate load back on the CMFB side.
-xbiasc low ibiasc vdda 0 tutsa_bias
-xotac tpnc tppc cmfbc low high low outpc outnc ibiasc vbcmc vdda 0 tutsa_ota
-xcmfbc outpc outnc vcm low high high low low sensec vbcmc vdda 0 tutsa_cmfb
+alter vbreakc acmag = 1
+ac dec 40 10 10g
+let loop_v = v(xmdac.ota_vcmfb)
+let loop_i = -i(vbreakc)
+wrdata loop_d0.cm_voltage.dat loop_v loop_i
+alter vbreakc acmag = 0
 
-xgateload 0 sensec vdda vdda sg13_lv_pmos w=20u l=0.5u ng=1 m=1 as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05
-lcmbreak sensec cmfbc 1e12
-cinjc cmfbc injc 1
-vinjc injc 0 dc 0 ac 1
+alter ibreakc acmag = 1
+ac dec 40 10 10g
+let loop_v = v(xmdac.ota_vcmfb)
+let loop_i = -i(vbreakc)
+wrdata loop_d0.cm_current.dat loop_v loop_i
+alter ibreakc acmag = 0
 
-xcfpc outpc tppc cap_cmim w=8.1u l=8.1u m=4
-xcspc tppc vcm cap_cmim w=8.1u l=8.1u m=12
-xwpc tppc 0 cparasitic C=150f
-xcfnc outnc tpnc cap_cmim w=8.1u l=8.1u m=4
-xcsnc tpnc vcm cap_cmim w=8.1u l=8.1u m=12
-xwnc tpnc 0 cparasitic C=150f
+* D = +3
+* D = -3 is its mirror image.
+alter vselect_up dc = $supply_volts
+alter vselect_zero dc = 0
+alter vbreakp acmag = 0.5
+alter vbreakn acmag = 0.5
+ac dec 40 10 10g
+let loop_v = v(voutp) - v(voutn)
+let loop_i = i(vbreakn) - i(vbreakp)
+let ota_in = v(xmdac.topn) - v(xmdac.topp)
+let ota_out = v(xmdac.ota_outp) - v(xmdac.ota_outn)
+wrdata loop_d3.diff_voltage.dat loop_v loop_i ota_in ota_out
+alter vbreakp acmag = 0
+alter vbreakn acmag = 0
 
-xloadpc outpc 0 cap_cmim w=23.1u l=23.1u
-xloadnc outnc 0 cap_cmim w=23.1u l=23.1u
+alter ibreakp acmag = 0.5
+alter ibreakn acmag = 0.5
+ac dec 40 10 10g
+let loop_v = v(voutp) - v(voutn)
+let loop_i = i(vbreakn) - i(vbreakp)
+let ota_in = v(xmdac.topn) - v(xmdac.topp)
+let ota_out = v(xmdac.ota_outp) - v(xmdac.ota_outn)
+wrdata loop_d3.diff_current.dat loop_v loop_i ota_in ota_out
+alter ibreakp acmag = 0
+alter ibreakn acmag = 0
 
-ltoppc outpc tppc 1e12
-ltopnc outnc tpnc 1e12
-bfixc fixc 0 v=v(vbcmc)+0.5*(v(outpc)+v(outnc))-v(vcm)
-lfixc fixc sensec 1e12
+alter vbreakc acmag = 1
+ac dec 40 10 10g
+let loop_v = v(xmdac.ota_vcmfb)
+let loop_i = -i(vbreakc)
+wrdata loop_d3.cm_voltage.dat loop_v loop_i
+alter vbreakc acmag = 0
 
-* PROBES
-* Differential readouts for the measures below, observing only.
-bdiffd diffd 0 v=v(outpd)-v(outnd)
-bdiffa diffa 0 v=v(outpa)-v(outna)
-
-* ANALYSIS
-* Starting guesses, relative to the supply, for every copy. Without them the operating point of the
-* three copies together fails to converge and falls back to a transient one, in which the chokes are open.
-.nodeset v(outpd)=0.6 v(outnd)=0.6 v(xotad.xp)={vdd-0.6} v(xotad.xn)={vdd-0.6} v(xotad.foldp)={vdd-0.22} v(xotad.foldn)={vdd-0.22}
-.nodeset v(xotad.vbp)={vdd-0.53} v(xotad.vcp)={vdd-0.8} v(vbcmd)={vdd-0.5} v(cmfbd)={vdd-0.5} v(xotad.tail)=0.2 v(xotad.vcmn)=0.4 v(ibiasd)=0.38 v(xotad.vcn)=0.62
-.nodeset v(outpa)=0.6 v(outna)=0.6 v(xotaa.xp)={vdd-0.6} v(xotaa.xn)={vdd-0.6} v(xotaa.foldp)={vdd-0.22} v(xotaa.foldn)={vdd-0.22}
-.nodeset v(xotaa.vbp)={vdd-0.53} v(xotaa.vcp)={vdd-0.8} v(vbcma)={vdd-0.5} v(cmfba)={vdd-0.5} v(xotaa.tail)=0.2 v(xotaa.vcmn)=0.4 v(ibiasa)=0.38 v(xotaa.vcn)=0.62
-.nodeset v(outpc)=0.6 v(outnc)=0.6 v(xotac.xp)={vdd-0.6} v(xotac.xn)={vdd-0.6} v(xotac.foldp)={vdd-0.22} v(xotac.foldn)={vdd-0.22}
-.nodeset v(xotac.vbp)={vdd-0.53} v(xotac.vcp)={vdd-0.8} v(vbcmc)={vdd-0.5} v(sensec)={vdd-0.5} v(cmfbc)={vdd-0.5} v(xotac.tail)=0.2 v(xotac.vcmn)=0.4 v(ibiasc)=0.38 v(xotac.vcn)=0.62
-.ac dec 40 10 10g
-
-* The injected differential signal is exactly 1 V, so v(diffd) is minus the loop gain.
-.meas ac xover_hz when vdb(diffd)=0 fall=1
-.meas ac pm_rad find vp(diffd) when vdb(diffd)=0 fall=1
-.meas ac pm_deg param='pm_rad*180/3.14159265'
-.meas ac crossover_mhz param='xover_hz/1e6'
-.meas ac gain_db find vdb(diffa) at=100
-.meas ac ugf_hz when vdb(diffa)=0 fall=1
-.meas ac ugf_mhz param='ugf_hz/1e6'
-
-.meas ac cm_xover_hz when vdb(sensec)=0 fall=1
-.meas ac cm_pm_rad find vp(sensec) when vdb(sensec)=0 fall=1
-.meas ac cm_pm_deg param='cm_pm_rad*180/3.14159265'
-.meas ac cm_crossover_mhz param='cm_xover_hz/1e6'
-
-.save v(diffd) v(diffa) v(sensec)
+alter ibreakc acmag = 1
+ac dec 40 10 10g
+let loop_v = v(xmdac.ota_vcmfb)
+let loop_i = -i(vbreakc)
+wrdata loop_d3.cm_current.dat loop_v loop_i
+alter ibreakc acmag = 0
+.endc
 .end

@@ -36,13 +36,11 @@ The beta multiplier has NMOS devices of 4/2 um (K = 4) and a 9.1 kohm rppd, givi
 
 | Bench (signoff entry) | Deck | minutes | may_fail | Serves |
 |---|---|---|---|---|
-| loop | benches/loop.sp | 5 | none | loop_pm, cm_loop_pm |
+| loop | benches/loop.sp, post benches/loop_post.py | 10 | none | loop_pm, cm_loop_pm |
 | startup | benches/startup.sp | 10 | none | startup |
 | ota_settle | benches/ota_settle.sp | 10 | none | no row, design check of the 40 ns budget |
 
-loop holds three copies of the amplify-phase network (bias, OTA, CMFB, 4 + 12 units per side, 150 fF wire, 0.8 pF load). The first opens the differential loop at the output plates of the feedback capacitors, with a replica network loading the outputs. The second drives the OTA inputs through 1 F for the open-loop gain (gain_db at 100 Hz) and ugf_mhz. The third opens the common-mode loop at the vcmfb pin, with a PMOS of MCP's size loading the CMFB side. Chokes of 1e12 H give the floating nodes their DC level, and a behavioural source through a choke puts the refreshed CMFB level on vcmfb at DC only. Two behavioural sources only observe the differential outputs for the measures.
-
-The operating point of the three copies together needs the .nodeset lines in the deck. Without them ngspice fails every stepping method, falls back to a transient operating point in which the chokes are open, and prints wrong margins (we saw an output common mode of 0.36 V in such a run).
+loop breaks the amplify loop of the real MDAC and is described under Loop bench below.
 
 startup ramps three supplies through 1 ohm: one on from the start (the reference), one in 10 ns and one in 10 us. The figure is the later of the two times from the end of a ramp until the multiplier's resistor voltage stays within 2 % of the reference copy's. A ramp counts as 0 when it is already within 2 % before the ramp ends.
 
@@ -50,16 +48,7 @@ ota_settle runs five 10 MHz cycles after power-down release and then a long ampl
 
 ## Results
 
-Schematic figures. loop and ota_settle ran at -40 and 85 C at each corner, startup at the corner temperature.
-
-| Corner | Temp (C) | pm_deg | cm_pm_deg | gain_db | ugf_mhz | crossover (MHz) | CM crossover (MHz) |
-|---|---|---|---|---|---|---|---|
-| tt | -40 | 77.4 | 72.3 | 76.5 | 156 | 39.2 | 31.1 |
-| tt | 85 | 77.8 | 71.7 | 72.2 | 162 | 40.5 | 29.7 |
-| ss_cold | -40 | 78.1 | 72.8 | 76.0 | 117 | 29.3 | 21.8 |
-| ss_cold | 85 | 78.4 | 72.3 | 71.8 | 124 | 30.9 | 21.3 |
-| ff_hot | -40 | 76.3 | 71.6 | 76.7 | 208 | 52.7 | 42.1 |
-| ff_hot | 85 | 76.9 | 71.1 | 70.0 | 212 | 53.4 | 39.4 |
+Schematic figures. ota_settle ran at -40 and 85 C at each corner, startup at the corner temperature.
 
 | Corner | Temp (C) | error at 40 ns (mV) | error at 45 ns (mV) | settled step (V) | output CM error (mV) |
 |---|---|---|---|---|---|
@@ -85,9 +74,66 @@ Checks from scratch decks in build/work/amp (not benches):
 - Bias wake-up at ss, -40 C, 1.08 V: within 2 % 68 ns after pd falls.
 - In ota_settle at ss_cold the first amplify phase after release (170 ns after pd falls) already ends within 0.5 mV of the last one.
 
+## Loop bench
+
+loop opens the amplify loop of tutsa_mdac itself. make builds build/loop/tutsa_mdac_open.spice from spice/tutsa_mdac.spice with sed, renaming only the OTA's own connections: its outputs become ota_outp and ota_outn and its vcmfb pin becomes ota_vcmfb. Everything else is the MDAC as it stands: sixteen tutsa_unit cells on the reset grouping, tutsa_fbsw, three tutsa_dacsw, the top-plate switches, tutsa_cmfb and the wire loads, with tutsa_bias for the bias current and a 0.8 pF cap_cmim load on each output. References, vcm and the inputs come through their 10 ohm and 50 ohm sources, and the phases, bus controls, cal and pd are held at their amplify levels through 100 ohm.
+
+Each break gets Tian's two injections, one run each: a voltage source in series, pointing along the loop (OTA output to network, CMFB to OTA pin), and a current into the downstream node. With A and C the current through the break and the downstream voltage in the current run, and B and D the same in the voltage run, the return ratio is
+
+    T = (AD - BC - A) / (2(BC - AD) + A - D + 1)
+
+whatever the impedances on either side. The differential break takes p minus n of each quantity, with 0.5 injected on each side. The common-mode loop is opened at the vcmfb pin of the OTA, as the earlier copy bench did, so the CMFB sense capacitors see the gate of MCP through the break and the outputs keep every load.
+
+- pm_deg and cm_pm_deg are 180 degrees plus the phase of T at its worst 0 dB crossing, crossover_mhz and cm_crossover_mhz the frequency of that crossing.
+- gain_db (at 100 Hz) and ugf_mhz are those of the OTA driving the network. The two differential runs fix the OTA's own gain and output impedance, and the voltage run gives the load. loop_gain_db is T at 100 Hz.
+- Every figure is taken at D = 0 (every DAC bus on vcm) and D = +3 (every DAC bus on the references), and printed for each code (pm_d0_deg, pm_d3_deg and so on). D = -3 is the mirror image of D = +3. The row figures are the worse code's margin with its crossover, and the lower gain and unity-gain frequency.
+
+The top plates and vcmfb float in amplify, so 1e12 H chokes set their DC level: the top plates sit at vcm, and vcmfb takes vbcm plus the output common-mode error, the level that the refresh leaves. The differential loop is therefore open at DC, which holds the outputs only because the schematic is symmetric. The bench runs no mismatch samples.
+
+Figures from `signoff sim signoff/tutsa.toml loop --corner tt` (then ss_cold and ff_hot), schematic:
+
+| Corner | Temp (C) | pm_deg D=0 / D=+3 | crossover (MHz) | cm_pm_deg | CM crossover (MHz) | gain_db | ugf_mhz |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 73.0 / 71.0 | 39.9 | 70.95 | 30.1 | 76.6 | 143 |
+| tt | 85 | 74.1 / 74.3 | 41.4 | 70.3 | 29.2 | 72.2 | 149 |
+| ss_cold | -40 | 63.8 / 55.1 | 27.2 | 72.2 | 21.0 | 76.1 | 112 |
+| ss_cold | 85 | 74.9 / 72.2 | 31.4 | 71.1 | 21.2 | 71.7 | 114 |
+| ff_hot | -40 | 72.5 / 73.1 | 53.9 | 70.0 | 40.8 | 76.8 | 191 |
+| ff_hot | 85 | 73.1 / 74.2 | 54.4 | 69.5 | 38.5 | 70.0 | 195 |
+
+The crossover is that of the worse code. The common-mode margin differs by 0.2 degree or less between the codes.
+
+Compared with the copy of the network, which left out the switches, the differential margin is 4 to 6 degrees lower everywhere except ss_cold at -40 C, where it is 23 degrees lower. loop_pm holds there by 0.08 degree, and the 70 degree target of the settling budget is missed by 15 degrees. The common-mode margin is 69.5 to 72.2 degrees, under the target by up to 0.5 degree at ff_hot.
+
+### Margin at ss and -40 C
+
+The loss comes from the resistance in series with the 400 fF feedback group. On-resistance of the CMOS pairs at ss, -40 C, 1.08 V (scratch deck in build/work/loop, 1 mV across each pair):
+
+| Switch | Level (V) | Resistance (kohm) |
+|---|---|---|
+| tutsa_unit bus pair (4/8 um), one unit | 0.60 | 8.63 |
+| the same | 0.85 / 0.35 | 0.60 / 1.05 |
+| tutsa_fbsw output pair (16/32 um) | 0.60 | 2.16 |
+| tutsa_dacsw vcm pair (8/16 um) | 0.60 | 4.31 |
+| tutsa_dacsw vrefp pair (1/6 um) | 0.85 | 0.82 |
+| tutsa_dacsw vrefn pair (3/1 um) | 0.35 | 1.27 |
+
+The feedback path carries 2.16 kohm of unit switches (four in parallel) and 2.16 kohm of tutsa_fbsw, both at 0.6 V, where neither device of a pair is well on at ss and -40 C. With an estimated 1.3 pF on the top plate, 4.3 kohm and the 310 fF series capacitance make a pole near 120 MHz, which costs about 13 degrees at the 27 MHz crossover. The rest of the 23 degree drop was not separated (wiring and junction capacitance between the switches are the likely part). At D = 0 the DAC groups see 6.5 kohm to vcm, and that resistance in series with the sampling capacitance puts a zero in the feedback factor that gives back part of the loss. At D = +3 the DAC buses sit on the references through about 1 kohm, so the pole stands alone, which is why D = +3 is the worse code.
+
+Changes that would raise the margin towards 70 degrees, none of them simulated yet:
+
+- Lower the feedback-path resistance. tutsa_fbsw's output pair at 48/96 um and unit bus pairs at 12/24 um give about 1.4 kohm, which moves the pole near 370 MHz and gives back about 9 of the 13 degrees. Every unit can be placed on the feedback bus, so all eight bus pairs of each unit grow, and the bottom-plate wiring load with them.
+- Or add phase lead in the OTA: a larger zero resistor (RZP, RZN) moves the Miller zero from an estimated 600 MHz towards 150 MHz. This costs nothing in area, but the zero tracks 1/gm2, so it must be checked at ff, 85 C and against the settling figures.
+- Lowering the crossover at ss with a larger Cc also works but costs settling time at ss, 85 C, where the budget is tightest.
+
+### Planted fault
+
+tests/faults/swapped_miller.patch ties the n-side Miller capacitor CCN to zp instead of zn, as if CCN were a copy of CCP left unrenamed. Applied to a copy of the project (`patch -p1`, `make netlists`), the same loop runs give pm_deg of -21.4 and -18.5 at tt, -46.0 and -23.8 at ss_cold, and -16.9 and -15.6 at ff_hot (-40 C and 85 C), with cm_pm_deg still near 80 degrees.
+
 ## Open points
 
-- The common-mode return ratio at vcmfb also contains a positive path (output common mode through the feedback capacitors to the input pair and the tail's output conductance). It shows as a flat, in-phase loop gain below 1 MHz and costs about 2 degrees near crossover.
+- The common-mode return ratio at vcmfb also contains a positive path (output common mode through the feedback capacitors to the input pair and the tail's output conductance). In the loop bench it shows as a flat loop gain of about 30 dB with its phase within 1 degree of -180 from 1 kHz to 100 kHz, so the common-mode loop is only conditionally stable below 1 MHz. It costs about 2 degrees near crossover.
+- loop_pm is met by 0.08 degree at ss_cold and -40 C with D = +3 (Margin at ss and -40 C).
 - OTA power is 1.31 mW at tt, above the 1.10 mW of the power budget in TUTSA architecture (Budgets) and inside its 0.6 mW allowance.
 - The output common mode sits up to 16 mV from vcm, because the fixed and controlled sink currents do not track exactly over temperature.
 - Not run: mismatch (offset stored in reset), .noise, the gain at swing as a separate DC sweep, startup at the far temperature of each corner, and the stage-level wake bench.
@@ -103,5 +149,9 @@ Checks from scratch decks in build/work/amp (not benches):
 - The phi1e shorts did not clear the previous residue. At tt the settled step was 0.475 V instead of 0.5 V, and at ss, -40 C it was 0.477 V even after widening. Fixed with wider shorts and 0.5 um NMOS halves.
 - Power-down current of 4.3 uA at ff, 85 C, mostly the 1 um output sinks leaking from vcm through the CMFB's power-down short. Fixed with foot and series switches, now about 0.2 uA.
 - Common-mode margin of 60 to 64 degrees with the sinks on ibias. Output common mode coupled through the sink gates onto ibias (2.5 pF of mirror gates, pole near 20 MHz) and back through the tail and fold sinks. An 8 pF decoupling capacitor on ibias gave 70 degrees. We used a 20 kohm rppd between ibias and the sink gates instead, which gives 71 to 73 degrees without the area.
-- loop bench: three copies would not reach an operating point together, while each alone did. Fixed with .nodeset lines relative to {vdd} and with the top-plate chokes tied to the outputs.
-- ngspice .meas cannot compare two AC vectors or use an earlier result as a level, so the open-loop gain has its own copy, driven with exactly 1 V.
+- Earlier copy bench: three copies would not reach an operating point together, while each alone did. Fixed with .nodeset lines relative to {vdd} and with the top-plate chokes tied to the outputs.
+- Earlier copy bench: ngspice .meas cannot compare two AC vectors or use an earlier result as a level, so the open-loop gain had its own copy, driven with exactly 1 V.
+- loop bench on the MDAC: a behavioural source reading vbcm directly made every stepping method fail. Fixed by copying vbcm into a source (vcmfb_reference) after a first operating point.
+- loop bench on the MDAC: with the top plates choked to the outputs, the netlist of the planted fault (only its node order differs at DC) failed every stepping method and hung in a transient operating point. Fixed by choking the top plates to vcm, which leaves the differential loop open at DC.
+- loop bench on the MDAC: the OTA gain taken as output over input in the voltage run showed a false notch near 100 MHz and a unity-gain frequency of 75 MHz, because the injected voltage also drives current into the OTA's output impedance. Fixed by solving the OTA's gain and output impedance from both runs.
+- loop bench on the MDAC: a vector made with let belongs to the plot that was current, so it was gone after the next ac run and the D = +3 code left every DAC bus floating. Fixed by keeping the supply in a variable (set) right after the operating point.
