@@ -4,8 +4,9 @@ Design review
 The architecture of the stage (TUTSA architecture) was read against the specification before any circuit
 was drawn. Each finding below is a failing case that was worked out by hand or by a short estimate, with the
 fix that went into the architecture and the test or run that now covers it. A second set of cases (C1, C2)
-came from a later reading of the architecture and was not simulated. "Pending" means that the covering
-part is not built yet and stands in the list of open items.
+came from a later reading of the architecture and was not simulated. A third set (D1 to D8) came from a
+reading of the first cut's netlists, benches and waveforms, with the runs named in each row. "Pending"
+means that the covering part is not built yet and stands in the list of open items.
 
 Findings
 --------
@@ -93,3 +94,75 @@ Findings
      - The controller captures q on the following falling clk edge and decides in an idle cycle between
        trials.
      - cosim bench, which samples q 45 ns after the measured phi2 rise; the flow's q input delay is pending
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The loop bench judged a copy of the amplify network built from bare cap_cmim, without the unit
+       address switches and the feedback switch. About 4.9 kohm in series with the 400 fF feedback group at
+       ss and -40 C puts a pole near 105 MHz against a 29 MHz crossover, so the margin was overstated.
+     - major
+     - @D1_FIX@
+     - @D1_RUN@
+   * - D2
+     - The residue at ss_cold and -40 C was 0.273 % against 0.3 %, largest at the D = +-1 levels, and the
+       next-stage load of D5 raised it to 0.271 % with a static, history-dependent error of up to 2.7 mV.
+     - major
+     - The NMOS halves of every mid-rail switch are 0.5 um long. At 0.13 um a 12 um NMOS measured 155 kohm at
+       0.6 V at ss, 1.08 V and -40 C, so the buses and top plates had not reached vin and vcm at the
+       sampling edge. The residue at ss_cold fell to 0.036 % at -40 C (Stage integration notes).
+     - residue bench at every corner and both temperature ends; the array's extraction is pending
+   * - D3
+     - The sub-ADC's thresholds inside the stage were not measured. The +-0.290 V levels resolved codes 6 and
+       0, so the outer thresholds sat at least 22.5 mV inside 312.5 mV, which with 3 sigma of comparator
+       offset left little of the 62.5 mV redundancy.
+     - major
+     - @D3_FIX@
+     - @D3_RUN@
+   * - D4
+     - addr and cal enter the vdda domain from vddd with no level shift. With vdda at 1.32 V and vddd at
+       1.08 V a high address bit leaves the decoders' PMOS partly on.
+     - minor
+     - No level shifters yet, because the current stays under the limit. pdown at ff_hot gave 3.08 uA with
+       vddd at 1.08 V, 1.49 uA with equal supplies and 1.28 uA with vdda at 1.08 V and vddd at 1.32 V
+       (`signoff sim` of pdown at ff_hot with --at vddd=1.08, and with --at vdd=1.08 --at vddd=1.32). Level
+       shifters are added if a later change raises the first figure toward 5 uA.
+     - own row pd_current_low_vddd (pdown at ff_hot with vddd = 1.08 V)
+   * - D5
+     - stage_bench.inc hung a fixed 0.8 pF on each output, which the phi1e short cleared every cycle, so the
+       OTA never met the charge that a real next stage brings back.
+     - major
+     - Each output drives a next-stage network of kit devices: 0.8 pF cap_cmim behind a sampling switch that
+       closes in phi2, driven in phi1 through a second switch to the full-scale residue of the opposite
+       sign. The residue levels put +0.5 V after -0.5 V.
+     - every stage bench (residue, wake, power, pdown, cosim)
+   * - D6
+     - Mismatch ran only at tt, while ss and -40 C is the weak case for headroom and the OTA offset.
+     - minor
+     - A make target (mismatch-ss) runs the five mismatch draws of the residue bench at ss_cold and -40 C.
+     - make mismatch-ss, recorded in the stage notes: @D6_RUN@
+   * - D7
+     - The schematics were written by a script as grids of devices joined by labels, with the project's own
+       MOS symbols.
+     - minor
+     - The xschem sheets are the sources, edited as schematics, with the kit's MOS symbols, whose wrapper
+       computes the junction areas. The writer, its device lists and the own symbols are gone. Every netlist
+       matched the old one device by device in nets, model, w, l, ng and m. The sheets are still grids of
+       labelled devices, and are redrawn by function with the array and in the cells' next redesign.
+     - make netlists; redrawing is pending (schematic_layout)
+   * - D8
+     - CI ran 64 minutes against an aim of 30, and this review adds loop, threshold, load and mismatch
+       search runs.
+     - major
+     - @D8_FIX@
+     - the CI time of the whole sign-off run and the Simulation rate note
