@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists test signoff unit-tests python-packages plots clean
-all: netlists benches/reset_grouping.inc cosim
+all: netlists benches/reset_grouping.inc cosim model
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -26,6 +26,7 @@ benches/reset_grouping.inc: tools/grouping.py
 	$(PYTHON) tools/grouping.py $@
 
 -include rtl/cosim.mk
+-include model/search.mk
 
 # TESTS
 test: all unit-tests signoff
