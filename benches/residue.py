@@ -7,6 +7,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, conversions, ideal_code, read_wrdata, residue_figures  # noqa: E402
+from search import (SearchError, measurement_noise_uv, noise_deck, parse_search, printed_word,  # noqa: E402
+                    unit_size_commands, word_commands)
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+from grouping import RESET_GROUPS, switchable_ties  # noqa: E402
 
 ROOT = Path.cwd()
 PERIOD = 100e-9
@@ -38,7 +43,7 @@ def pwl(points, scale, offset):
     return " ".join(f"{time * 1e9:.3f}n {offset + scale * level:.6f}" for time, level in points)
 
 
-def deck(header, netlist, stop):
+def deck(header, netlist, stop, noise_uv, seed):
     points = input_wave(SEQUENCE)
     drive = input_wave(next_stage_drive(SEQUENCE))
     return f"""* residue bench
@@ -48,8 +53,9 @@ def deck(header, netlist, stop):
 .include "{ROOT}/spice/tutsa_mdac.spice"
 .include "{ROOT}/spice/tutsa_stage.spice"
 .include "{ROOT}/benches/stage_bench.inc"
-.include "{ROOT}/benches/reset_grouping.inc"
 
+* ADDRESS TIES
+{switchable_ties(RESET_GROUPS)}
 * INPUT AND NEXT STAGE
 * 50 ohm source on each side around the 0.6 V common mode
 vinp_source vinp_drive 0 pwl({pwl(points, 0.5, 0.6)})
@@ -65,13 +71,27 @@ rpd pd_drive pd 100
 vcal cal_drive 0 0
 rcal cal_drive cal 100
 
-.tran 1n {stop * 1e9:.1f}n uic
 .save v(voutp) v(voutn) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vrefp_lad) v(vrefn_lad)
 + v(xstage.phi1e) v(xstage.phi2) v(code0) v(code1) v(code2) i(vrefp_lad_source)
++ {' '.join(f"v(addr{bit})" for bit in range(32))}
 .control
 set wr_singlescale
 set wr_vecnames
-run
+
+* UNIT SIZES OF THIS DRAW
+tran 1p 2p uic
+{unit_size_commands("units.txt")}
+
+* SEARCH AND REGROUPING
+* The run keeps its mismatch draw through alter, so the stage below has the units that were searched.
+shell {sys.executable} {ROOT}/benches/search.py units.txt {noise_uv:.3f} {seed}
+source grouping.cir
+{word_commands("tie", lambda bit: f"@raddr{bit}h[resistance] lt 1000")}
+
+* STAGE
+tran 1n {stop * 1e9:.1f}n uic
+let last = length(time) - 1
+{word_commands("stage", lambda bit: f"v(addr{bit})[last] gt 0.5")}
 let outd = v(voutp) - v(voutn)
 let ind = v(vinp) - v(vinn)
 let refd = v(vrefp) - v(vrefn)
@@ -88,17 +108,51 @@ wrdata residue.dat {' '.join(VECTORS)}
 """
 
 
+def ngspice(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = re.findall(r"(?im)^.*(error|timestep too small|aborted).*$", log)
+    if run.returncode != 0 or bad:
+        print(f"ngspice {name} failed (exit {run.returncode}): {bad[:3]}", file=sys.stderr)
+        return None
+    return log
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     stop = FIRST_EDGE + len(SEQUENCE) * PERIOD + 5e-9
-    (folder / "residue.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], stop))
-    run = subprocess.run(["ngspice", "-b", "residue.sp"], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / "residue.log").write_text(log)
-    bad = re.findall(r"(?im)^.*(error|timestep too small|aborted).*$", log)
-    if run.returncode != 0 or bad:
-        print(f"ngspice failed (exit {run.returncode}): {bad[:3]}", file=sys.stderr)
+    for stale in ("units.txt", "grouping.cir", "search.txt", "residue.dat"):
+        (folder / stale).unlink(missing_ok=True)
+
+    # MEASUREMENT NOISE
+    log = ngspice(folder, "noise", noise_deck(header, netlist))
+    if log is None:
+        return 1
+    try:
+        noise_uv = measurement_noise_uv(log)
+    except SearchError as error:
+        print(f"residue: {error}", file=sys.stderr)
+        return 1
+
+    # SEARCH, THEN THE STAGE WITH ITS GROUPING
+    log = ngspice(folder, "residue", deck(header, netlist, stop, noise_uv, seed))
+    if log is None:
+        return 1
+    try:
+        search = parse_search((folder / "search.txt").read_text())
+        for name in ("tie", "stage"):
+            if printed_word(log, name) != search["addr"]:
+                raise SearchError(f"the {name} addr is not the grouping found, {search['addr']:#010x}")
+    except OSError as error:
+        print(f"residue: the search left no result: {error}", file=sys.stderr)
+        return 1
+    except SearchError as error:
+        print(f"residue: {error}", file=sys.stderr)
         return 1
     try:
         columns = read_wrdata(folder / "residue.dat", VECTORS)
@@ -119,6 +173,11 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"ladder_current_ua = {ladder * 1e6:.4g}")
+    print(f"measurement_noise_uv = {noise_uv:.4g}")
+    print(f"configured_spread_pct = {search['configured_spread_pct']:.5g}")
+    print(f"reset_spread_pct = {search['reset_spread_pct']:.5g}")
+    print(f"measured_spread_codes = {search['measured_spread_codes']:.5g}")
+    print(f"search_keeps = {search['keeps']:.0f}")
     return 0
 
 
