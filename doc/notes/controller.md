@@ -164,10 +164,107 @@ Once the project Makefile includes rtl/cosim.mk, `make cosim` builds the same li
 
 A copy of the controller with the comparison inverted, built in scratch, gives decision_errors = 2, grouping_errors = 1 and errors = 3 on the same deck. With the library missing, d_cosim only prints a message and the run goes on, so the deck then reports errors = 4.
 
+## Model of the measurement conversion
+
+model/tutsa_model.sv is the first part of the real-number model of the stage. It holds only the measurement path so far, which is what the search needs. On every rising clk edge with cal high it converts once, with the addr of the cycle that the edge ends, because the bench quantizer samples 45 ns into phi2, just before that edge. Without cal it holds its last code, since the normal-mode residue, the settling and the INL are not modelled yet.
+
+With C_0 and C_1 the unit sizes on bus 0 (feedback) and bus 1 (compared), C_T the sum of all sixteen and C_par the top-plate parasitic, a conversion gives
+
+```
+v    = Vref (C_0 - C_1) / (C_0 + (C_T + C_par) / A) + V_os + n
+code = floor((v + 0.5) 4096), clipped to 0 .. 4095
+```
+
+which is the charge balance of the measurement mode with a finite open-loop gain A. The parasitic enters through the feedback factor only. n is Gaussian with the rms given at the output, drawn by splitmix64 and Box-Muller from noise_seed, so a seed gives the same sequence in every simulator.
+
+| Port | Dir | Type | Function |
+|---|---|---|---|
+| clk | in | logic | converts on the rising edge |
+| rst_n | in | logic | restarts the noise sequence from noise_seed |
+| cal, addr[31:0] | in | logic | as the controller drives them |
+| unit_size[16] | in | real | (C_p,u + C_n,u) / 2 of each unit, F |
+| top_parasitic | in | real | each top plate, F |
+| open_loop_gain | in | real | A |
+| vref | in | real | differential reference at the DAC pins, V |
+| offset | in | real | stage offset at the output, V |
+| noise_rms | in | real | noise of one conversion at the output, V |
+| noise_seed | in | logic [63:0] | |
+| q[11:0] | out | logic | code of the last conversion |
+| residue | out | real | output of the last conversion, V |
+
+## Search testbench
+
+model/tutsa_search_tb.sv runs the product's tutsa_config with LOG2_COUNT = 6 and TRIAL_LIMIT = 500 (REFRESH_PERIOD, WAKE_COUNT and SEED at their defaults) on the model. It resets, pulses start, runs until done and checks that 500 decisions were made and that the final addr gives every group four units. A watchdog of 128,957 cycles stops a search that never ends. `make model` (model/search.mk, included by the Makefile) builds it with Verilator into build/model/search/tutsa_search_tb, and a search takes about 0.2 s.
+
+| Plusarg | Default | Meaning |
+|---|---|---|
+| +sizes=FILE | required | sixteen differential unit sizes in fF, one a line, unit 0 first |
+| +noise_uv=X | required | output rms of one conversion |
+| +seed=N | required | noise seed |
+| +offset_mv=X | 0 | stage offset at the output |
+| +gain_db=X | 66 | open-loop gain, the budget's minimum |
+| +parasitic_ff=X | 150 | top-plate parasitic, the plan's estimate |
+| +vref=X | 0.5 | |
+
+The gain and the parasitic scale all four group readings by the same factor (1750 fF / (400 fF x 2000) is about 0.2 %), so the search does not depend on them. The later model work takes them from block runs. A missing or garbled sizes file, a file with other than sixteen values, a value outside 1 to 1000 fF, or a missing required plusarg ends the run with $fatal.
+
+The testbench prints the figures below, one `name = value` a line, and then `SEARCH DONE`.
+
+| Figure | Meaning |
+|---|---|
+| addr | final addr word (the best grouping) |
+| decisions, keeps, drops, refreshes, discards | decided trials by kind |
+| first_spread_codes | measured spread of the reset grouping, codes of one conversion (best_spread / 4N) |
+| measured_spread_codes | the best spread at done, same unit |
+| reset_spread_pct | true spread of the reset grouping, from the given sizes, in % of the mean unit |
+| configured_spread_pct | true spread of the final grouping, same unit |
+
+model/tutsa_model_tb.sv converts one addr word a given number of times and prints the first code and the mean and rms of the codes. It serves the known-answer tests only.
+
+## Search in the residue bench
+
+Every residue run, nominal or mismatch sample, judges the stage with the grouping that the search found on its own draw. A nominal run has sixteen equal units, so its search runs on noise alone and both true spreads are 0. benches/residue.py does the following at the corner of the run.
+
+1. It runs the `.noise` analysis of the noise bench's amplify-phase network through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. A measurement conversion has the same network (4 units in feedback, 12 on low-impedance sources), so its output noise is taken as sqrt(output_uv^2 + (4 sampling_uv)^2): the amplify-phase output noise and the sampled 2 kT/C of the top plates through the stage gain of 4. This equals 4 input_uv.
+2. One ngspice run then does the rest, so the units that are searched are the units that are simulated. A transient of 2 ps from uic makes ngspice evaluate every device, and the deck reads `@c.xstage.xmdac.xuU.xcp.c1[capacitance]` and its n-side twin for the sixteen units into units.txt.
+3. Through `shell`, benches/search.py averages each unit's p and n values, writes sizes.txt, runs the search testbench with the noise rms and SIGNOFF_SEED (0 for the nominal run) and writes grouping.cir. That file is an ngspice command file (first line `*ng_script`) of alter commands on the address ties.
+4. Each address bit has a tie of 100 ohm to one rail and 1 Gohm to the other (tools/grouping.py), so `source grouping.cir` regroups the units within the run. The deck prints the word set by the ties, runs the stage transient as before and prints the word found on the addr nodes at its end. The bench fails unless both equal the addr word of the search.
+
+The unit sizes are read from the devices, not measured with a `.ac` through the buses. The value is exactly the one that the kit drew for the instance, no operating point of the whole stage is needed (its latches do not converge at ss and -40 C), and the bus switches and wires are left out, as the true spread of the specification requires. The lookup depends on the instance names of the schematic. Once the array is extracted they change, the lookup fails and the run stops with an ngspice error, so the measurement must then be redone.
+
+signoff draws the mismatch sample from `.option seed` and the kit's mismatch sections in the header, and a run keeps its draw through alter and repeated analyses. The seed of the model's noise is SIGNOFF_SEED, and the controller's LFSR keeps its default SEED. The search runs with the model's default offset, gain and parasitic, not with the stage's own figures. The controller removes the offset from the four sums, and with 430 uV of noise (1.8 codes) the readings are dithered, so the offset modulo one code does not matter either.
+
+The bench prints, beside the residue figures:
+
+| Figure | Meaning |
+|---|---|
+| measurement_noise_uv | noise rms of one measurement conversion at the output, from step 1 |
+| configured_spread_pct | true differential spread of the grouping used, in % of the mean unit |
+| reset_spread_pct | the same for the reset grouping |
+| measured_spread_codes | the controller's best spread at done, in codes of one conversion |
+| search_keeps | swap trials kept |
+
+### Results
+
+Made by `signoff sim signoff/tutsa.toml residue --corner tt --at temp=27 --samples 5 -j 2`, schematic, tt, 27 C, 1.2 V. The spreads are in % of the mean unit, the ratio is configured over reset, and the residue error is the bench's residue_error_pct.
+
+| Run | residue_error_pct | offset_mv | measurement_noise_uv | reset_spread_pct | configured_spread_pct | ratio | measured_spread_codes | addr |
+|---|---|---|---|---|---|---|---|---|
+| nominal | 0.046 | 0.00 | 430 | 0 | 0 | | 0.20 | 32'hf06b_a117 |
+| sample 1 | 0.051 | 3.35 | 428 | 0.599 | 0.097 | 0.16 | 0.31 | 32'h95f0_3d8a |
+| sample 2 | 0.055 | 10.12 | 432 | 0.443 | 0.142 | 0.32 | 0.75 | 32'he5b8_d0b4 |
+| sample 3 | 0.041 | -13.05 | 429 | 0.765 | 0.018 | 0.02 | 0.38 | 32'he117_ad23 |
+| sample 4 | 0.052 | -3.41 | 429 | 0.152 | 0.098 | 0.65 | 0.42 | 32'h50af_1de2 |
+| sample 5 | 0.048 | 0.47 | 431 | 0.500 | 0.035 | 0.07 | 0.16 | 32'hc28d_6d63 |
+
+Every draw meets the residue_error_mismatch limit of the specification (0.3 % FS) after the search, with function_errors = 0. Four of the five draws end at 32 % of their reset spread or less. Sample 4 starts from a small reset spread (0.15 %) and keeps 65 %. Each run took about 12 minutes, nearly all of it the stage transient, and the noise run and the search add a few seconds. The same draws were not run on the reset grouping with the present bench, so no before-and-after residue is given. Only tt at 27 C was run.
+
 ## Checks run
 
 - Verilator lint with -Wall on tutsa_config and on the wrapper: clean.
 - Icarus (iverilog -g2012) compiles both files. It prints only its notes on constant selects in always_comb.
+- Verilator -Wall on the model, its package and both testbenches, with DECLFILENAME, UNUSEDSIGNAL and UNUSEDPARAM off: clean.
+- tests/test_model.py checks the model's codes against hand-computed ones (a 2 fF and a 4 fF larger feedback unit, the same unit on the compared bus, finite gain, offset, clipping, noise rms and seed), the sizes-file errors, and the search on a planted array (units 0 and 6 at +4 fF, units 1 and 7 at -4 fF, reset spread 16 %) whose best groupings pair each large unit with a small one. tests/test_search.py checks the bench's parsing and the alter file on a small ngspice deck.
 - Yosys, `read_slang rtl/tutsa_config.sv; synth -top tutsa_config` with the default parameters: 3260 generic cells, 253 of them flops. Removing the spread datapath saves about 1,400 cells and removing the swap about 650.
 - A scratch Icarus run with N = 64 and REFRESH_PERIOD = 4 ran 14 trials on a behavioural stage. The spreads were 64 times those of N = 1, two controllers given pd pulses of 0.3 us and 20 us made the same decisions after release, and a clipped refresh was discarded and repeated. That testbench is not part of the project.
 
@@ -188,3 +285,6 @@ A copy of the controller with the comparison inverted, built in scratch, gives d
 - The harness read codes as voltages from a B-source sum, and an equal spread compared as larger by a rounding residue, which turned a keep into a reported error. Codes are now rounded to integers when read.
 - linearize on a loaded raw file chose its own step (0.63 ns), so the cycle indices were wrong. The checks now run inside the deck, after tran, where linearize takes the 1 ns step of the analysis.
 - The first harness printed errors = 0 when the library was missing, because d_cosim only prints a message and the run goes on with no decisions. errors now also counts a wrong number of decisions, a wrong wake count and done low.
+- A search file loaded with `source` replaced the circuit and lost the mismatch draw. Its first line is now `*ng_script`, which makes ngspice run it as commands on the loaded circuit.
+- The model testbench started with rst_n low and released it before any rising edge, so the model's asynchronous reset never acted and every seed gave the same noise. rst_n is now held over a rising edge.
+- The search testbench counted 499 decisions, because the last decision is registered on the same edge as done. It now waits one more cycle before it checks the count.
