@@ -246,7 +246,7 @@ The bench prints, beside the residue figures:
 
 ### Results
 
-Made by `signoff sim signoff/tutsa.toml residue --corner tt --at temp=27 --samples 5 -j 2`, schematic, tt, 27 C, 1.2 V. The spreads are in % of the mean unit, the ratio is configured over reset, and the residue error is the bench's residue_error_pct.
+Made by `signoff sim signoff/tutsa.toml residue --corner tt --at temp=27 --samples 5 -j 2`, schematic, tt, 27 C, 1.2 V, with the mid-rail switches still at 0.13 um. The spreads are in % of the mean unit, the ratio is configured over reset, and the residue error is the bench's residue_error_pct.
 
 | Run | residue_error_pct | offset_mv | measurement_noise_uv | reset_spread_pct | configured_spread_pct | ratio | measured_spread_codes | addr |
 |---|---|---|---|---|---|---|---|---|
@@ -258,6 +258,16 @@ Made by `signoff sim signoff/tutsa.toml residue --corner tt --at temp=27 --sampl
 | sample 5 | 0.048 | 0.47 | 431 | 0.500 | 0.035 | 0.07 | 0.16 | 32'hc28d_6d63 |
 
 Every draw meets the residue_error_mismatch limit of the specification (0.3 % FS) after the search, with function_errors = 0. Four of the five draws end at 32 % of their reset spread or less. Sample 4 starts from a small reset spread (0.15 %) and keeps 65 %. Each run took about 12 minutes, nearly all of it the stage transient, and the noise run and the search add a few seconds. The same draws were not run on the reset grouping with the present bench, so no before-and-after residue is given. Only tt at 27 C was run.
+
+After the NMOS halves of the mid-rail switches were lengthened to 0.5 um, `signoff sim signoff/tutsa.toml residue --corner tt --at temp=27 --samples 2 -j 2` gave the same searches (the units and the noise barely move) and these residues:
+
+| Run | residue_error_pct | function_errors | offset_mv | addr |
+|---|---|---|---|---|
+| nominal | 0.040 | 0 | 0.00 | 32'hf06b_a117 |
+| sample 1 | 0.046 | 0 | 2.60 | 32'h95f0_3d8a |
+| sample 2 | 0.050 | 0 | 10.12 | 32'he5b8_d0b4 |
+
+Samples 3 to 5 were not rerun on these switches.
 
 ## Checks run
 
