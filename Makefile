@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists test signoff unit-tests python-packages plots clean rate mismatch-ss crossings
-all: netlists benches/reset_grouping.inc cosim $(BUILD)/loop/tutsa_mdac_open.spice
+all: netlists benches/reset_grouping.inc cosim model $(BUILD)/loop/tutsa_mdac_open.spice
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -35,6 +35,7 @@ benches/reset_grouping.inc: tools/grouping.py
 	$(PYTHON) tools/grouping.py $@
 
 -include rtl/cosim.mk
+-include model/search.mk
 
 # TESTS
 test: all unit-tests signoff
