@@ -59,7 +59,7 @@ rate: all
 	signoff sim benches/sweeps.toml rate --corner tt --out $(SWEEPS)/rate
 
 mismatch-ss: all
-	signoff sim signoff/tutsa.toml residue --corner ss_cold --samples 5 --at temp=-40 --out $(SWEEPS)/mismatch_ss
+	signoff sim signoff/tutsa.toml residue --corner ss_cold --samples 5 --at temp=-40 -j 3 --out $(SWEEPS)/mismatch_ss
 
 crossings: all
 	signoff sim benches/crossings.toml residue loop startup settle clkgen subadc --samples 0 \

@@ -503,18 +503,18 @@ T {matched to MF7P} 460 2460 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 1040 2400 0 0 {name=RZP
 model=rppd
 w=2u
-l=3.5u
+l=6u
 b=0
 m=1
 body=vssa
 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 2370 0 0 {name=l_RZP_P lab=xp}
 C {devices/lab_pin.sym} 1040 2430 0 0 {name=l_RZP_M lab=zp}
-T {about 490 ohm against 1/gm of 420 ohm, zero in the left half plane} 980 2460 0 0 0.2 0.2 {layer=8}
+T {about 830 ohm against 1/gm of 420 ohm, LHP zero near 300 MHz lifts the ss, -40 C margin to 70 deg} 980 2460 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 1560 2400 0 0 {name=RZN
 model=rppd
 w=2u
-l=3.5u
+l=6u
 b=0
 m=1
 body=vssa

@@ -16,7 +16,7 @@ tutsa_bias sources 20 uA into the ibias pin of the OTA. vbcm is produced inside 
 
 The first stage is a folded cascode. The NMOS input pair (40/0.26 um, 100 uA each) folds into PMOS sources of 160 uA, with a PMOS cascode up to the first-stage outputs xp and xn and an NMOS cascode and sinks below them. We chose the folded form over a telescopic stage because at ss and 1.08 V the input sits at 0.60 V and the second-stage gate (x) sits near 0.43 V. A telescopic stack needs x above about 0.5 V there, while the folded stage works down to about 0.35 V. The x nodes still move from 0.43 V (ss, 85 C) to 0.75 V (ff, -40 C) with the supply, so the cascode biases (vcp, vcn) come from weak diodes. They were tuned so that every device of the stack keeps its Vds above the model's saturation voltage at tt and at both temperature ends of ss and ff, with the real bias cell. The tightest device is the fold sink at ss, -40 C (118 mV against 112 mV).
 
-The second stage is a PMOS common source (48/0.36 um, 300 uA) with an NMOS sink. The sink gates hang on ibias through 20 kohm of rppd, because their drain-gate capacitance otherwise couples the output common mode onto ibias, whose pole near 20 MHz then moves the tail and the fold sinks as well. Compensation is a 1.26 pF cap_cmim in series with a 490 ohm rppd, which puts the zero in the left half plane. inp drives the side whose second stage is outp, so outp - outn = +A (inp - inn).
+The second stage is a PMOS common source (48/0.36 um, 300 uA) with an NMOS sink. The sink gates hang on ibias through 20 kohm of rppd, because their drain-gate capacitance otherwise couples the output common mode onto ibias, whose pole near 20 MHz then moves the tail and the fold sinks as well. Compensation is a 1.26 pF cap_cmim in series with an 830 ohm rppd, which puts the zero in the left half plane near 300 MHz (Margin at ss and -40 C). inp drives the side whose second stage is outp, so outp - outn = +A (inp - inn).
 
 The CMFB cannot drive the first stage directly: vcmfb follows the output common mode, and any first-stage device it moves is followed by the inverting second stage, which gives positive feedback. vcmfb therefore drives a PMOS (MCP) whose current is mirrored by an NMOS diode into half of the fold sinks (M6C, 40 uA of 80 uA). A replica of MCP fed with the nominal 20 uA gives vbcm, the level that the CMFB refresh puts on vcmfb at balance.
 
@@ -90,7 +90,7 @@ whatever the impedances on either side. The differential break takes p minus n o
 
 The top plates and vcmfb float in amplify, so 1e12 H chokes set their DC level: the top plates sit at vcm, and vcmfb takes vbcm plus the output common-mode error, the level that the refresh leaves. The differential loop is therefore open at DC, which holds the outputs only because the schematic is symmetric. The bench runs no mismatch samples.
 
-Figures from `signoff sim signoff/tutsa.toml loop --corner tt` (then ss_cold and ff_hot), schematic:
+Figures of the first cut (L = 0.13 um NMOS switch halves, 490 ohm zero resistor) from `signoff sim signoff/tutsa.toml loop --corner tt` (then ss_cold and ff_hot), schematic:
 
 | Corner | Temp (C) | pm_deg D=0 / D=+3 | crossover (MHz) | cm_pm_deg | CM crossover (MHz) | gain_db | ugf_mhz |
 |---|---|---|---|---|---|---|---|
@@ -120,11 +120,21 @@ The loss comes from the resistance in series with the 400 fF feedback group. On-
 
 The feedback path carries 2.16 kohm of unit switches (four in parallel) and 2.16 kohm of tutsa_fbsw, both at 0.6 V, where neither device of a pair is well on at ss and -40 C. With an estimated 1.3 pF on the top plate, 4.3 kohm and the 310 fF series capacitance make a pole near 120 MHz, which costs about 13 degrees at the 27 MHz crossover. The rest of the 23 degree drop was not separated (wiring and junction capacitance between the switches are the likely part). At D = 0 the DAC groups see 6.5 kohm to vcm, and that resistance in series with the sampling capacitance puts a zero in the feedback factor that gives back part of the loss. At D = +3 the DAC buses sit on the references through about 1 kohm, so the pole stands alone, which is why D = +3 is the worse code.
 
-Changes that would raise the margin towards 70 degrees, none of them simulated yet:
+We weighed three changes: wider feedback-path switches, a larger zero resistor and a larger Cc. Two changes were made.
 
-- Lower the feedback-path resistance. tutsa_fbsw's output pair at 48/96 um and unit bus pairs at 12/24 um give about 1.4 kohm, which moves the pole near 370 MHz and gives back about 9 of the 13 degrees. Every unit can be placed on the feedback bus, so all eight bus pairs of each unit grow, and the bottom-plate wiring load with them.
-- Or add phase lead in the OTA: a larger zero resistor (RZP, RZN) moves the Miller zero from an estimated 600 MHz towards 150 MHz. This costs nothing in area, but the zero tracks 1/gm2, so it must be checked at ff, 85 C and against the settling figures.
-- Lowering the crossover at ss with a larger Cc also works but costs settling time at ss, 85 C, where the budget is tightest.
+- The NMOS halves of every mid-rail switch became 0.5 um long for the residue (Stage integration notes), which roughly halves the feedback-path resistance at 0.6 V. `signoff sim signoff/tutsa.toml loop --corner ss_cold` then gave 65.9 degrees at -40 C (D = +3) and 73.2 degrees at 85 C.
+- The zero resistors RZP and RZN went from 3.5 um to 6 um long (about 490 to 830 ohm), which moves the Miller zero from about 1.8 GHz into the left half plane near 300 MHz. This costs no area, and the settling error at 40 ns in the settle bench rose from 0.05 to 0.17 mV at ss, -40 C and from 0.11 to 0.23 mV at 85 C, against the 1 mV budget. The residue at ss_cold moved from 0.036 to 0.039 % at -40 C and from 0.070 to 0.074 % at 85 C.
+
+With both, `signoff sim signoff/tutsa.toml loop --corner ss_cold,ff_hot` (schematic) gave:
+
+| Corner | Temp (C) | pm_deg D=0 / D=+3 | crossover (MHz) | cm_pm_deg | CM crossover (MHz) | ugf_mhz |
+|---|---|---|---|---|---|---|
+| ss_cold | -40 | 75.7 / 70.8 | 29.4 | 75.1 | 21.2 | 114 |
+| ss_cold | 85 | 79.2 / 78.5 | 31.8 | 74.3 | 21.3 | 122 |
+| ff_hot | -40 | 76.8 / 77.6 | 54.3 | 73.7 | 41.0 | 204 |
+| ff_hot | 85 | 77.5 / 78.3 | 54.8 | 73.1 | 38.7 | 210 |
+
+The 70 degree target now holds at both corners and temperature ends, with 0.8 degree to spare at ss_cold and -40 C. The tt figures are those of the sign-off run in the README.
 
 ### Planted fault
 
@@ -133,7 +143,7 @@ tests/faults/swapped_miller.patch ties the n-side Miller capacitor CCN to zp ins
 ## Open points
 
 - The common-mode return ratio at vcmfb also contains a positive path (output common mode through the feedback capacitors to the input pair and the tail's output conductance). In the loop bench it shows as a flat loop gain of about 30 dB with its phase within 1 degree of -180 from 1 kHz to 100 kHz, so the common-mode loop is only conditionally stable below 1 MHz. It costs about 2 degrees near crossover.
-- loop_pm is met by 0.08 degree at ss_cold and -40 C with D = +3 (Margin at ss and -40 C).
+- The differential margin at ss_cold and -40 C with D = +3 is 70.8 degrees, 0.8 degree above the settling budget's target.
 - OTA power is 1.31 mW at tt, above the 1.10 mW of the power budget in TUTSA architecture (Budgets) and inside its 0.6 mW allowance.
 - The output common mode sits up to 16 mV from vcm, because the fixed and controlled sink currents do not track exactly over temperature.
 - Not run: mismatch (offset stored in reset), .noise, the gain at swing as a separate DC sweep, startup at the far temperature of each corner, and the stage-level wake bench.
