@@ -30,12 +30,19 @@ make
 make test
 ```
 
-The first command netlists the xschem leaf cells and builds the controller's d_cosim library. The second
+The first command netlists the xschem leaf cells and builds the controller's d_cosim library and the
+model's search testbench (Verilator). The second
 runs the unit tests of the project's measurement code and then `signoff run` on each configuration in
 signoff/. The machine must carry ngspice, xschem, Verilator, Python 3, the IHP SG13G2 PDK under
 `$PDK_ROOT` and the sign-off command `signoff`, which this project needs and does not contain. pytest is
 installed from PyPI when it is missing. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 Until every row is met it ends with `SIGNOFF OPEN`, and signoff/pending lists what is still open.
+
+Runs that no sign-off row needs are make targets, each writing to build/sweeps: `make rate` (the
+simulation rate), `make mismatch-ss` (five mismatch draws of the residue at ss_cold and -40 C), `make
+thresholds` (the sub-ADC thresholds in the stage at every corner and both temperature ends) and `make
+crossings` (the blocks' benches at the crossed corners of benches/crossings.toml). Their results are
+recorded in doc/notes.
 
 ## Ports
 
@@ -48,7 +55,7 @@ Until every row is met it ends with `SIGNOFF OPEN`, and signoff/pending lists wh
 | clk | in | 10 MHz, 50 % | high is sample (phi1), low is amplify (phi2) |
 | pd | in | CMOS, high is power-down | also goes to tutsa_config |
 | cal | in | CMOS | measurement mode, from tutsa_config |
-| addr[31:0] | in | CMOS | unit u on group bus addr[2u+1:2u], from tutsa_config |
+| addr[31:0] | in | CMOS | unit u on group bus addr[2u+1:2u], from tutsa_config; no level shift, so with vddd at 1.08 V under a vdda of 1.32 V the power-down current at ff, 85 C rises from 1.49 to 3.08 uA (pdown bench) |
 | voutp, voutn | out | CM 0.60 V, +-0.50 V differential | residue, judged 45 ns after phi2 rises |
 | code[2:0] | out | CMOS | 0 to 6 |
 | vdda, vssa | supply | 1.08 to 1.32 V | every analog block |

@@ -21,3 +21,25 @@ of one run add up to about 20 us (residue 1.2 us at seven points, wake 2.3 us an
 corners, power-down 1.2 us at three corners, power 0.5 us), and the longest single run is the cosim bench at
 about 25 to 40 minutes. Each bench's `minutes` in the sign-off configuration allows about twice its
 expected time at ss_cold.
+
+## Where the CI time goes
+
+The first cut's fresh-clone CI run took 64 minutes, 3,854 s of it in the sign-off run, whose simulations used
+about 355 CPU minutes: cosim 3 x 41 min (13.7 min a simulated us, with Verilator), residue 12 x 11.6 min,
+wake 3 x 20 min, sub-ADC 6 x 3 min and power 5 min. The whole stage costs about 10 minutes a simulated
+microsecond whatever the solver (KLU saved 7 % on the rate bench), because the PSP devices dominate, and
+704 of its 1,287 transistors sit in the sixteen units, 448 of them in the static address decoders.
+
+We cut the simulated time where no row needs it, and checked each cut against the figures before it:
+
+| Bench | Before | After | Check |
+|---|---|---|---|
+| wake | 2.33 us | 1.33 us (1.2 us after release) | 0.219 us at ss_cold before and after; a wake-up longer than about 1.1 us now fails the row instead of passing |
+| cosim | 3.0 us, wake count 8 | 2.4 us, wake count 2 | the same decisions (one keep, one drop, one trial lost to power-down) and the wake count checked at 2 |
+| pdown | 1.2 us, mean over 0.7 to 1.2 us | 0.8 us, mean over 0.5 to 0.8 us | the mean over 0.5 to 0.8 us was 1.455 uA at ff_hot against 1.440 uA over 0.7 to 1.2 us, 1 % higher |
+| rate | in the sign-off run | `make rate` | no row reads it |
+
+We weighed a leaner unit decoder. Computing each select's complement with a NAND of the inverted address
+bits in place of an inverter after each NOR saves 8 of the 28 decoder devices of a unit, 128 devices of the
+stage (about 10 % of its cost). It was left for the array drawing, because the unit is redrawn there and its
+leakage with vddd under vdda (the row pd_current_low_vddd) must be checked on the new decoder.
