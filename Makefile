@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test signoff unit-tests python-packages plots clean
+.PHONY: all netlists test signoff unit-tests python-packages plots thresholds clean
 all: netlists benches/reset_grouping.inc cosim
 
 # NETLISTS
@@ -39,6 +39,21 @@ unit-tests: python-packages
 signoff: all
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# THRESHOLD SWEEP
+# The sign-off row runs each corner at its own temperature only. This runs both ends of every corner, about
+# 30 to 60 minutes of one thread a run, and keeps each run's figures in build/thresholds.
+THRESHOLD_CORNERS := tt ss_cold ff_hot
+thresholds: all
+	@mkdir -p $(BUILD)/thresholds
+	@status=0; for corner in $(THRESHOLD_CORNERS); do \
+	  signoff sim signoff/tutsa.toml threshold --corner $$corner --samples 0 --at temp=-40,85 \
+	    > $(BUILD)/thresholds/$$corner.log 2>&1 || status=1; \
+	  for run in $(BUILD)/signoff/tutsa.sim.threshold/spec/threshold/$${corner}_temp_*; do \
+	    cp $$run/command.log $(BUILD)/thresholds/$$(basename $$run).txt 2>/dev/null || status=1; \
+	    echo "== $$(basename $$run)"; grep -E 'threshold_error|budget|sigma' $$run/command.log || status=1; \
+	  done; \
+	done; exit $$status
 
 # PLOTS
 # Drawn from the residue bench of the last signoff run; the PNG is committed with this rule as its generator.

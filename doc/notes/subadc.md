@@ -31,11 +31,13 @@ In power-down the NAND stops the clock at the input, and pd holds phi2 and strob
 
 The StrongARM has two NMOS input pairs on one tail. The left branch takes vinp and refn and the right branch takes vinn and refp, so q is high when (vinp - vinn) > (refp - refn). At the threshold both branches see the same gate voltages, so the threshold does not depend on the curvature of the pairs. The input devices are 6 um by 0.6 um and the regenerative NMOS 2 um by 0.4 um, which were sized from a mismatch run. The regenerating nodes drive two equal inverters, and these set or reset a NOR latch that holds the decision while strobe is low. strobeb is in the port list but the latch does not need it.
 
+Each of the four gates is fed through its own rppd resistor of about 2 kohm (1 um by 7.4 um) and carries its own 100 fF MIM capacitor (8.1 um by 8.1 um) to vssa. When strobe rises, the tail and the drains of the pairs fall and kick every gate. With the local networks the kick lands on four equal capacitors, so at the threshold the gates of vinp and refp (and of vinn and refn) move alike, whatever impedance drives the pins. The networks delay the input seen by the pairs by about 0.2 ns, close to the 0.2 to 0.5 ns from the sampling edge to the strobe.
+
 ## Ladder
 
-Sixteen rsil segments of 2 um by 27.6 um (about 100 ohm) run from vrefn_lad to vrefp_lad. A PMOS at the top (gate pd) and an NMOS at the bottom (gate pdb) open the string in power-down. One switch at each end keeps the taps symmetric about the middle tap, so the switch resistance only scales the thresholds. With the 10 ohm bench sources the scale is 3 % low at tt and 5 % low at ss_cold.
+Sixteen rsil segments of 2 um by 55.2 um (about 200 ohm) run from vrefn_lad to vrefp_lad, so the string takes about 160 uA. A PMOS at the top (800 um, gate pd) and an NMOS at the bottom (400 um, gate pdb) open the string in power-down. One switch at each end keeps the taps symmetric about the middle tap, so the switch resistance only scales the thresholds. Against the reference at the ladder pins the scale is 0.3 % low at tt and 0.5 % low at ss_cold (the ladder DC run below).
 
-Each used tap carries a 0.5 pF MIM capacitor, and tutsa_subadc puts 1.5 pF on vinp and on vinn. The comparators kick these nets when they strobe. vinp and vinn take the kick of six comparators and a tap that of two, so the 3 to 1 ratio keeps the kick roughly balanced at the thresholds. Note that the 1.5 pF is seen by the source that drives the stage input.
+Each used tap carries a 0.5 pF MIM capacitor, and tutsa_subadc puts 1.5 pF on vinp and on vinn. Note that the 1.5 pF is seen by the source that drives the stage input.
 
 ## Decoder
 
@@ -55,12 +57,30 @@ The decoder assumes a thermometer code. With a bubble the code can differ from t
 |---|---|---|
 | clkgen | benches/clkgen.sp | t_d_rise_ns, t_d_fall_ns, nonoverlap_phi2_phi1_ns, nonoverlap_phi1e_phi1_ns, nonoverlap_phi1_phi2_ns, strobe_after_phi1e_ps, edge_order_errors, pd_low_errors, clock_power_uw, pd_current_na |
 | subadc | benches/subadc.sp | code_1 to code_10, code_errors, ladder_current_ua, subadc_power_uw, threshold_inner_mv, threshold_outer_mv |
+| threshold | benches/threshold.py | the six thresholds in the stage and their errors, comparator offset sigma, threshold_budget_mv |
 
 The clkgen bench drives clk through 50 ohm with 200 ps edges. phi1, phi1b, phi2 and phi2b carry 250 fF of wire load, phi1e and phi1eb 80 fF, and strobe drives six real comparators. The edges are read in the third cycle. edge_order_errors counts every pair of edges, true and complement alike, that comes out of the order of the timing table. pd rises at 290 ns, and pd_low_errors counts the phases that are not at their rail from 300 ns on. clock_power_uw and pd_current_na include the six comparators, which share the supply.
 
 The subadc bench feeds the ladder from 0.85 V and 0.35 V through 10 ohm each, the clock from tutsa_clkgen, and the input through 50 ohm per side. The levels, one a conversion, are 0, +0.030, -0.030, +0.160, -0.160, +0.290, -0.290, +0.500, -0.500 and +0.510 V, with ideal codes 3, 3, 3, 4, 2, 5, 1, 6, 0, 6. Each code is read 95 ns into its period. threshold_inner_mv and threshold_outer_mv are the ladder tap differences t9 - t7 and t13 - t3, not comparator thresholds.
 
 Both benches start from zero (uic) because the operating point diverges at ss_cold.
+
+## Threshold bench
+
+benches/threshold.py finds the six thresholds inside the whole stage (tutsa_stage with the stage bench and the reset grouping, as in the residue bench). It runs short stage transients in sequence. Each run converts 0 V once to warm up and then one level for every threshold that is still open, and reads each comparator output 10 ns after its sampling edge. The search starts with the ideal threshold of a 0.5 V reference and halves a 64 mV interval around it until the interval is 2 mV wide, so a threshold is found to within 1 mV in five runs. A threshold that lies outside the interval costs one run to confirm the edge and five more over a 64 mV extension, and the bench gives up after twelve runs. Every level is read at the input pins 1 ns before the sampling edge, and the thresholds are judged against Vref/8, 3Vref/8 and 5Vref/8 of the ladder reference at its pins, averaged over the sampling edges.
+
+The comparator offset comes from the same command at the same corner. It loads the kit's mismatch section of the low-voltage MOS models (mos_tt_mismatch and so on) with the corner's seed and simulates 16 copies of tutsa_comp, each a separate instance with its own draw. Each copy sits on the outer threshold (refp and refn on the ideal taps 13 and 3), with 50 ohm on its inputs, 500 ohm on its references and 0.25 pF on each, about its share of the sub-ADC's decoupling. A coarse ramp in 10 mV steps and a fine ramp in 1.25 mV steps around each copy's coarse bin give each copy's threshold, and comparator_sigma_mv is the standard deviation of the 16. The fine ramps reach two steps beyond the coarse bin, so a copy that decides differently in the two runs fails the bench.
+
+| Figure | Meaning |
+|---|---|
+| threshold_m5_mv to threshold_p5_mv | found thresholds, from -5Vref/8 to +5Vref/8 |
+| threshold_error_m5_mv to threshold_error_p5_mv | found threshold less its ideal |
+| worst_threshold_error_mv | largest magnitude of the six errors |
+| comparator_sigma_mv, comparator_mean_error_mv, comparator_draws | offset spread of the outer comparator over the draws, and their mean threshold less 312.5 mV |
+| threshold_budget_mv | worst_threshold_error_mv + 3 comparator_sigma_mv, held under the 62.5 mV of redundancy |
+| ladder_vref_v, stage_runs, conversions, simulated_us, run_minutes | ladder reference at its pins, and the cost of the search |
+
+The bench exits non-zero when ngspice fails, a sampling edge or comparator output is missing or not at a logic level, a comparator is not monotonic in its input, or a threshold is not found. The sign-off row threshold_budget runs at each corner's own temperature (tt 27 C, ss_cold -40 C, ff_hot 85 C). `make thresholds` runs every corner at -40 C and 85 C and keeps the figures in build/thresholds.
 
 ## Results
 
