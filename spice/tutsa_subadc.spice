@@ -16,7 +16,7 @@ xcomp6 vinp vinn t13 t3 strobe strobeb c6 c6b vdda vssa tutsa_comp
 xdec c1 c2 c3 c4 c5 c6 cal code0 code1 code2 sp1 sn1 sz1 sp2 sn2 sz2 sp3 sn3 sz3 vdda vssa tutsa_dacdec
 
 * INPUT DECOUPLING
-* vinp and vinn carry the kick of six comparators and each tap that of two, so the inputs get three times the tap capacitance to keep the kick balanced at the thresholds.
+* vinp and vinn take back the strobe kick of six comparators' gate networks and each tap that of two, so the inputs get three times the tap capacitance.
 xcinp vinp vssa cap_cmim w=32u l=32u m=1
 xcinn vinn vssa cap_cmim w=32u l=32u m=1
 

@@ -84,7 +84,7 @@ The bench exits non-zero when ngspice fails, a sampling edge or comparator outpu
 
 ## Results
 
-All figures are from the schematic, with estimated wire loads, through `signoff sim` on a private configuration.
+All figures are from the schematic, with estimated wire loads, through `signoff sim` on a private configuration. The clkgen and subadc rows were run before the comparator gates were isolated and the ladder string was doubled, and have not been run again since (see Thresholds in the stage).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -104,7 +104,7 @@ All figures are from the schematic, with estimated wire loads, through `signoff 
 | threshold_inner_mv | 60.5 | 59.3 | 60.8 |
 | threshold_outer_mv | 302.3 | 296.7 | 303.9 |
 
-Other runs, made with scratch decks in build/work/adc:
+Other runs on the earlier comparator and ladder, made with scratch decks in build/work/adc:
 
 - Comparator offset over 10 mismatch samples at tt: sigma 6.8 mV, range -12.4 to +10.6 mV (input ramp of 1 mV a strobe against ideal references).
 - Decoder at DC over all 128 inputs at tt: every bus one-hot, the code right for every thermometer code, cal overriding as intended.
@@ -121,9 +121,26 @@ Other runs, made with scratch decks in build/work/adc:
 
 - Ladder with pd high at ff_hot: 42 nA from vrefn_lad, 0.8 nA from vrefp_lad and 5 nA from vdda.
 
-The thresholds sit up to 17 mV inside their ideal values. About half of that is the ladder scale (bench sources and switches), and the rest is kickback that the decoupling leaves. With 3 sigma of comparator offset (20 mV) the worst case stays well inside the 62.5 mV of redundancy, but we have not run mismatch at the sub-ADC level.
+Thresholds in the stage, from the threshold bench on the current cells (`signoff sim signoff/tutsa.toml threshold --corner CORNER --samples 0`, schematic, each corner at its own temperature):
 
-Not run yet: mismatch at the sub-ADC level, release from power-down, and cal = 1 in a transient.
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| threshold_error_m5_mv | +3.0 | +2.8 | +3.6 |
+| threshold_error_m3_mv | +1.8 | +3.7 | +1.9 |
+| threshold_error_m1_mv | +0.6 | +0.6 | +0.6 |
+| threshold_error_p1_mv | -0.6 | -1.1 | -0.6 |
+| threshold_error_p3_mv | -1.8 | -3.2 | -1.9 |
+| threshold_error_p5_mv | -3.0 | -2.8 | -3.6 |
+| worst_threshold_error_mv | 3.0 | 3.7 | 3.6 |
+| comparator_sigma_mv | 11.2 | 8.4 | 12.1 |
+| threshold_budget_mv | 36.7 | 28.9 | 40.0 |
+| ladder_vref_v | 0.4969 | 0.4965 | 0.4970 |
+| stage_runs, conversions | 5, 35 | 6, 38 | 6, 38 |
+| simulated_us | 3.5 | 3.8 | 3.8 |
+| run_minutes | 28.9 | 31.2 | 30.9 |
+
+Each threshold is good to 1 mV, half the final interval. The run times are wall-clock minutes of one ngspice thread on a machine shared with other runs, including about 2 minutes for the comparator draws.
+Not run yet: the subadc and clkgen benches on the current cells, mismatch of the whole sub-ADC in the stage, `make thresholds` (both temperature ends of every corner), release from power-down, and cal = 1 in a transient.
 
 ## Design failures met
 
@@ -133,3 +150,18 @@ Not run yet: mismatch at the sub-ADC level, release from power-down, and cal = 1
 - The operating point of the sub-ADC and of the clkgen bench with six comparators diverges at ss_cold (gmin and source stepping fail and the nodes go to NaN). Both benches start from zero with uic instead.
 - .meas results are not vectors in ngspice batch mode, so the expressions in .control failed. The benches measure with meas inside .control and end in quit, so the transient runs once.
 - The first clkgen run took 9.5 minutes for 500 ns because .tran 10p caps the step at 10 ps. .tran 100p gave the same edges within 6 ps in 40 s.
+
+### Thresholds inside the stage
+- Seen: in the stage at tt the +-0.290 V levels resolved codes 6 and 0. The threshold bench on the earlier cells (`signoff sim signoff/tutsa.toml threshold --corner tt --samples 0`, schematic) found every threshold inside its ideal, by 6.2, 18.7 and 23.2 mV at +-Vref/8, +-3Vref/8 and +-5Vref/8, with a comparator offset sigma of 8.2 mV, so the budget was 47.9 mV of the 62.5 mV of redundancy.
+- Cause, first part: the ladder's end switches took 2.1 % of the string at tt and 3.8 % at ss_cold, which moved the outer thresholds in by 6.5 and 11.8 mV. A DC run of the ladder alone at the three corners gave the scale at the outer taps against the reference at the pins as 0.979, 0.962 and 0.984 (tt, ss_cold, ff_hot), 0.995, 0.991 and 0.996 with switches four times wider, and 0.997, 0.995 and 0.998 with the string doubled as well.
+- Cause, second part: at the outer thresholds one gate of each pair sits near 0.44 V and hardly conducts, so the comparator compares vinp with refp (and vinn with refn) nearly alone. A common-mode difference between the inputs and the taps then moves the differential threshold by up to twice that difference. The strobe edge kicks all four gates down. The inputs recover through 50 ohm and the taps through a few hundred ohm of ladder, so during the decision the taps sit lower than the inputs. Scratch decks of one comparator with ideal references showed it: with stiff sources on every pin the outer threshold was within 0.5 mV; with 50 ohm on the inputs and 400 ohm on the references (0.25 pF on each) it moved in by 24.5 mV (5.5 mV at the inner threshold); with 50 ohm on all four it was within 0.5 mV again; 10 mV more input common mode moved the outer threshold in by 16.5 mV.
+- Fix: each comparator gate has its own 2 kohm rppd and 100 fF MIM, so the kick lands alike on the four gates whatever drives the pins. In the same scratch deck the outer threshold came within 0.5 mV with 2 kohm and 100 fF, 5 kohm and 100 fF, and 2 kohm and 200 fF, and at the inner threshold. A larger tap capacitor (1 pF a comparator) also worked, but 2 pF overshot by 5.5 mV, so that cure depends on the tap impedance and was not taken. The ladder string is doubled to 16 x 200 ohm and its switches are 800 um and 400 um.
+- The bench's offset sigma came out at 8.2 mV on the earlier cells and 11.2 mV on the current ones at tt. A paired scratch run settled it: 24 copies of the earlier comparator with the kit's mismatch at tt, once bare and once with the isolation networks added after all 24 instances, so that every copy kept its draw. Each copy moved by the same 26 mV (the kick that the isolation removes), and the sigma was 9.8 and 9.9 mV. The isolation does not add offset; 16 draws give the sigma only to about 20 %.
+- Left: a common-mode difference that reaches the pins themselves, such as the top-plate and bus-switch edges on vinp and vinn, still moves the thresholds, because the isolation does not change the comparator's sensitivity to it (10 mV still moved the outer threshold by 14.5 mV in the scratch deck).
+
+| Attempt | Change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 0 | earlier cells | 23.2 mV, budget 47.9 mV | not run | not run |
+| 1 | gate isolation, 3.2 kohm ladder, wider switches | 3.0 mV, budget 36.7 mV | 3.7 mV, budget 28.9 mV | 3.6 mV, budget 40.0 mV |
+
+Each figure is worst_threshold_error_mv and threshold_budget_mv of the threshold bench at the corner's own temperature.
