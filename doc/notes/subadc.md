@@ -35,7 +35,7 @@ Each of the four gates is fed through its own rppd resistor of about 2 kohm (1 u
 
 ## Ladder
 
-Sixteen rsil segments of 2 um by 55.2 um (about 200 ohm) run from vrefn_lad to vrefp_lad, so the string takes about 160 uA. A PMOS at the top (800 um, gate pd) and an NMOS at the bottom (400 um, gate pdb) open the string in power-down. One switch at each end keeps the taps symmetric about the middle tap, so the switch resistance only scales the thresholds. Against the reference at the ladder pins the scale is 0.3 % low at tt and 0.5 % low at ss_cold (the ladder DC run below).
+Sixteen rsil segments of 2 um by 55.2 um (about 200 ohm) run from vrefn_lad to vrefp_lad, so the string takes about 160 uA at tt and 27 C. A PMOS at the top (800 um, gate pd) and an NMOS at the bottom (400 um, gate pdb) open the string in power-down. One switch at each end keeps the taps symmetric about the middle tap, so the switch resistance only scales the thresholds. Against the reference at the ladder pins the scale is 0.3 % low at tt and 0.5 % low at ss_cold (the ladder DC run below).
 
 Each used tap carries a 0.5 pF MIM capacitor, and tutsa_subadc puts 1.5 pF on vinp and on vinn. Note that the 1.5 pF is seen by the source that drives the stage input.
 
@@ -84,7 +84,7 @@ The bench exits non-zero when ngspice fails, a sampling edge or comparator outpu
 
 ## Results
 
-All figures are from the schematic, with estimated wire loads, through `signoff sim` on a private configuration. The clkgen and subadc rows were run before the comparator gates were isolated and the ladder string was doubled, and have not been run again since (see Thresholds in the stage).
+All figures are from the schematic, with estimated wire loads, through `signoff sim` on a private configuration. The clkgen rows and the subadc rows of this table were run before the comparator gates were isolated and the ladder string was doubled (see Thresholds inside the stage). The clkgen bench has not been run again. The subadc bench on the current cells (`signoff sim signoff/tutsa.toml subadc --corner CORNER --samples 0`) gave the second table.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -104,6 +104,14 @@ All figures are from the schematic, with estimated wire loads, through `signoff 
 | threshold_inner_mv | 60.5 | 59.3 | 60.8 |
 | threshold_outer_mv | 302.3 | 296.7 | 303.9 |
 
+| Figure, current cells | tt -40 C / 85 C | ss_cold -40 C / 85 C | ff_hot -40 C / 85 C |
+|---|---|---|---|
+| code_errors | 0 / 0 | 0 / 0 | 0 / 0 |
+| ladder_current_ua | 199 / 134 | 175 / 118 | 230 / 155 |
+| subadc_power_uw | 8.4 / 9.4 | 6.4 / 7.2 | 10.8 / 12.5 |
+| threshold_inner_mv | 61.8 / 62.0 | 61.8 / 62.0 | 61.7 / 62.0 |
+| threshold_outer_mv | 309.0 / 310.1 | 308.8 / 310.1 | 308.7 / 309.9 |
+
 Other runs on the earlier comparator and ladder, made with scratch decks in build/work/adc:
 
 - Comparator offset over 10 mismatch samples at tt: sigma 6.8 mV, range -12.4 to +10.6 mV (input ramp of 1 mV a strobe against ideal references).
@@ -121,7 +129,7 @@ Other runs on the earlier comparator and ladder, made with scratch decks in buil
 
 - Ladder with pd high at ff_hot: 42 nA from vrefn_lad, 0.8 nA from vrefp_lad and 5 nA from vdda.
 
-Thresholds in the stage, from the threshold bench on the current cells (`signoff sim signoff/tutsa.toml threshold --corner CORNER --samples 0`, schematic, each corner at its own temperature):
+Thresholds in the stage, from the threshold bench on the current cells (`signoff sim signoff/tutsa.toml threshold --corner CORNER --samples 0`, schematic, each corner at its own temperature, run through copies of the configuration under build/work so that two corners could run side by side):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -140,7 +148,7 @@ Thresholds in the stage, from the threshold bench on the current cells (`signoff
 | run_minutes | 28.9 | 31.2 | 30.9 |
 
 Each threshold is good to 1 mV, half the final interval. The run times are wall-clock minutes of one ngspice thread on a machine shared with other runs, including about 2 minutes for the comparator draws.
-Not run yet: the subadc and clkgen benches on the current cells, mismatch of the whole sub-ADC in the stage, `make thresholds` (both temperature ends of every corner), release from power-down, and cal = 1 in a transient.
+Not run yet: the clkgen bench on the current cells, mismatch of the whole sub-ADC in the stage, `make thresholds` (both temperature ends of every corner), release from power-down, and cal = 1 in a transient.
 
 ## Design failures met
 
@@ -157,7 +165,7 @@ Not run yet: the subadc and clkgen benches on the current cells, mismatch of the
 - Cause, second part: at the outer thresholds one gate of each pair sits near 0.44 V and hardly conducts, so the comparator compares vinp with refp (and vinn with refn) nearly alone. A common-mode difference between the inputs and the taps then moves the differential threshold by up to twice that difference. The strobe edge kicks all four gates down. The inputs recover through 50 ohm and the taps through a few hundred ohm of ladder, so during the decision the taps sit lower than the inputs. Scratch decks of one comparator with ideal references showed it: with stiff sources on every pin the outer threshold was within 0.5 mV; with 50 ohm on the inputs and 400 ohm on the references (0.25 pF on each) it moved in by 24.5 mV (5.5 mV at the inner threshold); with 50 ohm on all four it was within 0.5 mV again; 10 mV more input common mode moved the outer threshold in by 16.5 mV.
 - Fix: each comparator gate has its own 2 kohm rppd and 100 fF MIM, so the kick lands alike on the four gates whatever drives the pins. In the same scratch deck the outer threshold came within 0.5 mV with 2 kohm and 100 fF, 5 kohm and 100 fF, and 2 kohm and 200 fF, and at the inner threshold. A larger tap capacitor (1 pF a comparator) also worked, but 2 pF overshot by 5.5 mV, so that cure depends on the tap impedance and was not taken. The ladder string is doubled to 16 x 200 ohm and its switches are 800 um and 400 um.
 - The bench's offset sigma came out at 8.2 mV on the earlier cells and 11.2 mV on the current ones at tt. A paired scratch run settled it: 24 copies of the earlier comparator with the kit's mismatch at tt, once bare and once with the isolation networks added after all 24 instances, so that every copy kept its draw. Each copy moved by the same 26 mV (the kick that the isolation removes), and the sigma was 9.8 and 9.9 mV. The isolation does not add offset; 16 draws give the sigma only to about 20 %.
-- Left: a common-mode difference that reaches the pins themselves, such as the top-plate and bus-switch edges on vinp and vinn, still moves the thresholds, because the isolation does not change the comparator's sensitivity to it (10 mV still moved the outer threshold by 14.5 mV in the scratch deck).
+- Left: about 1 % at the outer and middle thresholds, of which the ladder takes 0.3 to 0.5 %. The rest was not analysed. A common-mode difference that reaches the pins themselves, such as the top-plate and bus-switch edges on vinp and vinn, would still move the thresholds, because the isolation does not change the comparator's sensitivity to it (10 mV of input common mode still moved the outer threshold by 14.5 mV in the scratch deck).
 
 | Attempt | Change | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
