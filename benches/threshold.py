@@ -9,7 +9,7 @@ import time as clock
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import INPUT_LEAD, MeasureError, crossings, read_wrdata, sample  # noqa: E402
+from measure import INPUT_LEAD, MeasureError, crossings, ideal_code, read_wrdata, sample  # noqa: E402
 
 ROOT = Path.cwd()
 
@@ -112,8 +112,15 @@ def pwl(points, scale, offset):
     return " ".join(f"{time * 1e9:.3f}n {offset + scale * level:.7f}" for time, level in points)
 
 
+def next_stage_drive(levels, vref=NOMINAL_VREF):
+    """Level of the next stage's capacitors in the phi1 before each conversion, the full-scale residue of the
+    opposite sign, as in the residue bench. A stage bench without next-stage switches leaves these sources open."""
+    return [-vref if 4 * level - (ideal_code(level, vref) - 3) * vref >= 0 else vref for level in levels]
+
+
 def stage_deck(header, netlist, levels, data):
     points = input_wave(levels)
+    drive = input_wave(next_stage_drive(levels))
     stop = FIRST_EDGE + (len(levels) - 1) * PERIOD + 80e-9
     outputs = " ".join(f"v(xstage.xadc.c{number})" for number in range(1, 7))
     lets = "\n".join(f"let c{number} = v(xstage.xadc.c{number})" for number in range(1, 7))
@@ -126,11 +133,15 @@ def stage_deck(header, netlist, levels, data):
 .include "{ROOT}/benches/stage_bench.inc"
 .include "{ROOT}/benches/reset_grouping.inc"
 
-* INPUT
+* INPUT AND NEXT STAGE
 vinp_source vinp_drive 0 pwl({pwl(points, 0.5, INPUT_CM)})
 rinp vinp_drive vinp 50
 vinn_source vinn_drive 0 pwl({pwl(points, -0.5, INPUT_CM)})
 rinn vinn_drive vinn 50
+vnextp_source next_drive_p_source 0 pwl({pwl(drive, 0.5, INPUT_CM)})
+rnextp next_drive_p_source next_drive_p 50
+vnextn_source next_drive_n_source 0 pwl({pwl(drive, -0.5, INPUT_CM)})
+rnextn next_drive_n_source next_drive_n 50
 vpd pd_drive 0 0
 rpd pd_drive pd 100
 vcal cal_drive 0 0
