@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test signoff unit-tests python-packages plots clean rate mismatch-ss crossings
+.PHONY: all netlists test signoff unit-tests python-packages plots clean rate mismatch-ss crossings thresholds
 all: netlists benches/reset_grouping.inc cosim model $(BUILD)/loop/tutsa_mdac_open.spice
 
 # NETLISTS
@@ -64,6 +64,11 @@ mismatch-ss: all
 crossings: all
 	signoff sim benches/crossings.toml residue loop startup settle clkgen subadc --samples 0 \
 	  --corner $(CROSSINGS) --at temp=-40,85 --out $(SWEEPS)/crossings
+
+# The threshold row runs each corner at its own temperature only; this runs both ends of every corner.
+thresholds: all
+	signoff sim signoff/tutsa.toml threshold --corner tt,ss_cold,ff_hot --samples 0 --at temp=-40,85 -j 3 \
+	  --out $(SWEEPS)/thresholds
 
 # PLOTS
 # Drawn from the residue bench of the last signoff run; the PNG is committed with this rule as its generator.

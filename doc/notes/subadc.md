@@ -31,11 +31,13 @@ In power-down the NAND stops the clock at the input, and pd holds phi2 and strob
 
 The StrongARM has two NMOS input pairs on one tail. The left branch takes vinp and refn and the right branch takes vinn and refp, so q is high when (vinp - vinn) > (refp - refn). At the threshold both branches see the same gate voltages, so the threshold does not depend on the curvature of the pairs. The input devices are 6 um by 0.6 um and the regenerative NMOS 2 um by 0.4 um, which were sized from a mismatch run. The regenerating nodes drive two equal inverters, and these set or reset a NOR latch that holds the decision while strobe is low. strobeb is in the port list but the latch does not need it.
 
+Each of the four gates is fed through its own rppd resistor of about 2 kohm (1 um by 7.4 um) and carries its own 100 fF MIM capacitor (8.1 um by 8.1 um) to vssa. When strobe rises, the tail and the drains of the pairs fall and kick every gate. With the local networks the kick lands on four equal capacitors, so at the threshold the gates of vinp and refp (and of vinn and refn) move alike, whatever impedance drives the pins. The networks delay the input seen by the pairs by about 0.2 ns, close to the 0.2 to 0.5 ns from the sampling edge to the strobe.
+
 ## Ladder
 
-Sixteen rsil segments of 2 um by 27.6 um (about 100 ohm) run from vrefn_lad to vrefp_lad. A PMOS at the top (gate pd) and an NMOS at the bottom (gate pdb) open the string in power-down. One switch at each end keeps the taps symmetric about the middle tap, so the switch resistance only scales the thresholds. With the 10 ohm bench sources the scale is 3 % low at tt and 5 % low at ss_cold.
+Sixteen rsil segments of 2 um by 55.2 um (about 200 ohm) run from vrefn_lad to vrefp_lad, so the string takes about 160 uA at tt and 27 C. A PMOS at the top (800 um, gate pd) and an NMOS at the bottom (400 um, gate pdb) open the string in power-down. One switch at each end keeps the taps symmetric about the middle tap, so the switch resistance only scales the thresholds. Against the reference at the ladder pins the scale is 0.3 % low at tt and 0.5 % low at ss_cold (the ladder DC run below).
 
-Each used tap carries a 0.5 pF MIM capacitor, and tutsa_subadc puts 1.5 pF on vinp and on vinn. The comparators kick these nets when they strobe. vinp and vinn take the kick of six comparators and a tap that of two, so the 3 to 1 ratio keeps the kick roughly balanced at the thresholds. Note that the 1.5 pF is seen by the source that drives the stage input.
+Each used tap carries a 0.5 pF MIM capacitor, and tutsa_subadc puts 1.5 pF on vinp and on vinn. Note that the 1.5 pF is seen by the source that drives the stage input.
 
 ## Decoder
 
@@ -55,6 +57,7 @@ The decoder assumes a thermometer code. With a bubble the code can differ from t
 |---|---|---|
 | clkgen | benches/clkgen.sp | t_d_rise_ns, t_d_fall_ns, nonoverlap_phi2_phi1_ns, nonoverlap_phi1e_phi1_ns, nonoverlap_phi1_phi2_ns, strobe_after_phi1e_ps, edge_order_errors, pd_low_errors, clock_power_uw, pd_current_na |
 | subadc | benches/subadc.sp | code_1 to code_10, code_errors, ladder_current_ua, subadc_power_uw, threshold_inner_mv, threshold_outer_mv |
+| threshold | benches/threshold.py | the six thresholds in the stage and their errors, comparator offset sigma, threshold_budget_mv |
 
 The clkgen bench drives clk through 50 ohm with 200 ps edges. phi1, phi1b, phi2 and phi2b carry 250 fF of wire load, phi1e and phi1eb 80 fF, and strobe drives six real comparators. The edges are read in the third cycle. edge_order_errors counts every pair of edges, true and complement alike, that comes out of the order of the timing table. pd rises at 290 ns, and pd_low_errors counts the phases that are not at their rail from 300 ns on. clock_power_uw and pd_current_na include the six comparators, which share the supply.
 
@@ -62,9 +65,26 @@ The subadc bench feeds the ladder from 0.85 V and 0.35 V through 10 ohm each, th
 
 Both benches start from zero (uic) because the operating point diverges at ss_cold.
 
+## Threshold bench
+
+benches/threshold.py finds the six thresholds inside the whole stage (tutsa_stage with the stage bench and the reset grouping, as in the residue bench). It runs short stage transients in sequence. Each run converts 0 V once to warm up and then one level for every threshold that is still open, and reads each comparator output 10 ns after its sampling edge. The search starts with the ideal threshold of a 0.5 V reference and halves a 64 mV interval around it until the interval is 2 mV wide, so a threshold is found to within 1 mV in five runs. A threshold that lies outside the interval costs one run to confirm the edge and five more over a 64 mV extension, and the bench gives up after twelve runs. Every level is read at the input pins 1 ns before the sampling edge, and the thresholds are judged against Vref/8, 3Vref/8 and 5Vref/8 of the ladder reference at its pins, averaged over the sampling edges.
+
+The comparator offset comes from the same command at the same corner. It loads the kit's mismatch section of the low-voltage MOS models (mos_tt_mismatch and so on) with the corner's seed and simulates 16 copies of tutsa_comp, each a separate instance with its own draw. Each copy sits on the outer threshold (refp and refn on the ideal taps 13 and 3), with 50 ohm on its inputs, 500 ohm on its references and 0.25 pF on each, about its share of the sub-ADC's decoupling. A coarse ramp in 10 mV steps and a fine ramp in 1.25 mV steps around each copy's coarse bin give each copy's threshold, and comparator_sigma_mv is the standard deviation of the 16. The fine ramps reach two steps beyond the coarse bin, so a copy that decides differently in the two runs fails the bench.
+
+| Figure | Meaning |
+|---|---|
+| threshold_m5_mv to threshold_p5_mv | found thresholds, from -5Vref/8 to +5Vref/8 |
+| threshold_error_m5_mv to threshold_error_p5_mv | found threshold less its ideal |
+| worst_threshold_error_mv | largest magnitude of the six errors |
+| comparator_sigma_mv, comparator_mean_error_mv, comparator_draws | offset spread of the outer comparator over the draws, and their mean threshold less 312.5 mV |
+| threshold_budget_mv | worst_threshold_error_mv + 3 comparator_sigma_mv, held under the 62.5 mV of redundancy |
+| ladder_vref_v, stage_runs, conversions, simulated_us, run_minutes | ladder reference at its pins, and the cost of the search |
+
+The bench exits non-zero when ngspice fails, a sampling edge or comparator output is missing or not at a logic level, a comparator is not monotonic in its input, or a threshold is not found. The sign-off row threshold_budget runs at each corner's own temperature (tt 27 C, ss_cold -40 C, ff_hot 85 C). `make thresholds` runs every corner at -40 C and 85 C and keeps the figures in build/thresholds.
+
 ## Results
 
-All figures are from the schematic, with estimated wire loads, through `signoff sim` on a private configuration.
+All figures are from the schematic, with estimated wire loads, through `signoff sim` on a private configuration. The clkgen rows and the subadc rows of this table were run before the comparator gates were isolated and the ladder string was doubled (see Thresholds inside the stage). The clkgen bench has not been run again. The subadc bench on the current cells (`signoff sim signoff/tutsa.toml subadc --corner CORNER --samples 0`) gave the second table.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -84,7 +104,15 @@ All figures are from the schematic, with estimated wire loads, through `signoff 
 | threshold_inner_mv | 60.5 | 59.3 | 60.8 |
 | threshold_outer_mv | 302.3 | 296.7 | 303.9 |
 
-Other runs, made with scratch decks in build/work/adc:
+| Figure, current cells | tt -40 C / 85 C | ss_cold -40 C / 85 C | ff_hot -40 C / 85 C |
+|---|---|---|---|
+| code_errors | 0 / 0 | 0 / 0 | 0 / 0 |
+| ladder_current_ua | 199 / 134 | 175 / 118 | 230 / 155 |
+| subadc_power_uw | 8.4 / 9.4 | 6.4 / 7.2 | 10.8 / 12.5 |
+| threshold_inner_mv | 61.8 / 62.0 | 61.8 / 62.0 | 61.7 / 62.0 |
+| threshold_outer_mv | 309.0 / 310.1 | 308.8 / 310.1 | 308.7 / 309.9 |
+
+Other runs on the earlier comparator and ladder, made with scratch decks in build/work/adc:
 
 - Comparator offset over 10 mismatch samples at tt: sigma 6.8 mV, range -12.4 to +10.6 mV (input ramp of 1 mV a strobe against ideal references).
 - Decoder at DC over all 128 inputs at tt: every bus one-hot, the code right for every thermometer code, cal overriding as intended.
@@ -101,9 +129,26 @@ Other runs, made with scratch decks in build/work/adc:
 
 - Ladder with pd high at ff_hot: 42 nA from vrefn_lad, 0.8 nA from vrefp_lad and 5 nA from vdda.
 
-The thresholds sit up to 17 mV inside their ideal values. About half of that is the ladder scale (bench sources and switches), and the rest is kickback that the decoupling leaves. With 3 sigma of comparator offset (20 mV) the worst case stays well inside the 62.5 mV of redundancy, but we have not run mismatch at the sub-ADC level.
+Thresholds in the stage, from the threshold bench on the current cells (`signoff sim signoff/tutsa.toml threshold --corner CORNER --samples 0`, schematic, each corner at its own temperature, run through copies of the configuration under build/work so that two corners could run side by side):
 
-Not run yet: mismatch at the sub-ADC level, release from power-down, and cal = 1 in a transient.
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| threshold_error_m5_mv | +3.0 | +2.8 | +3.6 |
+| threshold_error_m3_mv | +1.8 | +3.7 | +1.9 |
+| threshold_error_m1_mv | +0.6 | +0.6 | +0.6 |
+| threshold_error_p1_mv | -0.6 | -1.1 | -0.6 |
+| threshold_error_p3_mv | -1.8 | -3.2 | -1.9 |
+| threshold_error_p5_mv | -3.0 | -2.8 | -3.6 |
+| worst_threshold_error_mv | 3.0 | 3.7 | 3.6 |
+| comparator_sigma_mv | 11.2 | 8.4 | 12.1 |
+| threshold_budget_mv | 36.7 | 28.9 | 40.0 |
+| ladder_vref_v | 0.4969 | 0.4965 | 0.4970 |
+| stage_runs, conversions | 5, 35 | 6, 38 | 6, 38 |
+| simulated_us | 3.5 | 3.8 | 3.8 |
+| run_minutes | 28.9 | 31.2 | 30.9 |
+
+Each threshold is good to 1 mV, half the final interval. The run times are wall-clock minutes of one ngspice thread on a machine shared with other runs, including about 2 minutes for the comparator draws.
+Not run yet: the clkgen bench on the current cells, mismatch of the whole sub-ADC in the stage, `make thresholds` (both temperature ends of every corner), release from power-down, and cal = 1 in a transient.
 
 ## Design failures met
 
@@ -113,3 +158,18 @@ Not run yet: mismatch at the sub-ADC level, release from power-down, and cal = 1
 - The operating point of the sub-ADC and of the clkgen bench with six comparators diverges at ss_cold (gmin and source stepping fail and the nodes go to NaN). Both benches start from zero with uic instead.
 - .meas results are not vectors in ngspice batch mode, so the expressions in .control failed. The benches measure with meas inside .control and end in quit, so the transient runs once.
 - The first clkgen run took 9.5 minutes for 500 ns because .tran 10p caps the step at 10 ps. .tran 100p gave the same edges within 6 ps in 40 s.
+
+### Thresholds inside the stage
+- Seen: in the stage at tt the +-0.290 V levels resolved codes 6 and 0. The threshold bench on the earlier cells (`signoff sim signoff/tutsa.toml threshold --corner tt --samples 0`, schematic) found every threshold inside its ideal, by 6.2, 18.7 and 23.2 mV at +-Vref/8, +-3Vref/8 and +-5Vref/8, with a comparator offset sigma of 8.2 mV, so the budget was 47.9 mV of the 62.5 mV of redundancy.
+- Cause, first part: the ladder's end switches took 2.1 % of the string at tt and 3.8 % at ss_cold, which moved the outer thresholds in by 6.5 and 11.8 mV. A DC run of the ladder alone at the three corners gave the scale at the outer taps against the reference at the pins as 0.979, 0.962 and 0.984 (tt, ss_cold, ff_hot), 0.995, 0.991 and 0.996 with switches four times wider, and 0.997, 0.995 and 0.998 with the string doubled as well.
+- Cause, second part: at the outer thresholds one gate of each pair sits near 0.44 V and hardly conducts, so the comparator compares vinp with refp (and vinn with refn) nearly alone. A common-mode difference between the inputs and the taps then moves the differential threshold by up to twice that difference. The strobe edge kicks all four gates down. The inputs recover through 50 ohm and the taps through a few hundred ohm of ladder, so during the decision the taps sit lower than the inputs. Scratch decks of one comparator with ideal references showed it: with stiff sources on every pin the outer threshold was within 0.5 mV; with 50 ohm on the inputs and 400 ohm on the references (0.25 pF on each) it moved in by 24.5 mV (5.5 mV at the inner threshold); with 50 ohm on all four it was within 0.5 mV again; 10 mV more input common mode moved the outer threshold in by 16.5 mV.
+- Fix: each comparator gate has its own 2 kohm rppd and 100 fF MIM, so the kick lands alike on the four gates whatever drives the pins. In the same scratch deck the outer threshold came within 0.5 mV with 2 kohm and 100 fF, 5 kohm and 100 fF, and 2 kohm and 200 fF, and at the inner threshold. A larger tap capacitor (1 pF a comparator) also worked, but 2 pF overshot by 5.5 mV, so that cure depends on the tap impedance and was not taken. The ladder string is doubled to 16 x 200 ohm and its switches are 800 um and 400 um.
+- The bench's offset sigma came out at 8.2 mV on the earlier cells and 11.2 mV on the current ones at tt. A paired scratch run settled it: 24 copies of the earlier comparator with the kit's mismatch at tt, once bare and once with the isolation networks added after all 24 instances, so that every copy kept its draw. Each copy moved by the same 26 mV (the kick that the isolation removes), and the sigma was 9.8 and 9.9 mV. The isolation does not add offset; 16 draws give the sigma only to about 20 %.
+- Left: about 1 % at the outer and middle thresholds, of which the ladder takes 0.3 to 0.5 %. The rest was not analysed. A common-mode difference that reaches the pins themselves, such as the top-plate and bus-switch edges on vinp and vinn, would still move the thresholds, because the isolation does not change the comparator's sensitivity to it (10 mV of input common mode still moved the outer threshold by 14.5 mV in the scratch deck).
+
+| Attempt | Change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 0 | earlier cells | 23.2 mV, budget 47.9 mV | not run | not run |
+| 1 | gate isolation, 3.2 kohm ladder, wider switches | 3.0 mV, budget 36.7 mV | 3.7 mV, budget 28.9 mV | 3.6 mV, budget 40.0 mV |
+
+Each figure is worst_threshold_error_mv and threshold_budget_mv of the threshold bench at the corner's own temperature.
