@@ -63,7 +63,7 @@ mismatch-ss: all
 
 crossings: all
 	signoff sim benches/crossings.toml residue loop startup settle clkgen subadc --samples 0 \
-	  --corner $(CROSSINGS) --at temp=-40,85 --out $(SWEEPS)/crossings
+	  --corner $(CROSSINGS) --at temp=-40,85 -j 5 --out $(SWEEPS)/crossings
 
 # The threshold row runs each corner at its own temperature only; this runs both ends of every corner.
 thresholds: all

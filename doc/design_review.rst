@@ -112,8 +112,11 @@ Review of the first cut
        address switches and the feedback switch. About 4.9 kohm in series with the 400 fF feedback group at
        ss and -40 C puts a pole near 105 MHz against a 29 MHz crossover, so the margin was overstated.
      - major
-     - @D1_FIX@
-     - @D1_RUN@
+     - The loop bench breaks tutsa_mdac itself, built from its netlist with only the OTA's connections
+       renamed, with Tian's injection at the outputs and at vcmfb, and takes the worse of D = 0 and D = +3. It
+       found 55.1 degrees at ss_cold, -40 C and D = +3 on the first cut. The 0.5 um NMOS switch halves of D2
+       and an 830 ohm zero resistor raised it to 70.8 degrees (Amplifier core notes).
+     - loop bench (loop_pm, cm_loop_pm at every corner and both temperature ends); fault_swapped_miller
    * - D2
      - The residue at ss_cold and -40 C was 0.273 % against 0.3 %, largest at the D = +-1 levels, and the
        next-stage load of D5 raised it to 0.271 % with a static, history-dependent error of up to 2.7 mV.
@@ -127,8 +130,13 @@ Review of the first cut
        0, so the outer thresholds sat at least 22.5 mV inside 312.5 mV, which with 3 sigma of comparator
        offset left little of the 62.5 mV redundancy.
      - major
-     - @D3_FIX@
-     - @D3_RUN@
+     - A threshold bench finds the six thresholds in the whole stage to 2 mV by successive approximation.
+       On the first cut they sat up to 23.2 mV inside at tt, from the ladder's end switches and from the
+       strobe's kick, which the 50 ohm inputs and the ladder taps recover from at different speeds. Each
+       comparator gate now has its own 2 kohm and 100 fF, and the ladder is 16 x 200 ohm with wider switches.
+       The worst error is 3.0 mV at tt, 3.7 mV at ss_cold and 3.6 mV at ff_hot (Sub-ADC notes).
+     - own row threshold_budget (worst error plus 3 sigma of comparator offset under 62.5 mV) at each corner's
+       own temperature, which are its worse ends; make thresholds for both ends
    * - D4
      - addr and cal enter the vdda domain from vddd with no level shift. With vdda at 1.32 V and vddd at
        1.08 V a high address bit leaves the decoders' PMOS partly on.
@@ -150,7 +158,7 @@ Review of the first cut
      - Mismatch ran only at tt, while ss and -40 C is the weak case for headroom and the OTA offset.
      - minor
      - A make target (mismatch-ss) runs the five mismatch draws of the residue bench at ss_cold and -40 C.
-     - make mismatch-ss, recorded in the stage notes: @D6_RUN@
+     - make mismatch-ss, recorded in the Stage integration notes: 0.035 to 0.046 % FS over five draws
    * - D7
      - The schematics were written by a script as grids of devices joined by labels, with the project's own
        MOS symbols.
@@ -164,5 +172,7 @@ Review of the first cut
      - CI ran 64 minutes against an aim of 30, and this review adds loop, threshold, load and mismatch
        search runs.
      - major
-     - @D8_FIX@
+     - The wake run ends 1.2 us after release, the cosim run uses a wake count of 2 (2.4 us), the power-down
+       run is 0.8 us, and the rate bench is a make target. A leaner unit decoder was weighed and left for the
+       array drawing (Simulation rate note).
      - the CI time of the whole sign-off run and the Simulation rate note

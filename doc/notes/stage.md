@@ -84,3 +84,24 @@ read at the sampling edge (see the next note).
   bench. The same run then gave 0.036 % at -40 C and 0.070 % at 85 C (it was 0.080 %), with every level
   settled within 0.1 mV by 35 ns. What is left is the finite gain at full scale (0.36 mV at -40 C, 0.70 mV at
   85 C).
+
+## Mismatch at ss_cold and -40 C (D6)
+
+`make mismatch-ss` runs the residue bench with five fixed-seed mismatch draws at ss_cold and -40 C, each
+configured by the search before its stage run. It ran on the schematic at commit "Move the OTA's Miller zero
+into the left half plane near 300 MHz", before the sub-ADC's gate isolation and stiffer ladder were merged.
+
+| Figure | nominal | five draws |
+|---|---|---|
+| residue_error_pct | 0.039 | 0.035 to 0.046 |
+| function_errors | 0 | 0 in every draw |
+| offset_mv (output) | 0.007 | -12.1 to +10.4 |
+| reset_spread_pct | 0 | 0.152 to 0.765 |
+| configured_spread_pct | 0 | 0.044 to 0.080 |
+
+- Every draw holds the residue row with the full-scale residue near +-0.50 V, so the OTA's offset of up
+  to 12 mV at the output does not reach the edge of the output range.
+- In one draw the +0.160 V level resolved code 5 instead of 4 and the +0.290 V level code 5 instead of 6,
+  so the comparator offsets moved the +-3Vref/8 threshold by more than 27 mV there. The residue stayed in
+  range, as the redundancy allows, and the function row counts such a code as good.
+- The sweep's exit status is 1, because model_agreement has no figure yet (it is on the open list).
