@@ -1,4 +1,6 @@
 import math
+import re
+import subprocess
 from dataclasses import dataclass
 
 FULL_SCALE = 1.0  # V differential, peak to peak
@@ -9,6 +11,21 @@ ZERO_INPUT = 0.005  # V, an input this small is the 0 V level
 
 class MeasureError(Exception):
     pass
+
+
+# RUNNING
+
+def simulate(folder, name, text):
+    """Writes name.sp into folder, runs ngspice on it there and returns its log. Fails on a non-zero exit and
+    on any error, time-step or abort line in the log."""
+    (folder / f"{name}.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = re.findall(r"(?im)^.*(error|timestep too small|aborted).*$", log)
+    if run.returncode != 0 or bad:
+        raise MeasureError(f"ngspice failed in {name} (exit {run.returncode}): {bad[:3]}")
+    return log
 
 
 # WAVEFORMS

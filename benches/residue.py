@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, conversions, ideal_code, read_wrdata, residue_figures  # noqa: E402
+from measure import MeasureError, conversions, ideal_code, read_wrdata, residue_figures, simulate  # noqa: E402
 from search import (SearchError, measurement_noise_uv, noise_deck, parse_search, printed_word,  # noqa: E402
                     unit_size_commands, word_commands)
 
@@ -108,18 +106,6 @@ wrdata residue.dat {' '.join(VECTORS)}
 """
 
 
-def ngspice(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = re.findall(r"(?im)^.*(error|timestep too small|aborted).*$", log)
-    if run.returncode != 0 or bad:
-        print(f"ngspice {name} failed (exit {run.returncode}): {bad[:3]}", file=sys.stderr)
-        return None
-    return log
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -130,20 +116,15 @@ def main():
         (folder / stale).unlink(missing_ok=True)
 
     # MEASUREMENT NOISE
-    log = ngspice(folder, "noise", noise_deck(header, netlist))
-    if log is None:
-        return 1
     try:
-        noise_uv = measurement_noise_uv(log)
-    except SearchError as error:
+        noise_uv = measurement_noise_uv(simulate(folder, "noise", noise_deck(header, netlist)))
+    except (MeasureError, SearchError) as error:
         print(f"residue: {error}", file=sys.stderr)
         return 1
 
     # SEARCH, THEN THE STAGE WITH ITS GROUPING
-    log = ngspice(folder, "residue", deck(header, netlist, stop, noise_uv, seed))
-    if log is None:
-        return 1
     try:
+        log = simulate(folder, "residue", deck(header, netlist, stop, noise_uv, seed))
         search = parse_search((folder / "search.txt").read_text())
         for name in ("tie", "stage"):
             if printed_word(log, name) != search["addr"]:
@@ -151,7 +132,7 @@ def main():
     except OSError as error:
         print(f"residue: the search left no result: {error}", file=sys.stderr)
         return 1
-    except SearchError as error:
+    except (MeasureError, SearchError) as error:
         print(f"residue: {error}", file=sys.stderr)
         return 1
     try:

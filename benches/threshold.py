@@ -3,13 +3,12 @@ import math
 import os
 import re
 import statistics
-import subprocess
 import sys
 import time as clock
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import INPUT_LEAD, MeasureError, crossings, ideal_code, read_wrdata, sample  # noqa: E402
+from measure import INPUT_LEAD, MeasureError, crossings, ideal_code, read_wrdata, sample, simulate  # noqa: E402
 
 ROOT = Path.cwd()
 
@@ -280,16 +279,6 @@ def offset_sigma(thresholds):
 
 
 # RUNNING
-
-def simulate(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = re.findall(r"(?im)^.*(error|timestep too small|aborted).*$", log)
-    if run.returncode != 0 or bad:
-        raise MeasureError(f"ngspice failed in {name} (exit {run.returncode}): {bad[:3]}")
-
 
 def search_thresholds(folder, header, netlist, vdd):
     points = [[] for _ in STEPS]

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -5,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from measure import (Conversion, MeasureError, conversions, crossings, ideal_code, read_wrdata,  # noqa: E402
-                     residue_figures, sample, wake_time)
+                     residue_figures, sample, simulate, wake_time)
 
 LEVELS = [0.03, -0.03, 0.16, -0.16, 0.29, -0.29, 0.5, -0.5]
 
@@ -190,3 +191,16 @@ def test_wake_time_needs_a_settled_run():
 def test_wake_time_needs_a_zero_level():
     with pytest.raises(MeasureError):
         wake_time([settled(1.5), settled(2.5), settled(3.5)], release=1.0)
+
+
+# RUNNING
+
+def test_simulate_returns_the_log_of_a_good_deck(tmp_path):
+    log = simulate(tmp_path, "divider", "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.op\n.end\n")
+    assert (tmp_path / "divider.log").read_text() == log
+    assert re.search(r"(?m)^\s*b\s+7\.50*e-01\s*$", log), log[-500:]
+
+
+def test_simulate_fails_on_an_ngspice_error(tmp_path):
+    with pytest.raises(MeasureError):
+        simulate(tmp_path, "broken", "broken\nv1 a 0 1\nxmissing a 0 nosuchcell\n.op\n.end\n")
