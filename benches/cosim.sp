@@ -92,12 +92,18 @@ xwkept kept 0 cparasitic c=5f
 xwrefresh refresh 0 cparasitic c=5f
 
 * QUANTIZER
-* Samples 45 ns after the actual rise of phi2.
+* Tracks from 43 ns after the actual rise of phi2 and samples at 45 ns.
 aphi2 [xstage.phi2] [phi2_d] phi2_bridge
 .model phi2_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-atrigger phi2_d trigger_d judge_delay
+atrack phi2_d track_d track_delay
+.model track_delay d_buffer(rise_delay=43n fall_delay=1n)
+ajudge phi2_d judge_d judge_delay
 .model judge_delay d_buffer(rise_delay=45n fall_delay=1n)
-atrigger_out [trigger_d] [trig] trigger_bridge
+ajudge_invert judge_d judge_nd judge_invert
+.model judge_invert d_inverter(rise_delay=10p fall_delay=10p)
+awindow [track_d judge_nd] window_d window_gate
+.model window_gate d_and(rise_delay=10p fall_delay=10p)
+atrigger_out [window_d] [trig] trigger_bridge
 .model trigger_bridge dac_bridge(out_low=0 out_high={vddd} t_rise=100p t_fall=100p)
 xquantizer voutp voutn trig q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 tutsa_quantizer vth={vddd/2}
 amonitor [q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] [qa11 qa10 qa9 qa8 qa7 qa6 qa5 qa4 qa3 qa2 qa1 qa0] monitor_bridge

@@ -26,7 +26,7 @@ ainputs [rst_n pd start clk] [rst_n_d pd_d start_d clk_d] input_bridge
 .model input_bridge adc_bridge(in_low={vmid} in_high={vmid} rise_delay=10p fall_delay=10p)
 
 * The quantizer samples 2.5 ns before each rising clk edge, where 45 ns after the rise of phi2 would fall.
-vtrig trig_source 0 pulse(0 {vddd} 147.5n 100p 100p 5n 100n)
+vtrig trig_source 0 pulse(0 {vddd} 145.5n 100p 100p 1.9n 100n)
 rtrig trig_source trig 50
 ctrig trig 0 5f
 
