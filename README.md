@@ -124,8 +124,10 @@ notes on each design failure met so far, with its cause and fix, are in doc/.
 |---|---|
 | xschem/ | leaf schematics and symbols, edited in xschem with the kit's device symbols |
 | spice/ | tutsa_mdac, tutsa_subadc, tutsa_stage |
-| benches/ | ngspice decks and the residue, wake and cosim measurement scripts |
+| benches/ | ngspice decks, the command benches (residue, threshold) with their measurement code, and the configurations of the make targets (sweeps.toml, crossings.toml) |
 | rtl/ | tutsa_config and its d_cosim wrapper |
+| model/ | the model's measurement conversion and the search testbench around tutsa_config, built with Verilator |
+| tools/ | the writer of the reset grouping's address ties and the residue plot |
 | signoff/ | the configuration, the copied limits and the list of open items |
 | doc/ | design review, simulation rate and design notes |
-| tests/ | unit tests of the measurement code, and cases/ |
+| tests/ | unit tests of the measurement code and the model, cases/ and faults/ (planted test bugs) |
