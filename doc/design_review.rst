@@ -123,7 +123,8 @@ Review of the first cut
      - major
      - The NMOS halves of every mid-rail switch are 0.5 um long. At 0.13 um a 12 um NMOS measured 155 kohm at
        0.6 V at ss, 1.08 V and -40 C, so the buses and top plates had not reached vin and vcm at the
-       sampling edge. The residue at ss_cold fell to 0.036 % at -40 C (Stage integration notes).
+       sampling edge. The residue at ss_cold fell to 0.039 % at -40 C in the sign-off run (Stage integration
+       notes).
      - residue bench at every corner and both temperature ends; the array's extraction is pending
    * - D3
      - The sub-ADC's thresholds inside the stage were not measured. The +-0.290 V levels resolved codes 6 and

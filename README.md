@@ -64,59 +64,76 @@ recorded in doc/notes.
 ## Results
 
 Every figure below is from the schematic netlists (every block as transistors, estimated wire loads, no
-layout), made by `signoff run signoff/tutsa.toml` on 2026-12-20 unless the row says otherwise. Nothing is
-from a model or an extracted layout yet.
+layout), made by the sign-off run `signoff run signoff/tutsa.toml` of a fresh-clone .ci/run on 2026-12-20,
+unless the row says otherwise. Nothing is from an extracted layout yet. The only model figures are the
+searches that configure each residue run.
 
-| Row | Limit | tt | ss_cold (-40 C / 85 C) | ff_hot (-40 C / 85 C) | Status |
+| Row | Limit | tt (-40 C / 85 C) | ss_cold (-40 C / 85 C) | ff_hot (-40 C / 85 C) | Status |
 |---|---|---|---|---|---|
-| function_tt, function (errors) | 0 | 0 | 0 / 0 | 0 / 0 | met |
-| residue_error (% FS) | 0.3 | 0.046 (27 C), 0.037 (-40 C), 0.063 (85 C) | 0.273 / 0.080 | 0.039 / 0.079 | met |
-| residue_error_mismatch (% FS, five draws at tt) | 0.3 | 0.046 to 0.116 | | | met on the reset grouping, no search yet |
-| loop_pm (deg) | 55 | 77.4 / 77.8 | 78.1 / 78.4 | 76.3 / 76.9 | met, on a copy of the amplify network |
-| cm_loop_pm (deg) | 55 | 72.3 / 71.7 | 72.8 / 72.3 | 71.6 / 71.1 | met, as above |
-| wakeup (us) | 2 | 0.117 | 0.219 (-40 C) | 0.117 (85 C) | met, with the offset taken from the 0 V conversions (Stage integration notes) |
-| pd_current (uA) | 5 | 0.065 | 0.026 (-40 C) | 1.49 (85 C) | met |
-| power (mW) | 2.5 | 1.51 (vdda 1.36, references 0.15) | | | met |
+| function_tt, function (errors) | 0 | 0 (27 C), 0 / 0 | 0 / 0 | 0 / 0 | met |
+| residue_error (% FS) | 0.3 | 0.040 (27 C), 0.036 / 0.055 | 0.039 / 0.074 | 0.035 / 0.090 | met; the target of 0.2 % with the array extracted waits for the layout |
+| residue_error_mismatch (% FS, five draws at tt) | 0.3 | 0.042 to 0.048 | | | met, after the search |
+| loop_pm (deg) | 55 | 77.8 / 78.7 | 70.8 / 78.5 | 76.8 / 77.5 | met, in the real MDAC, worse of D = 0 and D = +3 |
+| cm_loop_pm (deg) | 55 | 74.4 / 73.9 | 75.1 / 74.3 | 73.7 / 73.1 | met, as above |
+| wakeup (us) | 2 | 0.118 | 0.219 (-40 C) | 0.117 (85 C) | met |
+| pd_current (uA) | 5 | 0.070 | 0.047 (-40 C) | 1.51 (85 C) | met |
+| pd_current_low_vddd (uA, vddd 1.08 V) | 5 | | | 3.08 (85 C) | met, own row |
+| power (mW) | 2.5 | 1.44 | | | met |
 | startup (us) | 2 | 0.042 | 0.065 | 0.058 | met |
-| cosim (errors) | 0 | 0 (1 keep, 1 drop, 8-cycle wake) | 0 (1 keep, 1 drop) | 0 (1 keep, 1 drop) | met |
-| noise (uV rms at the input, estimate) | stretch | 108 | 92 | 122 | printed |
+| cosim (errors) | 0 | 0 (1 keep, 1 drop, wake count 2) | 0 | 0 | met |
+| threshold_budget (mV) | 62.5 | 37.2 | 35.3 (-40 C) | 40.0 (85 C) | met, own row |
+| clock_order, subadc_codes (errors) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | met, own rows |
+| amplify_settling (mV at 40 ns) | 1.0 | 0.011 / 0.012 | 0.167 / 0.229 | 0.003 / 0.006 | met, own row |
+| noise (uV rms at the input, estimate) | stretch | 108 | 92 | 124 | printed |
 | model_agreement, spread_ratio_median, inl, rtl_bench, rtl_reset, flow_* | | | | | not built, in signoff/pending |
 
-The loop rows come from a copy of the amplify-phase network built from kit capacitors, which leaves out
-the resistance of the feedback switches. The noise figure is an estimate: `.noise` of the amplify-phase
-network referred to the input by the gain of 4, plus 2kT/C of the 1.6 pF sampling capacitors. ngspice has no
-periodic noise analysis.
+The whole CI run took 62.7 minutes on 8 cores, 2.7 minutes over our aim of 60 (Simulation rate note).
 
-Residue at tt, 27 C, 1.2 V (residue bench, input read 1 ns before the sampling edge, judged 45 ns after
-the rise of phi2, offset 0.003 mV removed, Vref 0.500 V at the DAC pins, ladder current 301 uA):
+- Against the 0.2 % target, residue_error comes closest at ff_hot and 85 C (0.090 %, 0.110 % under it)
+  among the locked corners, and at 85 C with ss transistors and bcs passives (0.148 %, 0.052 % under it)
+  among the crossed corners that `make crossings` runs (Corners note). Every other locked figure is at
+  most 0.074 %.
+- The five mismatch draws reduce the worst spread of the four groups from 0.17 to 0.30 % of a unit to 0.04
+  to 0.11 %, from the true differential sizes (the model's search with N = 64, 500 trials and 434 uV rms of
+  measurement noise). `make mismatch-ss` gave 0.035 to 0.046 % over the same five draws at ss_cold and
+  -40 C (Stage integration notes).
+- The loop margin is lowest at ss_cold and -40 C with every DAC bus on the references (70.8 degrees), just
+  over the 70 degree target of the settling budget. At ss transistors with bcs passives it is 65.1 degrees
+  (Corners note).
+- threshold_budget is the worst of the six sub-ADC thresholds in the stage (2.8 to 3.6 mV from ideal) plus
+  3 sigma of comparator offset (10.8 to 12.1 mV sigma from 16 draws), against the 62.5 mV of redundancy.
+- The planted fault fault_swapped_miller (a Miller capacitor on the wrong first-stage output) is caught by
+  loop_pm in the same run.
+- The noise figure is an estimate: `.noise` of the amplify-phase network referred to the input by the gain
+  of 4, plus 2kT/C of the 1.6 pF sampling capacitors. ngspice has no periodic noise analysis.
+
+Residue at tt, 27 C, 1.2 V (residue bench, configured by the search, input read 1 ns before the sampling
+edge, judged 45 ns after the rise of phi2, offset 0.001 mV removed, Vref 0.500 V at the DAC pins, ladder
+current 159 uA):
 
 | Input (V) | Code | Residue (V) | Error (mV) |
 |---|---|---|---|
 | +0.030 | 3 | +0.11990 | -0.10 |
 | -0.030 | 3 | -0.11990 | +0.10 |
-| +0.160 | 4 | +0.13988 | -0.13 |
-| -0.160 | 2 | -0.13988 | +0.12 |
-| +0.290 | 6 | -0.33971 | +0.29 |
-| -0.290 | 0 | +0.33971 | -0.29 |
-| +0.500 | 6 | +0.49954 | -0.46 |
-| -0.500 | 0 | -0.49954 | +0.46 |
-| +0.510 (over range) | 6 | +0.53950 | judged on its code |
-
-The +-0.290 V levels resolve one code high, because the sub-ADC's outer thresholds sit about 15 mV inside
-312.5 mV in the stage. The DAC follows the code it was given, so the residue stays inside +-0.52 V, which the
-redundancy of the 2.5-bit stage allows.
+| +0.160 | 4 | +0.13991 | -0.09 |
+| -0.160 | 2 | -0.13991 | +0.09 |
+| +0.290 | 5 | +0.15991 | -0.09 |
+| -0.290 | 1 | -0.15991 | +0.09 |
+| -0.500 | 0 | -0.49960 | +0.40 |
+| +0.500 | 6 | +0.49960 | -0.40 |
+| +0.510 (over range) | 6 | +0.53956 | judged on its code |
 
 ![Residue at tt](doc/residue_tt.png)
 
-The plot is drawn by `make plots` from the residue bench of the sign-off run.
+The plot is drawn by `make plots` from the residue bench of a sign-off run; the one above is from the
+fresh-clone run named in this section.
 
-The whole-stage simulation rate is 5.5 to 8.2 minutes per microsecond on one thread (Simulation rate note).
 The controller synthesises to 3,260 generic Yosys cells with its default parameters (not mapped to
-sg13g2_stdcell yet).
+sg13g2_stdcell yet, and not rerun in this change).
 
 What is not built yet, and the rows that it leaves open, is listed in signoff/pending, which `make test`
-prints before the sign-off run. The design review of the architecture, with the cases found since, and the
-notes on each design failure met so far, with its cause and fix, are in doc/.
+prints before the sign-off run. The design review of the architecture and of the first cut (R1 to R10, C1,
+C2, D1 to D8), and the notes on each design failure met so far, with its cause and fix, are in doc/.
 
 ## Layout of the repository
 

@@ -43,3 +43,12 @@ We weighed a leaner unit decoder. Computing each select's complement with a NAND
 bits in place of an inverter after each NOR saves 8 of the 28 decoder devices of a unit, 128 devices of the
 stage (about 10 % of its cost). It was left for the array drawing, because the unit is redrawn there and its
 leakage with vddd under vdda (the row pd_current_low_vddd) must be checked on the new decoder.
+
+The fresh-clone .ci/run of 2026-12-20 took 62.7 minutes (390 CPU minutes), of which the sign-off spec check
+took 3,609 s and the planted fault 104 s. Its critical path is the threshold bench, whose five or six stage
+runs follow one another (3.5 to 4.0 simulated us, 30 to 34 minutes a corner). In this run it started 28
+minutes in, after the residue, wake and cosim runs had taken the cores, in the order of the rows that read
+them, where the threshold row, being the project's own, comes after the locked ones. The cosim runs took 32 minutes each (2.4 us, 13 minutes a simulated us), the
+residue runs 8 to 10 minutes and the wake runs about 12 minutes. Narrowing the threshold bench's first
+bracket from +-32 mV to +-16 mV (the thresholds now sit within 4 mV) would save one stage run a corner,
+which would bring the run under 60 minutes; it is on the open list.
