@@ -67,7 +67,7 @@ crossings: all
 
 # The threshold row runs each corner at its own temperature only; this runs both ends of every corner.
 thresholds: all
-	signoff sim signoff/tutsa.toml threshold --corner tt,ss_cold,ff_hot --samples 0 --at temp=-40,85 -j 3 \
+	signoff sim signoff/tutsa.toml threshold --corner tt,ss_cold,ff_hot --samples 0 --at temp=-40,85 -j 6 \
 	  --out $(SWEEPS)/thresholds
 
 # PLOTS

@@ -129,11 +129,11 @@ benches/quantizer.inc holds the subcircuit tutsa_quantizer, which is bench equip
 | Port | Kind | Function |
 |---|---|---|
 | voutp, voutn | analog in | differential residue, no load |
-| trig | analog in | samples on the rising crossing of vth |
+| trig | analog in | a held copy of the residue follows the pins while trig is above vth, and is sampled when trig falls below it |
 | q11 to q0 | digital out | code, MSB first, held until the next sample and 0 before the first |
 | vth | parameter | trigger threshold, 0.6 V by default |
 
-The code is floor((v(voutp) - v(voutn) + 0.5) 4096), clipped to 0 to 4095, and the outputs change about 110 ps after the trigger. The sample is taken at the first time point after the crossing, so the residue must be flat at that instant, as it is at the end of phi2. The bench that drives trig must place it 45 ns after the measured rise of phi2.
+The code is floor((v_held + 0.5) 4096), clipped to 0 to 4095, and the outputs change about 120 ps after trig falls. The held copy is a 1 pF capacitor behind a 10 ohm switch, so it follows the residue within picoseconds while trig is high. The cosim bench raises trig 43 ns after the measured rise of phi2 and drops it at 45 ns, and the harness holds it high for 1.9 ns before each sample. An earlier form computed the bits from the pins at every time step, so the low bits switched throughout the settling, and a 400 ns cosim run at tt took 8.4 minutes against 5.6 minutes with the bits held constant. In the sign-off run the held form took 32 minutes for the 2.4 us run at each corner.
 
 ## Harness
 
