@@ -136,8 +136,8 @@ Review of the first cut
        strobe's kick, which the 50 ohm inputs and the ladder taps recover from at different speeds. Each
        comparator gate now has its own 2 kohm and 100 fF, and the ladder is 16 x 200 ohm with wider switches.
        The worst error is 3.0 mV at tt, 3.7 mV at ss_cold and 3.6 mV at ff_hot (Sub-ADC notes).
-     - own row threshold_budget (worst error plus 3 sigma of comparator offset under 62.5 mV) at each corner's
-       own temperature, which are its worse ends; make thresholds for both ends
+     - own row threshold_budget (worst error plus 3 sigma of comparator offset under 62.5 mV) at 85 C, the
+       worse end at every corner in make thresholds (33.9 to 41.5 mV over both ends)
    * - D4
      - addr and cal enter the vdda domain from vddd with no level shift. With vdda at 1.32 V and vddd at
        1.08 V a high address bit leaves the decoders' PMOS partly on.

@@ -81,7 +81,7 @@ searches that configure each residue run.
 | power (mW) | 2.5 | 1.44 | | | met |
 | startup (us) | 2 | 0.042 | 0.065 | 0.058 | met |
 | cosim (errors) | 0 | 0 (1 keep, 1 drop, wake count 2) | 0 | 0 | met |
-| threshold_budget (mV) | 62.5 | 37.2 | 35.3 (-40 C) | 40.0 (85 C) | met, own row |
+| threshold_budget (mV) | 62.5 | 37.2 (27 C) | 35.3 (-40 C) | 40.0 (85 C) | met, own row; `make thresholds` gave 33.9 to 41.5 over both ends, worst at 85 C, where the row now runs |
 | clock_order, subadc_codes (errors) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | met, own rows |
 | amplify_settling (mV at 40 ns) | 1.0 | 0.011 / 0.012 | 0.167 / 0.229 | 0.003 / 0.006 | met, own row |
 | noise (uV rms at the input, estimate) | stretch | 108 | 92 | 124 | printed |
@@ -102,6 +102,9 @@ The whole CI run took 62.7 minutes on 8 cores, 2.7 minutes over our aim of 60 (S
   (Corners note).
 - threshold_budget is the worst of the six sub-ADC thresholds in the stage (2.8 to 3.6 mV from ideal) plus
   3 sigma of comparator offset (10.8 to 12.1 mV sigma from 16 draws), against the 62.5 mV of redundancy.
+  The sign-off run took each corner at its own temperature. `make thresholds`, run afterwards at both ends,
+  found 85 C the worse end at every corner (Sub-ADC notes), so the row now runs at 85 C. That change has
+  not had a whole CI run, but the sweep made the same three runs.
 - The planted fault fault_swapped_miller (a Miller capacitor on the wrong first-stage output) is caught by
   loop_pm in the same run.
 - The noise figure is an estimate: `.noise` of the amplify-phase network referred to the input by the gain

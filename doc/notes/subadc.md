@@ -80,7 +80,7 @@ The comparator offset comes from the same command at the same corner. It loads t
 | threshold_budget_mv | worst_threshold_error_mv + 3 comparator_sigma_mv, held under the 62.5 mV of redundancy |
 | ladder_vref_v, stage_runs, conversions, simulated_us, run_minutes | ladder reference at its pins, and the cost of the search |
 
-The bench exits non-zero when ngspice fails, a sampling edge or comparator output is missing or not at a logic level, a comparator is not monotonic in its input, or a threshold is not found. The sign-off row threshold_budget runs at each corner's own temperature (tt 27 C, ss_cold -40 C, ff_hot 85 C). `make thresholds` runs every corner at -40 C and 85 C and keeps the figures in build/thresholds.
+The bench exits non-zero when ngspice fails, a sampling edge or comparator output is missing or not at a logic level, a comparator is not monotonic in its input, or a threshold is not found. The sign-off row threshold_budget runs at 85 C at every corner, which `make thresholds` showed to be the worse end everywhere. `make thresholds` runs every corner at -40 C and 85 C into build/sweeps/thresholds.
 
 ## Results
 
@@ -148,7 +148,20 @@ Thresholds in the stage, from the threshold bench on the current cells (`signoff
 | run_minutes | 28.9 | 31.2 | 30.9 |
 
 Each threshold is good to 1 mV, half the final interval. The run times are wall-clock minutes of one ngspice thread on a machine shared with other runs, including about 2 minutes for the comparator draws.
-Not run yet: the clkgen bench on the current cells, mismatch of the whole sub-ADC in the stage, `make thresholds` (both temperature ends of every corner), release from power-down, and cal = 1 in a transient.
+`make thresholds` (schematic, after the fresh-clone sign-off run of 2026-12-20) gave:
+
+| Corner | Temp (C) | worst_threshold_error_mv | comparator_sigma_mv | threshold_budget_mv | simulated us |
+|---|---|---|---|---|---|
+| tt | -40 | 4.52 | 10.4 | 35.7 | 3.5 |
+| tt | 85 | 2.84 | 12.2 | 39.4 | 3.8 |
+| ss_cold | -40 | 2.81 | 10.8 | 35.3 | 3.5 |
+| ss_cold | 85 | 3.03 | 12.8 | 41.5 | 3.7 |
+| ff_hot | -40 | 4.16 | 9.9 | 34.0 | 4.0 |
+| ff_hot | 85 | 3.62 | 12.1 | 40.0 | 4.0 |
+
+The budget is larger at 85 C at every corner, because the comparator offset grows hot, so the row runs at 85 C. The sign-off run before this sweep had taken each corner's own temperature (37.2 mV at tt, 27 C, and 35.3 mV at ss_cold, -40 C, which is not its worse end).
+
+Not run yet: the clkgen bench on the current cells, mismatch of the whole sub-ADC in the stage, release from power-down, and cal = 1 in a transient.
 
 ## Design failures met
 
