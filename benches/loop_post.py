@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError  # noqa: E402
+from measure import MeasureError, numeric_rows  # noqa: E402
 
 CODES = [0, 3]
 GAIN_AT = 100.0
@@ -30,16 +30,7 @@ def read_ac(path, names):
         raise MeasureError(f"{path}: no column for {', '.join(missing)}")
     frequency = []
     columns = {name: [] for name in found}
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != len(header):
-            raise MeasureError(f"{path}:{number}: {len(words)} values for {len(header)} columns")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+    for number, values in numeric_rows(path, lines, len(header)):
         if not all(math.isfinite(value) for value in values):
             raise MeasureError(f"{path}:{number}: a value is not finite")
         frequency.append(values[0])

@@ -30,6 +30,21 @@ def simulate(folder, name, text):
 
 # WAVEFORMS
 
+def numeric_rows(path, lines, width):
+    """Line number and values of every data line below the header; each must hold width numbers."""
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != width:
+            raise MeasureError(f"{path}:{number}: {len(words)} values for {width} columns")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        yield number, values
+
+
 def read_wrdata(path, names):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:
@@ -43,16 +58,7 @@ def read_wrdata(path, names):
     if missing:
         raise MeasureError(f"{path}: no column for {', '.join(missing)}")
     columns = {name: [] for name in header}
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != len(header):
-            raise MeasureError(f"{path}:{number}: {len(words)} values for {len(header)} columns")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+    for _, values in numeric_rows(path, lines, len(header)):
         for name, value in zip(header, values):
             columns[name].append(value)
     if len(columns["time"]) < 2:
