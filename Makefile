@@ -14,11 +14,11 @@ all: netlists benches/reset_grouping.inc cosim model $(BUILD)/loop/tutsa_mdac_op
 # NETLISTS
 netlists: $(NETLISTS)
 
-# xschem comments out the top .subckt card; the higher levels include these files, so it is restored.
+# xschem comments out the top .subckt card and its continuation lines; the higher levels include these files, so they are restored.
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o ../$(BUILD)/xschem -N $*.spice $*.sch > ../$(BUILD)/xschem/$*.log 2>&1
-	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $@
+	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.subckt/,/^[^*]/s/^\*+/+/' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; exit 1; }
 
 # BENCH DATA

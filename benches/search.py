@@ -12,7 +12,7 @@ from grouping import alter_script, groups_of  # noqa: E402
 SEARCH_BINARY = ROOT / "build/model/search/tutsa_search_tb"
 NOISE_DECK = ROOT / "benches/noise.sp"
 STAGE_GAIN = 4  # 16 units sampled, 4 in feedback
-UNIT_PATH = "xstage.xmdac.xu{unit}.{side}.c1"
+UNIT_PATH = "xstage.xmdac.xarr.xu{unit}.{side}.c1"
 SEARCH_FIGURES = ["addr", "decisions", "keeps", "drops", "refreshes", "discards", "first_spread_codes",
                   "measured_spread_codes", "reset_spread_pct", "configured_spread_pct"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

@@ -4,23 +4,8 @@
 + ibias vdda vssa
 
 * UNIT ARRAY
-* Sixteen separate instances, so that each unit draws its own mismatch.
-xu0 addr0 addr1 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
-xu1 addr2 addr3 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
-xu2 addr4 addr5 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
-xu3 addr6 addr7 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
-xu4 addr8 addr9 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
-xu5 addr10 addr11 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
-xu6 addr12 addr13 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
-xu7 addr14 addr15 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
-xu8 addr16 addr17 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
-xu9 addr18 addr19 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
-xu10 addr20 addr21 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
-xu11 addr22 addr23 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
-xu12 addr24 addr25 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
-xu13 addr26 addr27 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
-xu14 addr28 addr29 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
-xu15 addr30 addr31 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_unit
+xarr addr0 addr1 addr2 addr3 addr4 addr5 addr6 addr7 addr8 addr9 addr10 addr11 addr12 addr13 addr14 addr15 addr16 addr17 addr18 addr19 addr20 addr21 addr22 addr23 addr24 addr25 addr26 addr27 addr28 addr29 addr30 addr31
++ topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa tutsa_array
 
 * FEEDBACK BUS
 xfb phi1 phi1b phi2 phi2b cal gb0p gb0n vinp vinn vrefp vrefn voutp voutn vdda vssa tutsa_fbsw
@@ -38,6 +23,7 @@ xmtpn topp phi1e vcm vssa sg13_lv_nmos w=8u l=0.5u ng=4
 xmtpp topp phi1eb vcm vdda sg13_lv_pmos w=64u l=0.13u ng=32
 xmtnn topn phi1e vcm vssa sg13_lv_nmos w=8u l=0.5u ng=4
 xmtnp topn phi1eb vcm vdda sg13_lv_pmos w=64u l=0.13u ng=32
+* wiring from the array to the amplifier and the reset switches, not drawn
 xwtp topp vssa cparasitic c=20f
 xwtn topn vssa cparasitic c=20f
 

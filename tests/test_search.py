@@ -81,7 +81,7 @@ def test_missing_units_file_fails(tmp_path):
 
 def test_unit_commands_name_both_sides_of_every_unit():
     text = unit_size_commands("units.txt")
-    assert "@c.xstage.xmdac.xu15.xcn.c1[capacitance]" in text
+    assert "@c.xstage.xmdac.xarr.xu15.xcn.c1[capacitance]" in text
     assert text.count("[capacitance]") == 32
     assert text.count(" > units.txt") == 1 and text.count(" >> units.txt") == 15
 

@@ -565,31 +565,3 @@ C {devices/lab_pin.sym} -20 2700 0 1 {name=l_MS3NP_G lab=sel3b}
 C {devices/lab_pin.sym} 20 2670 0 0 {name=l_MS3NP_S lab=gb3n}
 C {devices/lab_pin.sym} 20 2700 0 0 {name=l_MS3NP_B lab=vdda}
 T {mirror of the p side} -60 2760 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 520 2700 0 0 {name=WTP
-model=cparasitic
-C=2f
-spiceprefix=X}
-C {devices/lab_pin.sym} 520 2670 0 0 {name=l_WTP_c0 lab=topp}
-C {devices/lab_pin.sym} 520 2730 0 0 {name=l_WTP_c1 lab=vssa}
-T {top-plate strap to the summing bus} 460 2760 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 1040 2700 0 0 {name=WTN
-model=cparasitic
-C=2f
-spiceprefix=X}
-C {devices/lab_pin.sym} 1040 2670 0 0 {name=l_WTN_c0 lab=topn}
-C {devices/lab_pin.sym} 1040 2730 0 0 {name=l_WTN_c1 lab=vssa}
-T {top-plate strap to the summing bus} 980 2760 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 1560 2700 0 0 {name=WBP
-model=cparasitic
-C=1f
-spiceprefix=X}
-C {devices/lab_pin.sym} 1560 2670 0 0 {name=l_WBP_c0 lab=botp}
-C {devices/lab_pin.sym} 1560 2730 0 0 {name=l_WBP_c1 lab=vssa}
-T {bottom-plate node} 1500 2760 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 2080 2700 0 0 {name=WBN
-model=cparasitic
-C=1f
-spiceprefix=X}
-C {devices/lab_pin.sym} 2080 2670 0 0 {name=l_WBN_c0 lab=botn}
-C {devices/lab_pin.sym} 2080 2730 0 0 {name=l_WBN_c1 lab=vssa}
-T {bottom-plate node} 2020 2760 0 0 0.2 0.2 {layer=8}
