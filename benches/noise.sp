@@ -45,9 +45,10 @@ set kelvin_value = "$&kelvin"
 noise v(outp,outn) vsigp dec 20 1k 10g
 setplot noise2
 * Output noise of the amplify phase, referred to the input by the stage gain of 4, and the sampled
-* kT/C of 1.6 pF on each side, 2 kT/C differential.
+* noise of each top plate. The reset switch samples kT on 1.6 pF plus the 150 fF parasitic, and the
+* charge is read through the 1.6 pF alone, so each side gives kT (1.6 pF + 150 fF) / (1.6 pF)^2.
 let amplify_uv = 1e6 * onoise_total / 4
-let sampling_uv = 1e6 * sqrt(2 * 1.380649e-23 * $kelvin_value / 1.6e-12)
+let sampling_uv = 1e6 * sqrt(2 * 1.380649e-23 * $kelvin_value * (1.6e-12 + 150e-15)) / 1.6e-12
 let input_uv = sqrt(amplify_uv * amplify_uv + sampling_uv * sampling_uv)
 let output_uv = 1e6 * onoise_total
 echo "output_uv = $&output_uv"

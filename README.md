@@ -108,7 +108,8 @@ The whole CI run took 62.7 minutes on 8 cores, 2.7 minutes over our aim of 60 (S
 - The planted fault fault_swapped_miller (a Miller capacitor on the wrong first-stage output) is caught by
   loop_pm in the same run.
 - The noise figure is an estimate: `.noise` of the amplify-phase network referred to the input by the gain
-  of 4, plus 2kT/C of the 1.6 pF sampling capacitors. ngspice has no periodic noise analysis.
+  of 4, plus the noise that each top-plate reset samples on 1.6 pF and its 150 fF parasitic, read through
+  the 1.6 pF. ngspice has no periodic noise analysis.
 
 Residue at tt, 27 C, 1.2 V (residue bench, configured by the search, input read 1 ns before the sampling
 edge, judged 45 ns after the rise of phi2, offset 0.001 mV removed, Vref 0.500 V at the DAC pins, ladder
