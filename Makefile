@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test signoff unit-tests python-packages plots clean rate mismatch-ss crossings thresholds
+.PHONY: all netlists test signoff unit-tests python-packages plots clean rate mismatch-ss crossings thresholds layout
 all: netlists benches/reset_grouping.inc cosim model $(BUILD)/loop/tutsa_mdac_open.spice
 
 # NETLISTS
@@ -69,6 +69,25 @@ crossings: all
 thresholds: all
 	signoff sim signoff/tutsa.toml threshold --corner tt,ss_cold,ff_hot --samples 0 --at temp=-40,85 -j 6 \
 	  --out $(SWEEPS)/thresholds
+
+# LAYOUT
+# Magic reads stdin from /dev/null, so a Tcl error ends it instead of leaving it at a prompt. The
+# missing GDS then fails the rule.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: $(BUILD)/layout/tutsa_array.gds
+
+$(BUILD)/layout/tutsa_array.gds: layout/tutsa_array.tcl
+	@mkdir -p $(BUILD)/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/tutsa_array.log 2>&1
+	@grep '^magic_drc_errors = ' $(BUILD)/layout/tutsa_array.log
+	@test -s $@ || { echo "$@ was not written, see $(BUILD)/layout/tutsa_array.log"; exit 1; }
+
+# The PNG is committed with this rule as its generator.
+doc/tutsa_array.png: $(BUILD)/layout/tutsa_array.gds tools/render_layout.py
+	$(PYTHON_EXE) tools/render_layout.py $< $@
 
 # PLOTS
 # Drawn from the residue bench of the last signoff run; the PNG is committed with this rule as its generator.

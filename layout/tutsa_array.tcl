@@ -80,8 +80,8 @@ set y_plate 18.6
 set y_switch_n 20.4
 set y_switch_p 24.0
 set y_bus {gb0p 27.0 gb1p 27.6 gb2p 28.2 gb3p 28.8 gb0n 29.4 gb1n 30.0 gb2n 30.6 gb3n 31.2}
-set y_stack 33.8
-set tile_top 34.7
+set y_stack 37.8
+set tile_top 38.7
 set pin_x {a0 1.0 a1 24.6}
 
 load tutsa_array_tile -silent
@@ -94,7 +94,6 @@ foreach {y1 y2 tap contact} {0 0.5 psd psc 3.6 4.1 nsd nsc 17.65 18.05 psd psc 2
 }
 rect nwell 0 2.2 $tile_width 4.4
 rect nwell 0 21.9 $tile_width 26.7
-foreach x {3.0 12.8 22.6} { stack $x 0.25 1 5 }
 foreach x {5.0 20.6} { stack $x 17.85 1 5 }
 
 # logic columns: gate net, then left and right pads of the nmos and the pmos
@@ -214,8 +213,10 @@ foreach {net xs} $taps {
 
 # group buses and bottom-plate drops
 foreach {net y} $y_bus { hline m4 0 $tile_width $y }
+# The n track crosses the drops above the sheet, so each drop gets its own vssa patch there.
 foreach {x_drop x_slot} {6.4 4.8 19.2 17.6} {
     rect m5 [expr {$x_drop - 0.6}] [expr {$y_stack - 0.4}] [expr {$x_drop + 0.6}] [expr {$tile_top + 0.2}]
+    rect m5 [expr {$x_drop - 0.4}] 31.5 [expr {$x_drop + 0.4}] 36.5
     stack $x_drop $y_stack 3 5
     vline m3 $x_drop $y_plate $y_stack 0.3
     hline m3 $x_drop $x_slot $y_plate
@@ -223,11 +224,12 @@ foreach {x_drop x_slot} {6.4 4.8 19.2 17.6} {
 }
 
 # ARRAY
-# Row r of caps is centred at y = -45 r; rows -1 and grid_rows are dummies, as are columns -1 and
+# Row r of caps is centred at y = -49 r; rows -1 and grid_rows are dummies, as are columns -1 and
 # 2 grid_pairs. Channel k runs under cap row k - 1 and holds that row's tiles, its n top-plate track at
 # the top and row k's p track at the bottom, all over a vssa Metal5 sheet.
 set pitch_x 12.8
-set pitch_y 45.0
+set pitch_y 49.0
+set track 1.64
 set columns [expr {2 * $grid_pairs}]
 set width [expr {$pitch_x * $columns}]
 proc cap_x {column} { return [expr {$::pitch_x * $column + 6.4}] }
@@ -256,10 +258,10 @@ for {set row 0} {$row < $grid_rows} {incr row} {
             set x [cap_x $column]
             place $cap $x $y_cap
             if {$side eq "p"} {
-                rect m6 [expr {$x + 1}] [expr {$y_cap + 3}] [expr {$x + 3}] [expr {[channel_bottom $row] + 3.8}]
-                dict lappend p_ends $row [expr {$x + 3}]
+                rect m6 [expr {$x + 1}] [expr {$y_cap + 3}] [expr {$x + 1 + $track}] [expr {[channel_bottom $row] + 3.8}]
+                dict lappend p_ends $row [expr {$x + 1 + $track}]
             } else {
-                rect m6 [expr {$x + 1}] [expr {[channel_top [expr {$row + 1}]] - 4.6}] [expr {$x + 3}] [expr {$y_cap - 3}]
+                rect m6 [expr {$x + 1}] [expr {[channel_top [expr {$row + 1}]] - 4.3}] [expr {$x + 1 + $track}] [expr {$y_cap - 3}]
                 dict lappend n_ends [expr {$row + 1}] [expr {$x + 1}]
             }
         }
@@ -282,44 +284,44 @@ for {set row -1} {$row <= $grid_rows} {incr row} {
         set x [cap_x $column]
         set y [cap_y $row]
         place $cap $x $y
-        set d [expr {$row == $grid_rows ? 1 : -1}]
+        # ties point away from the tracks: up on the right and at the bottom, down elsewhere
+        set up [expr {$row == $grid_rows || ($row >= 0 && $column == $columns)}]
+        set d [expr {$up ? 1 : -1}]
         set y_via [expr {$y + $d * 5.75}]
-        rect m5 [expr {$x + 1}] [expr {$y + $d * 4.55}] [expr {$x + 3}] [expr {$y + $d * 6.8}]
-        rect m6 [expr {$x + 1}] [expr {$y + $d * 3}] [expr {$x + 3}] [expr {$y_via + $d * 0.85}]
-        via via5 m5 m6 [expr {$x + 2}] $y_via 0.5
+        rect m5 [expr {$x + 1}] [expr {$y + $d * 4.55}] [expr {$x + 1 + $track}] [expr {$y + $d * ($up ? 11.25 : 11.85)}]
+        rect m6 [expr {$x + 1}] [expr {$y + $d * 3}] [expr {$x + 1 + $track}] [expr {$y_via + $d * 0.85}]
+        via via5 m5 m6 [expr {$x + 1 + $track / 2}] $y_via 0.5
     }
 }
 
 # vssa sheets, frame and top-plate tracks
-set x_left -16.5
-set x_right [expr {$width + 16.5}]
+set x_left -13.5
+set x_right [expr {$width + 13.5}]
 for {set k 0} {$k <= $grid_rows} {incr k} {
     set top [channel_top $k]
     set bottom [channel_bottom $k]
     set middle [expr {($top + $bottom) / 2}]
-    # The sheet is cut in two below the middle line, since Metal5 wider than 30 um needs a slit.
-    rect m5 $x_left [expr {$bottom + 0.8}] $x_right [expr {$middle - 2.3}]
-    rect m5 $x_left [expr {$middle - 1.5}] $x_right [expr {$top - 2.0}]
-    rect m6 -11 [expr {$middle - 1}] [expr {$width + 11}] [expr {$middle + 1}]
+    # The sheet leaves the p track over the static logic rows and the n track over the drop patches,
+    # which keeps each top plate's load to ground low. It stays under 30 um, so it needs no slit.
+    rect m5 $x_left [expr {$bottom + 6.5}] $x_right [expr {$top - 7.1}]
+    rect m6 -12.34 [expr {$middle - 1}] [expr {$width + 12.34}] [expr {$middle + 1}]
     for {set x -6.4} {$x < $width + 6.4} {set x [expr {$x + $pitch_x}]} { via via5 m5 m6 $x $middle 0.5 }
     if {[dict exists $p_ends $k]} {
-        rect m6 -16 [expr {$bottom + 2.8}] [tcl::mathfunc::max {*}[dict get $p_ends $k]] [expr {$bottom + 4.8}]
-        rect m6 [expr {$width + 9}] [expr {$bottom + 2.2}] [expr {$width + 11}] $middle
+        rect m6 -16 [expr {$bottom + 2.8}] [tcl::mathfunc::max {*}[dict get $p_ends $k]] [expr {$bottom + 2.8 + $track}]
     }
     if {[dict exists $n_ends $k]} {
-        rect m6 [tcl::mathfunc::min {*}[dict get $n_ends $k]] [expr {$top - 5.6}] [expr {$width + 16}] [expr {$top - 3.6}]
-        rect m6 -11 $middle -9 [expr {$top - 3.0}]
+        rect m6 [tcl::mathfunc::min {*}[dict get $n_ends $k]] [expr {$top - 3.46 - $track}] [expr {$width + 16}] [expr {$top - 3.46}]
     }
 }
 set y_frame_top [expr {[cap_y -1] + 4.65}]
 set y_frame_bottom [expr {[cap_y $grid_rows] - 4.65}]
-rect m5 $x_left $y_frame_bottom -12.5 $y_frame_top
-rect m5 [expr {$width + 12.5}] $y_frame_bottom $x_right $y_frame_top
-label_port vssa m5 -14.5 $y_frame_bottom
-rect m6 -16 [expr {[channel_bottom [expr {$grid_rows - 1}]] + 2.8}] -13 [expr {[channel_bottom 0] + 4.8}]
-rect m6 [expr {$width + 13}] [expr {[channel_top $grid_rows] - 5.6}] [expr {$width + 16}] [expr {[channel_top 1] - 3.6}]
-label_port topp m6 -14.5 [expr {[channel_bottom 0] + 3.8}]
-label_port topn m6 [expr {$width + 14.5}] [expr {[channel_top $grid_rows] - 4.6}]
+rect m5 $x_left $y_frame_bottom -12.3 $y_frame_top
+rect m5 [expr {$width + 12.3}] $y_frame_bottom $x_right $y_frame_top
+label_port vssa m5 -12.9 $y_frame_bottom
+rect m6 -16 [expr {[channel_bottom [expr {$grid_rows - 1}]] + 2.8}] [expr {-16 + $track}] [expr {[channel_bottom 0] + 2.8 + $track}]
+rect m6 [expr {$width + 16 - $track}] [expr {[channel_top $grid_rows] - 3.46 - $track}] [expr {$width + 16}] [expr {[channel_top 1] - 3.46}]
+label_port topp m6 -15.2 [expr {[channel_bottom 0] + 3.6}]
+label_port topn m6 [expr {$width + 15.2}] [expr {[channel_top $grid_rows] - 4.3}]
 
 # group bus trunks and the vdda trunk
 set y_trunk_top [expr {[tile_y 0] + 31.6}]
@@ -338,6 +340,11 @@ foreach s {0 1 2 3} {
 vline m2 -21.8 [expr {[tile_y [expr {$grid_rows - 1}]] + 3.0}] [expr {[tile_y 0] + 27.0}] 0.4
 label_port vdda m2 -21.8 [expr {[tile_y [expr {$grid_rows - 1}]] + 3.0}]
 for {set row 0} {$row < $grid_rows} {incr row} {
+    rect m1 $x_left [tile_y $row] $x_right [expr {[tile_y $row] + 0.5}]
+    foreach x [list -12.9 [expr {$width + 12.9}]] { stack $x [expr {[tile_y $row] + 0.25}] 1 5 }
+    # the group buses pass under the spines on a tongue of the sheet
+    rect m5 -16.3 [expr {[tile_y $row] + 26.6}] $x_left [expr {[tile_y $row] + 29.2}]
+    rect m5 $x_right [expr {[tile_y $row] + 29.0}] [expr {$width + 16.3}] [expr {[tile_y $row] + 31.6}]
     foreach y {3.85 26.15} {
         rect m1 -22.0 [expr {[tile_y $row] + $y - 0.25}] 0 [expr {[tile_y $row] + $y + 0.25}]
         via via1 m1 m2 -21.8 [expr {[tile_y $row] + $y}]
@@ -348,7 +355,7 @@ select top cell
 expand
 drc check
 drc catchup
-puts "ARRAY DRC [drc list count total]"
-foreach {why boxes} [drc listall why] { puts "  $why [llength $boxes] [lrange $boxes 0 5]" }
+puts "magic_drc_errors = [drc list count total]"
+foreach {why boxes} [drc listall why] { puts "  $why at [lindex $boxes 0]" }
 gds write [file join $out tutsa_array.gds]
 quit -noprompt
