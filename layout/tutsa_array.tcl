@@ -215,9 +215,7 @@ foreach {net xs} $taps {
 foreach {net y} $y_bus { hline m4 0 $tile_width $y }
 # The n track crosses the drops above the sheet, so each drop gets its own vssa patch there.
 foreach {x_drop x_slot} {6.4 4.8 19.2 17.6} {
-    rect m5 [expr {$x_drop - 0.6}] [expr {$y_stack - 0.4}] [expr {$x_drop + 0.6}] [expr {$tile_top + 0.2}]
     rect m5 [expr {$x_drop - 0.4}] 31.5 [expr {$x_drop + 0.4}] 36.5
-    stack $x_drop $y_stack 3 5
     vline m3 $x_drop $y_plate $y_stack 0.3
     hline m3 $x_drop $x_slot $y_plate
     stack $x_slot $y_plate 1 3
@@ -257,6 +255,9 @@ for {set row 0} {$row < $grid_rows} {incr row} {
         foreach side {p n} column [list [expr {2 * $pair + $mirrored}] [expr {2 * $pair + 1 - $mirrored}]] {
             set x [cap_x $column]
             place $cap $x $y_cap
+            set y_tab [expr {[tile_y $row] + $y_stack}]
+            rect m5 [expr {$x - 0.6}] [expr {$y_tab - 0.4}] [expr {$x + 0.6}] [expr {$y_cap - 4.45}]
+            stack $x $y_tab 3 5
             if {$side eq "p"} {
                 rect m6 [expr {$x + 1}] [expr {$y_cap + 3}] [expr {$x + 1 + $track}] [expr {[channel_bottom $row] + 3.8}]
                 dict lappend p_ends $row [expr {$x + 1 + $track}]
