@@ -82,7 +82,8 @@ set y_switch_p 24.0
 set y_bus {gb0p 27.0 gb1p 27.6 gb2p 28.2 gb3p 28.8 gb0n 29.4 gb1n 30.0 gb2n 30.6 gb3n 31.2}
 set y_stack 37.8
 set tile_top 38.7
-set pin_x {a0 1.0 a1 24.6}
+set pin_x {a0 1.0 a1 24.6}     ;# Metal2 pins up to the array's address lines
+proc column_x {column} { return [expr {1.15 + 1.65 * $column}] }
 
 load tutsa_array_tile -silent
 
@@ -107,7 +108,7 @@ foreach {x y} {a1 a0 a1 a0b a1b a0 a1b a0b} s {0 1 2 3} {
 set column 0
 set taps {}
 foreach {gate pads} $columns {
-    set x [expr {1.15 + 1.65 * $column}]
+    set x [column_x $column]
     place [dict get $devices logic_n] $x $y_logic_n
     place [dict get $devices logic_p] $x $y_logic_p
     rect m1 [expr {$x - 0.15}] [expr {$y_logic_n + 0.2}] [expr {$x + 0.15}] [expr {$y_logic_p - 0.2}]
@@ -136,9 +137,9 @@ foreach {gate pads} $columns {
 
 # decoder wiring
 foreach s {0 1 2 3} {
-    set x_a [expr {1.15 + 1.65 * (2 + 3 * $s)}]
-    set x_b [expr {$x_a + 1.65}]
-    set x_i [expr {$x_b + 1.65}]
+    set x_a [column_x [expr {2 + 3 * $s}]]
+    set x_b [column_x [expr {3 + 3 * $s}]]
+    set x_i [column_x [expr {4 + 3 * $s}]]
     hline m2 [expr {$x_a + 0.44}] [expr {$x_b + 0.44}] [expr {$y_logic_n - 0.2}]
     vline m2 [expr {$x_b + 0.44}] [expr {$y_logic_n - 0.2}] [dict get $y_select sel$s]
     hline m2 [expr {$x_b + 0.44}] [expr {$x_i - 0.6}] $y_mid
@@ -146,7 +147,8 @@ foreach s {0 1 2 3} {
     dict lappend taps sel$s [expr {$x_b + 0.44}]
     dict lappend taps selb$s [expr {$x_i + 0.44}]
 }
-foreach {net x} {a0b 1.59 a1b 3.24} {
+foreach {net column} {a0b 0 a1b 1} {
+    set x [expr {[column_x $column] + 0.44}]
     vline m2 $x [expr {$y_logic_n - 0.2}] [dict get $y_input $net]
     dict lappend taps $net $x
 }
@@ -191,6 +193,8 @@ foreach half {p n} x_half {0 12.8} {
         stack $c $y_gb 2 4
     }
 }
+
+# bottom-plate straps of the two halves
 hline m1 0.2 12.6 $y_plate 0.4
 hline m1 13.0 25.4 $y_plate 0.4
 
@@ -222,9 +226,11 @@ foreach {x_drop x_slot} {6.4 4.8 19.2 17.6} {
 }
 
 # ARRAY
-# Row r of caps is centred at y = -49 r; rows -1 and grid_rows are dummies, as are columns -1 and
-# 2 grid_pairs. Channel k runs under cap row k - 1 and holds that row's tiles, its n top-plate track at
-# the top and row k's p track at the bottom, all over a vssa Metal5 sheet.
+# Cap row r is centred at y = -49 r. Rows -1 and grid_rows and columns -1 and 2 grid_pairs are
+# dummies. Channel k lies between cap rows k - 1 and k. It holds the tiles of row k - 1 with a vssa
+# Metal5 sheet over their buses, row k - 1's n track at the top and row k's p track at the bottom,
+# so every p cap reaches up and every n cap down and the two nets never cross on TopMetal1. The p
+# tracks end on the left spine and the n tracks on the right one.
 set pitch_x 12.8
 set pitch_y 49.0
 set track 1.64
