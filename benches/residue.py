@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, conversions, ideal_code, read_wrdata, residue_figures, simulate  # noqa: E402
 from search import (SearchError, measurement_noise_uv, noise_deck, parse_search, printed_word,  # noqa: E402
-                    unit_size_commands, word_commands)
+                    unit_paths, unit_size_commands, word_commands)
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 from grouping import RESET_GROUPS, switchable_ties  # noqa: E402
@@ -78,7 +78,7 @@ set wr_vecnames
 
 * UNIT SIZES OF THIS DRAW
 tran 1p 2p uic
-{unit_size_commands("units.txt")}
+{unit_size_commands("units.txt", unit_paths(Path(netlist).read_text()))}
 
 * SEARCH AND REGROUPING
 * The run keeps its mismatch draw through alter, so the stage below has the units that were searched.

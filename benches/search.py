@@ -12,7 +12,6 @@ from grouping import alter_script, groups_of  # noqa: E402
 SEARCH_BINARY = ROOT / "build/model/search/tutsa_search_tb"
 NOISE_DECK = ROOT / "benches/noise.sp"
 STAGE_GAIN = 4  # 16 units sampled, 4 in feedback
-UNIT_PATH = "xstage.xmdac.xarr.xu{unit}.{side}.c1"
 SEARCH_FIGURES = ["addr", "decisions", "keeps", "drops", "refreshes", "discards", "first_spread_codes",
                   "measured_spread_codes", "reset_spread_pct", "configured_spread_pct"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -27,11 +26,60 @@ class SearchError(Exception):
 # pass computes every instance's value without an operating point, which the stage's latches do not reach at ss
 # and -40 C.
 
-def unit_size_commands(file_name):
+def subcircuit_lines(text, name):
+    """The cards of one .subckt in a netlist, continuation lines joined."""
+    cards, inside = [], False
+    for line in text.split("\n"):
+        word = line.strip().lower()
+        if word.startswith("+") and cards:
+            cards[-1] += " " + word[1:]
+        elif word.startswith(".subckt"):
+            inside = word.split()[1:2] == [name]
+            if inside:
+                cards.append(word)
+        elif word.startswith(".ends"):
+            if inside:
+                return cards
+        elif inside and word and not word.startswith("*"):
+            cards.append(word)
+    raise SearchError(f"the netlist has no subcircuit {name}")
+
+
+def unit_paths(text):
+    """Probe paths of the 32 unit capacitors, keyed by (unit, side), from the netlist that the stage simulates.
+
+    The schematic has sixteen tutsa_unit instances xu0 to xu15 holding xcp and xcn. An extracted array is flat,
+    and its cap_cmim devices are told apart by their bottom-plate nets, named xuU_botp and xuU_botn.
+    """
+    cards = subcircuit_lines(text, "tutsa_array")
+    paths = {}
+    for card in cards[1:]:
+        words = [word for word in card.split() if "=" not in word]
+        if words[-1] == "tutsa_unit":
+            match = re.fullmatch(r"xu(\d+)", words[0])
+            if match:
+                for side in "pn":
+                    paths[int(match[1]), side] = f"{words[0]}.xc{side}.c1"
+        elif words[-1] == "cap_cmim":
+            match = re.fullmatch(r"xu(\d+)[_.]bot([pn])", words[2])
+            if match:
+                key = int(match[1]), match[2]
+                if key in paths:
+                    raise SearchError(f"unit {key[0]} has two capacitors on bot{key[1]}")
+                if words[1] != f"top{key[1]}":
+                    raise SearchError(f"the capacitor of unit {key[0]} bot{key[1]} is not on top{key[1]}")
+                paths[key] = f"{words[0]}.c1"
+    missing = [f"{unit}{side}" for unit in range(16) for side in "pn" if (unit, side) not in paths]
+    if missing or len(paths) != 32:
+        raise SearchError(f"the array netlist lacks the unit capacitors {' '.join(missing)}")
+    return {key: f"xstage.xmdac.xarr.{path}" for key, path in paths.items()}
+
+
+def unit_size_commands(file_name, paths):
     lines = ["set numdgt=10"]
     for unit in range(16):
-        for side, name in (("xcp", "p"), ("xcn", "n")):
-            lines.append(f"let c{name}{unit} = @c.{UNIT_PATH.format(unit=unit, side=side)}[capacitance]")
+        for side in "pn":
+            lines.append(f"let c{side}{unit} = @c.{paths[unit, side]}[capacitance]")
         lines.append(f"print cp{unit} cn{unit} {'>' if unit == 0 else '>>'} {file_name}")
     return "\n".join(lines)
 

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tools"))
 from grouping import RESET_GROUPS, alter_script, groups_of, switchable_ties, word_of  # noqa: E402
 from search import (SearchError, differential_sizes, measurement_noise_uv, parse_search, printed_word,  # noqa: E402
-                    read_units, run_search, unit_size_commands, word_commands)
+                    read_units, run_search, unit_paths, unit_size_commands, word_commands)
 
 SEARCH_TEXT = """addr = 0x1bb14ee4
 decisions = 500
@@ -79,8 +79,54 @@ def test_missing_units_file_fails(tmp_path):
         read_units(tmp_path / "units.txt")
 
 
+def schematic_array():
+    units = "\n".join(f"xu{unit} addr{2 * unit} addr{2 * unit + 1} topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n"
+                      f" vdda vssa tutsa_unit" for unit in range(16))
+    return (".subckt tutsa_unit a0 a1 topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda vssa\n"
+            "XCP topp botp cap_cmim w=8.1u l=8.1u m=1\n.ends\n"
+            ".subckt tutsa_array addr0 addr1\n+ topp topn vdda vssa\n" + units + "\n.ends tutsa_array\n")
+
+
+def extracted_array(order=range(16)):
+    cards = ["XC99 vssa vssa cap_cmim w=8.1e-06 l=8.1e-06"]
+    for number, unit in enumerate(order):
+        cards.append(f"XC{2 * number} topn xu{unit}_botn cap_cmim w=8.1e-06 l=8.1e-06")
+        cards.append(f"XC{2 * number + 1} topp xu{unit}_botp cap_cmim\n+ w=8.1e-06 l=8.1e-06")
+    return ".subckt tutsa_array addr0 addr1 topp topn vdda vssa\n" + "\n".join(cards) + "\n.ends\n"
+
+
+def test_unit_paths_of_the_schematic():
+    paths = unit_paths(schematic_array())
+    assert len(paths) == 32
+    assert paths[15, "n"] == "xstage.xmdac.xarr.xu15.xcn.c1"
+    assert paths[0, "p"] == "xstage.xmdac.xarr.xu0.xcp.c1"
+
+
+def test_unit_paths_of_an_extracted_array_follow_the_bottom_plates():
+    paths = unit_paths(extracted_array(order=range(15, -1, -1)))
+    assert paths[15, "n"] == "xstage.xmdac.xarr.xc0.c1"
+    assert paths[15, "p"] == "xstage.xmdac.xarr.xc1.c1"
+    assert paths[0, "p"] == "xstage.xmdac.xarr.xc31.c1"
+    assert "xc99" not in " ".join(paths.values())
+
+
+@pytest.mark.parametrize("change", ["missing", "twice", "crossed", "no_array"])
+def test_bad_array_netlist_fails(change):
+    text = extracted_array()
+    if change == "missing":
+        text = text.replace("XC7 topp xu3_botp", "XC7 topp net7")
+    elif change == "twice":
+        text = text.replace("XC7 topp xu3_botp", "XC7 topp xu2_botp")
+    elif change == "crossed":
+        text = text.replace("XC7 topp xu3_botp", "XC7 topn xu3_botp")
+    else:
+        text = text.replace("tutsa_array", "tutsa_other")
+    with pytest.raises(SearchError):
+        unit_paths(text)
+
+
 def test_unit_commands_name_both_sides_of_every_unit():
-    text = unit_size_commands("units.txt")
+    text = unit_size_commands("units.txt", unit_paths(schematic_array()))
     assert "@c.xstage.xmdac.xarr.xu15.xcn.c1[capacitance]" in text
     assert text.count("[capacitance]") == 32
     assert text.count(" > units.txt") == 1 and text.count(" >> units.txt") == 15
