@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists test signoff unit-tests python-packages plots clean rate mismatch-ss crossings thresholds layout
-all: netlists benches/reset_grouping.inc cosim model $(BUILD)/loop/tutsa_mdac_open.spice
+all: netlists layout benches/reset_grouping.inc cosim model $(BUILD)/loop/tutsa_mdac_open.spice
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -82,8 +82,9 @@ $(BUILD)/layout/tutsa_array.gds: layout/tutsa_array.tcl
 	@mkdir -p $(BUILD)/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/tutsa_array.log 2>&1
-	@grep '^magic_drc_errors = ' $(BUILD)/layout/tutsa_array.log
 	@test -s $@ || { echo "$@ was not written, see $(BUILD)/layout/tutsa_array.log"; exit 1; }
+	@grep '^magic_drc_errors = ' $(BUILD)/layout/tutsa_array.log || { echo "Magic's DRC count is missing"; rm -f $@; exit 1; }
+	@grep -q '^magic_drc_errors = 0$$' $(BUILD)/layout/tutsa_array.log || { echo "Magic's DRC found errors"; rm -f $@; exit 1; }
 
 # The PNG is committed with this rule as its generator.
 doc/tutsa_array.png: $(BUILD)/layout/tutsa_array.gds tools/render_layout.py

@@ -39,10 +39,11 @@ We cut the simulated time where no row needs it, and checked each cut against th
 | pdown | 1.2 us, mean over 0.7 to 1.2 us | 0.8 us, mean over 0.5 to 0.8 us | the mean over 0.5 to 0.8 us was 1.455 uA at ff_hot against 1.440 uA over 0.7 to 1.2 us, 1 % higher |
 | rate | in the sign-off run | `make rate` | no row reads it |
 
-We weighed a leaner unit decoder. Computing each select's complement with a NAND of the inverted address
-bits in place of an inverter after each NOR saves 8 of the 28 decoder devices of a unit, 128 devices of the
-stage (about 10 % of its cost). It was left for the array drawing, because the unit is redrawn there and its
-leakage with vddd under vdda (the row pd_current_low_vddd) must be checked on the new decoder.
+We weighed a leaner unit decoder and kept the present one. Each unit has two address inverters and, for each
+of its four selects, a NOR gate and an inverter for the complement (28 devices). Taking the complement from a
+NAND of the inverted address bits instead needs four devices where the inverter needs two, so it would add 8
+devices a unit. The decoder of the drawn array is therefore the first cut's, and the unit's netlist is
+unchanged apart from its estimated wire loads, which the extraction replaces.
 
 The fresh-clone .ci/run of 2026-12-20 took 62.7 minutes (390 CPU minutes), of which the sign-off spec check
 took 3,609 s and the planted fault 104 s. Its critical path is the threshold bench, whose five or six stage
