@@ -364,14 +364,14 @@ C {devices/lab_pin.sym} 1900 60 0 0 {name=l87 lab=botp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=MS0PN
 w=4u
 l=0.5u
-ng=2
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2120 200 0 0 {name=MS0PP
 w=8u
 l=0.13u
-ng=4
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -390,14 +390,14 @@ T {nmos 0.5 um: still on at 0.6 V at ss, -40 C} 1980 360 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 200 0 0 {name=MS1PN
 w=4u
 l=0.5u
-ng=2
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2360 200 0 0 {name=MS1PP
 w=8u
 l=0.13u
-ng=4
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -415,14 +415,14 @@ C {devices/lab_pin.sym} 2380 200 0 1 {name=l95 lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2480 200 0 0 {name=MS2PN
 w=4u
 l=0.5u
-ng=2
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 200 0 0 {name=MS2PP
 w=8u
 l=0.13u
-ng=4
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -437,18 +437,18 @@ C {devices/lab_pin.sym} 2460 200 0 0 {name=l96 lab=sel2}
 C {devices/lab_pin.sym} 2500 200 0 1 {name=l97 lab=vssa}
 C {devices/lab_pin.sym} 2580 200 0 0 {name=l98 lab=sel2b}
 C {devices/lab_pin.sym} 2620 200 0 1 {name=l99 lab=vdda}
-T {pmos 8/0.13 um carries the upper half of the range} 2460 380 0 0 0.2 0.2 {layer=8}
+T {pmos 8/0.13 um carries the upper half of the range. Both are single fingers, so the extracted array has one device for each of these} 2460 380 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2720 200 0 0 {name=MS3PN
 w=4u
 l=0.5u
-ng=2
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2840 200 0 0 {name=MS3PP
 w=8u
 l=0.13u
-ng=4
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -480,14 +480,14 @@ C {devices/lab_pin.sym} 1900 760 0 0 {name=l104 lab=botn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=MS0NN
 w=4u
 l=0.5u
-ng=2
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2120 900 0 0 {name=MS0NP
 w=8u
 l=0.13u
-ng=4
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -505,14 +505,14 @@ C {devices/lab_pin.sym} 2140 900 0 1 {name=l108 lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 900 0 0 {name=MS1NN
 w=4u
 l=0.5u
-ng=2
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2360 900 0 0 {name=MS1NP
 w=8u
 l=0.13u
-ng=4
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -530,14 +530,14 @@ C {devices/lab_pin.sym} 2380 900 0 1 {name=l112 lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2480 900 0 0 {name=MS2NN
 w=4u
 l=0.5u
-ng=2
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 900 0 0 {name=MS2NP
 w=8u
 l=0.13u
-ng=4
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -555,14 +555,14 @@ C {devices/lab_pin.sym} 2620 900 0 1 {name=l116 lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2720 900 0 0 {name=MS3NN
 w=4u
 l=0.5u
-ng=2
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2840 900 0 0 {name=MS3NP
 w=8u
 l=0.13u
-ng=4
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
