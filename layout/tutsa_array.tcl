@@ -49,8 +49,8 @@ set devices {}
 foreach {name type w l nf contact} {
     logic_n sg13_lv_nmos 0.3 0.5 1 top
     logic_p sg13_lv_pmos 0.3 0.5 1 bottom
-    switch_n sg13_lv_nmos 2 0.5 2 top
-    switch_p sg13_lv_pmos 2 0.13 4 top
+    switch_n sg13_lv_nmos 4 0.5 1 top
+    switch_p sg13_lv_pmos 8 0.13 1 top
     unit_cap cap_cmim 8.1 8.1 1 none
 } {
     box 0 0 0 0
@@ -77,24 +77,24 @@ set y_input {a0 4.9 a0b 5.55 a1 6.2 a1b 6.85}
 set y_select {sel0 7.5 sel1 8.15 sel2 8.8 sel3 9.45 selb1 10.1 selb0 10.75 selb2 11.4 selb3 12.05}
 set y_addr_base 12.75
 set y_plate 18.6
-set y_switch_n 20.4
-set y_switch_p 24.0
-set y_bus {gb0p 27.0 gb1p 27.6 gb2p 28.2 gb3p 28.8 gb0n 29.4 gb1n 30.0 gb2n 30.6 gb3n 31.2}
-set y_stack 37.8
-set tile_top 38.7
+set y_switch_n 21.2
+set y_switch_p 28.0
+set y_bus {gb0p 34.0 gb1p 34.6 gb2p 35.2 gb3p 35.8 gb0n 36.4 gb1n 37.0 gb2n 37.6 gb3n 38.2}
+set y_stack 44.8
+set tile_top 45.7
 set pin_x {a0 1.0 a1 24.6}     ;# Metal2 pins up to the array's address lines
 proc column_x {column} { return [expr {1.15 + 1.65 * $column}] }
 
 load tutsa_array_tile -silent
 
 # rails, taps and wells
-foreach {y1 y2 tap contact} {0 0.5 psd psc 3.6 4.1 nsd nsc 17.65 18.05 psd psc 25.9 26.4 nsd nsc} {
+foreach {y1 y2 tap contact} {0 0.5 psd psc 3.6 4.1 nsd nsc 17.65 18.05 psd psc 32.55 33.05 nsd nsc} {
     rect m1 0 $y1 $tile_width $y2
     rect $tap 0.3 [expr {$y1 + 0.05}] [expr {$tile_width - 0.3}] [expr {$y2 - 0.05}]
     rect $contact 0.4 [expr {$y1 + 0.12}] [expr {$tile_width - 0.4}] [expr {$y2 - 0.12}]
 }
 rect nwell 0 2.2 $tile_width 4.4
-rect nwell 0 21.9 $tile_width 26.7
+rect nwell 0 23.55 $tile_width 33.35
 foreach x {5.0 20.6} { stack $x 17.85 1 5 }
 
 # logic columns: gate net, then left and right pads of the nmos and the pmos
@@ -158,38 +158,31 @@ foreach {net x} $pin_x {
 }
 
 # switches: slot s of each half, nmos below pmos
+# Both sources are on the slot's centre line. The pmos drain is on its left, so it can pass the nmos on
+# the way down to the strap.
 foreach half {p n} x_half {0 12.8} {
     foreach s {0 1 2 3} {
         set c [expr {$x_half + 1.6 + 3.2 * $s}]
-        place [dict get $devices switch_n] $c $y_switch_n
-        place [dict get $devices switch_p] $c $y_switch_p
+        place [dict get $devices switch_n] [expr {$c + 0.44}] $y_switch_n
+        place [dict get $devices switch_p] [expr {$c - 0.255}] $y_switch_p
         # drains to the bottom-plate straps
-        foreach dx {-0.88 0.88} {
-            rect m1 [expr {$c + $dx - 0.13}] [expr {$y_plate + 0.1}] [expr {$c + $dx + 0.13}] [expr {$y_switch_n - 1.0}]
-        }
-        foreach dx {-1.02 0 1.02} {
-            rect m1 [expr {$c + $dx - 0.13}] [expr {$y_switch_p - 1.8}] [expr {$c + $dx + 0.13}] [expr {$y_switch_p - 1.0}]
-        }
-        hline m1 [expr {$c - 1.4}] [expr {$c + 1.15}] [expr {$y_switch_p - 1.6}] 0.4
-        vline m1 [expr {$c - 1.3}] [expr {$y_plate - 0.2}] [expr {$y_switch_p - 1.4}]
+        rect m1 [expr {$c + 0.75}] $y_plate [expr {$c + 1.01}] [expr {$y_switch_n - 1.9}]
+        rect m1 [expr {$c - 0.64}] $y_plate [expr {$c - 0.38}] [expr {$y_switch_p - 3.9}]
         # gates
-        hline m1 [expr {$c - 0.67}] [expr {$c + 1.5}] [expr {$y_switch_n + 1.125}] 0.16
-        via via1 m1 m2 [expr {$c + 1.3}] [expr {$y_switch_n + 1.3}]
-        vline m2 [expr {$c + 1.3}] [dict get $y_select sel$s] [expr {$y_switch_n + 1.3}]
-        hline m1 [expr {$c - 1.5}] [expr {$c + 0.895}] [expr {$y_switch_p + 1.125}] 0.16
-        via via1 m1 m2 [expr {$c - 1.3}] [expr {$y_switch_p + 1.3}]
-        vline m2 [expr {$c - 1.3}] [dict get $y_select selb$s] [expr {$y_switch_p + 1.3}]
+        hline m1 [expr {$c + 0.21}] [expr {$c + 1.5}] [expr {$y_switch_n + 2.125}] 0.16
+        via via1 m1 m2 [expr {$c + 1.3}] [expr {$y_switch_n + 2.3}]
+        vline m2 [expr {$c + 1.3}] [dict get $y_select sel$s] [expr {$y_switch_n + 2.3}]
+        hline m1 [expr {$c - 1.5}] [expr {$c - 0.125}] [expr {$y_switch_p + 4.125}] 0.16
+        via via1 m1 m2 [expr {$c - 1.3}] [expr {$y_switch_p + 4.125}]
+        vline m2 [expr {$c - 1.3}] [dict get $y_select selb$s] [expr {$y_switch_p + 4.125}]
         dict lappend taps sel$s [expr {$c + 1.3}]
         dict lappend taps selb$s [expr {$c - 1.3}]
         # sources to the group bus
-        foreach dx {0 -0.51 0.51} y [list $y_switch_n $y_switch_p $y_switch_p] {
-            rect m1 [expr {$c + $dx - 0.13}] [expr {$y - 0.35}] [expr {$c + $dx + 0.13}] [expr {$y + 0.35}]
-            rect via1 [expr {$c + $dx - 0.1}] [expr {$y - 0.3}] [expr {$c + $dx + 0.1}] [expr {$y + 0.3}]
+        foreach y [list $y_switch_n $y_switch_p] half_length {1.5 3.5} {
+            rect via1 [expr {$c - 0.1}] [expr {$y - 0.1 - $half_length}] [expr {$c + 0.1}] [expr {$y - 0.1 + $half_length}]
         }
-        rect m2 [expr {$c - 0.15}] [expr {$y_switch_n - 0.35}] [expr {$c + 0.15}] [expr {$y_switch_n + 0.35}]
-        rect m2 [expr {$c - 0.66}] [expr {$y_switch_p - 0.35}] [expr {$c + 0.66}] [expr {$y_switch_p + 0.35}]
         set y_gb [dict get $y_bus gb$s$half]
-        vline m2 $c $y_switch_n $y_gb 0.3
+        vline m2 $c [expr {$y_switch_n - 1.65}] $y_gb 0.3
         stack $c $y_gb 2 4
     }
 }
@@ -219,20 +212,20 @@ foreach {net xs} $taps {
 foreach {net y} $y_bus { hline m4 0 $tile_width $y }
 # The n track crosses the drops above the sheet, so each drop gets its own vssa patch there.
 foreach {x_drop x_slot} {6.4 4.8 19.2 17.6} {
-    rect m5 [expr {$x_drop - 0.4}] 31.5 [expr {$x_drop + 0.4}] 36.5
+    rect m5 [expr {$x_drop - 0.4}] 38.5 [expr {$x_drop + 0.4}] 43.5
     vline m3 $x_drop $y_plate $y_stack 0.3
     hline m3 $x_drop $x_slot $y_plate
     stack $x_slot $y_plate 1 3
 }
 
 # ARRAY
-# Cap row r is centred at y = -49 r. Rows -1 and grid_rows and columns -1 and 2 grid_pairs are
+# Cap row r is centred at y = -56 r. Rows -1 and grid_rows and columns -1 and 2 grid_pairs are
 # dummies. Channel k lies between cap rows k - 1 and k. It holds the tiles of row k - 1 with a vssa
 # Metal5 sheet over their buses, row k - 1's n track at the top and row k's p track at the bottom,
 # so every p cap reaches up and every n cap down and the two nets never cross on TopMetal1. The p
 # tracks end on the left spine and the n tracks on the right one.
 set pitch_x 12.8
-set pitch_y 49.0
+set pitch_y 56.0
 set track 1.64
 set columns [expr {2 * $grid_pairs}]
 set width [expr {$pitch_x * $columns}]
@@ -309,8 +302,10 @@ for {set k 0} {$k <= $grid_rows} {incr k} {
     set bottom [channel_bottom $k]
     set middle [expr {($top + $bottom) / 2}]
     # The sheet leaves the p track over the static logic rows and the n track over the drop patches,
-    # which keeps each top plate's load to ground low. It stays under 30 um, so it needs no slit.
-    rect m5 $x_left [expr {$bottom + 6.5}] $x_right [expr {$top - 7.1}]
+    # which keeps each top plate's load to ground low. It is split over the pmos switches, because a
+    # sheet over 30 um tall would need slits.
+    rect m5 $x_left [expr {$bottom + 6.5}] $x_right [expr {$bottom + 25.0}]
+    rect m5 $x_left [expr {$bottom + 26.0}] $x_right [expr {$top - 7.1}]
     rect m6 -12.34 [expr {$middle - 1}] [expr {$width + 12.34}] [expr {$middle + 1}]
     for {set x -6.4} {$x < $width + 6.4} {set x [expr {$x + $pitch_x}]} { via via5 m5 m6 $x $middle 0.5 }
     if {[dict exists $p_ends $k]} {
@@ -331,8 +326,8 @@ label_port topp m6 -15.2 [expr {[channel_bottom 0] + 3.6}]
 label_port topn m6 [expr {$width + 15.2}] [expr {[channel_top $grid_rows] - 4.3}]
 
 # group bus trunks and the vdda trunk
-set y_trunk_top [expr {[tile_y 0] + 31.6}]
-set y_trunk_bottom [expr {[tile_y [expr {$grid_rows - 1}]] + 26.6}]
+set y_trunk_top [expr {[tile_y 0] + 38.6}]
+set y_trunk_bottom [expr {[tile_y [expr {$grid_rows - 1}]] + 33.6}]
 foreach s {0 1 2 3} {
     foreach half {p n} x [list [expr {-18.0 - 0.8 * $s}] [expr {$width + 18.0 + 0.8 * $s}]] {
         vline m3 $x $y_trunk_bottom $y_trunk_top 0.3
@@ -344,15 +339,15 @@ foreach s {0 1 2 3} {
         }
     }
 }
-vline m2 -21.8 [expr {[tile_y [expr {$grid_rows - 1}]] + 3.0}] [expr {[tile_y 0] + 27.0}] 0.4
+vline m2 -21.8 [expr {[tile_y [expr {$grid_rows - 1}]] + 3.0}] [expr {[tile_y 0] + 33.6}] 0.4
 label_port vdda m2 -21.8 [expr {[tile_y [expr {$grid_rows - 1}]] + 3.0}]
 for {set row 0} {$row < $grid_rows} {incr row} {
     rect m1 $x_left [tile_y $row] $x_right [expr {[tile_y $row] + 0.5}]
     foreach x [list -12.9 [expr {$width + 12.9}]] { stack $x [expr {[tile_y $row] + 0.25}] 1 5 }
     # the group buses pass under the spines on a tongue of the sheet
-    rect m5 -16.3 [expr {[tile_y $row] + 26.6}] $x_left [expr {[tile_y $row] + 29.2}]
-    rect m5 $x_right [expr {[tile_y $row] + 29.0}] [expr {$width + 16.3}] [expr {[tile_y $row] + 31.6}]
-    foreach y {3.85 26.15} {
+    rect m5 -16.3 [expr {[tile_y $row] + 33.6}] $x_left [expr {[tile_y $row] + 36.2}]
+    rect m5 $x_right [expr {[tile_y $row] + 36.0}] [expr {$width + 16.3}] [expr {[tile_y $row] + 38.6}]
+    foreach y {3.85 32.8} {
         rect m1 -22.0 [expr {[tile_y $row] + $y - 0.25}] 0 [expr {[tile_y $row] + $y + 0.25}]
         via via1 m1 m2 -21.8 [expr {[tile_y $row] + $y}]
     }
