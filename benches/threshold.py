@@ -18,11 +18,15 @@ FIRST_EDGE = 20e-9  # first rising clk edge of stage_bench.inc
 READ_DELAY = 10e-9  # comparator outputs are read this long after the sampling edge
 STEPS = (-5, -3, -1, 1, 3, 5)  # thresholds in units of Vref/8, comparators c1 to c6
 NOMINAL_VREF = 0.5
-BRACKET = 0.032  # first search interval, either side of the ideal threshold
+BRACKET = 0.016  # first search interval, either side of the ideal threshold
 RESOLUTION = 0.002  # width of the final interval
 WIDEN = 0.064  # a threshold found outside the bracket is searched this far beyond it
 MAX_RUNS = 12
-WARM_UP = [0.0]  # conversions before the tested ones
+TAIL = 10e-9  # the run ends this long after the last comparator read
+
+# A level read at the pins sits a few uV off the level applied, so an interval of exactly RESOLUTION reads a
+# little wider. The search accepts that much more instead of spending a run on it.
+READ_TOLERANCE = 10e-6
 STAGE_VECTORS = ["ind", "ladd", "phi1e"] + [f"c{number}" for number in range(1, 7)]
 
 # COMPARATOR DRAWS
@@ -62,7 +66,7 @@ def next_level(points, ideal):
         upper = ideal + BRACKET
         while low is not None and upper <= low + 1e-9:
             upper += WIDEN
-    if upper - lower <= RESOLUTION + 1e-9:
+    if upper - lower <= RESOLUTION + READ_TOLERANCE:
         if low is None:
             return lower
         if high is None:
@@ -120,7 +124,7 @@ def next_stage_drive(levels, vref=NOMINAL_VREF):
 def stage_deck(header, netlist, levels, data):
     points = input_wave(levels)
     drive = input_wave(next_stage_drive(levels))
-    stop = FIRST_EDGE + (len(levels) - 1) * PERIOD + 80e-9
+    stop = FIRST_EDGE + PERIOD / 2 + (len(levels) - 1) * PERIOD + READ_DELAY + TAIL
     outputs = " ".join(f"v(xstage.xadc.c{number})" for number in range(1, 7))
     lets = "\n".join(f"let c{number} = v(xstage.xadc.c{number})" for number in range(1, 7))
     return f"""* threshold bench, stage run
@@ -290,12 +294,12 @@ def search_thresholds(folder, header, netlist, vdd):
         plan = [(index, level) for index, level in plan if level is not None]
         if not plan:
             return points, ladder, conversions, simulated, run
-        levels = WARM_UP + [level for _, level in plan]
+        levels = [level for _, level in plan]
         name = f"stage{run}"
         simulate(folder, name, stage_deck(header, netlist, levels, f"{name}.dat"))
         columns = read_wrdata(folder / f"{name}.dat", STAGE_VECTORS)
         found = stage_decisions(columns, vdd, len(levels))
-        for (index, level), (vin, vref, decisions) in zip(plan, found[len(WARM_UP):]):
+        for (index, level), (vin, vref, decisions) in zip(plan, found):
             if abs(vin - level) > 0.2e-3:
                 raise MeasureError(f"applied {level * 1e3:.2f} mV but read {vin * 1e3:.2f} mV at the pins")
             points[index].append((vin, decisions[index]))

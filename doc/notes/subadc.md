@@ -67,7 +67,7 @@ Both benches start from zero (uic) because the operating point diverges at ss_co
 
 ## Threshold bench
 
-benches/threshold.py finds the six thresholds inside the whole stage (tutsa_stage with the stage bench and the reset grouping, as in the residue bench). It runs short stage transients in sequence. Each run converts 0 V once to warm up and then one level for every threshold that is still open, and reads each comparator output 10 ns after its sampling edge. The search starts with the ideal threshold of a 0.5 V reference and halves a 64 mV interval around it until the interval is 2 mV wide, so a threshold is found to within 1 mV in five runs. A threshold that lies outside the interval costs one run to confirm the edge and five more over a 64 mV extension, and the bench gives up after twelve runs. Every level is read at the input pins 1 ns before the sampling edge, and the thresholds are judged against Vref/8, 3Vref/8 and 5Vref/8 of the ladder reference at its pins, averaged over the sampling edges.
+benches/threshold.py finds the six thresholds inside the whole stage (tutsa_stage with the stage bench and the reset grouping, as in the residue bench). It runs short stage transients in sequence. Each run converts one level for every threshold that is still open, from the first clock cycle on, reads each comparator output 10 ns after its sampling edge and stops 10 ns after the last read. The search starts with the ideal threshold of a 0.5 V reference and halves a 32 mV interval around it until the interval is 2 mV wide, so a threshold is found to within 1 mV in four runs. A threshold within 2 mV of an edge of the interval costs one more run to confirm that edge. A threshold outside the interval costs that run and five more over a 64 mV extension, so one up to 80 mV from its ideal is still found in ten runs, and the bench gives up after twelve. Every level is read at the input pins 1 ns before the sampling edge, and the thresholds are judged against Vref/8, 3Vref/8 and 5Vref/8 of the ladder reference at its pins, averaged over the sampling edges. A level read at the pins sits a few uV off the level applied (up to 6 uV at ff_hot), so an interval of up to 2.01 mV counts as finished.
 
 The comparator offset comes from the same command at the same corner. It loads the kit's mismatch section of the low-voltage MOS models (mos_tt_mismatch and so on) with the corner's seed and simulates 16 copies of tutsa_comp, each a separate instance with its own draw. Each copy sits on the outer threshold (refp and refn on the ideal taps 13 and 3), with 50 ohm on its inputs, 500 ohm on its references and 0.25 pF on each, about its share of the sub-ADC's decoupling. A coarse ramp in 10 mV steps and a fine ramp in 1.25 mV steps around each copy's coarse bin give each copy's threshold, and comparator_sigma_mv is the standard deviation of the 16. The fine ramps reach two steps beyond the coarse bin, so a copy that decides differently in the two runs fails the bench.
 
@@ -81,6 +81,43 @@ The comparator offset comes from the same command at the same corner. It loads t
 | ladder_vref_v, stage_runs, conversions, simulated_us, run_minutes | ladder reference at its pins, and the cost of the search |
 
 The bench exits non-zero when ngspice fails, a sampling edge or comparator output is missing or not at a logic level, a comparator is not monotonic in its input, or a threshold is not found. The sign-off row threshold_budget runs at 85 C at every corner, which `make thresholds` showed to be the worse end everywhere. `make thresholds` runs every corner at -40 C and 85 C into build/sweeps/thresholds.
+
+### Run time
+
+The threshold row is the critical path of the CI run, so its search was cut from five or six stage runs a corner to four:
+
+- The first interval is +-16 mV instead of +-32 mV. Every threshold sat within 4.6 mV of its ideal at every corner and both temperature ends (`make thresholds`), and WIDEN still takes a threshold outside the interval. The levels fall on the same 2 mV grid as before.
+- The 0 V conversion that opened every run is gone, and each run stops 10 ns after its last read instead of 18 ns.
+- An interval of up to 2.01 mV ends the search. Before, the few uV between the level applied and the level read made intervals of 2.0004 mV look unfinished, and a sixth run was spent on them at four of the six corner and temperature pairs.
+
+The first conversion of a run now samples 50 ns after the clock starts. To check it, a scratch script built on stage_deck searched c1 (the outer threshold, the most sensitive to common mode) to 0.25 mV in four runs at 85 C, testing it in each run both as the first conversion and as the third, after a 0 V conversion. Both gave -308.50 to -308.25 mV at ss_cold, and both gave -307.50 to -307.25 mV at ff_hot.
+
+The comparator draws are unchanged, so comparator_sigma_mv is the same. Before and after, at 85 C, schematic:
+
+| Figure | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|
+| threshold_error_m5_mv | +1.53 | +3.53 | +3.62 | +3.12 |
+| threshold_error_m3_mv | +2.12 | +2.12 | +1.87 | +1.87 |
+| threshold_error_m1_mv | +0.71 | +0.71 | +1.12 | +0.62 |
+| threshold_error_p1_mv | -0.71 | -0.71 | -1.12 | -0.62 |
+| threshold_error_p3_mv | -2.12 | -2.12 | -1.87 | -1.87 |
+| threshold_error_p5_mv | -3.03 | -3.53 | -3.62 | -3.12 |
+| worst_threshold_error_mv | 3.03 | 3.53 | 3.62 | 3.12 |
+| comparator_sigma_mv | 12.81 | 12.81 | 12.11 | 12.11 |
+| threshold_budget_mv | 41.47 | 41.97 | 39.96 | 39.46 |
+| stage_runs, conversions | 6, 37 | 4, 24 | 6, 40 | 4, 24 |
+| simulated_us | 3.7 | 2.36 | 4.0 | 2.36 |
+| run_minutes | 31.3 | 22.2 | 33.7 | 22.0 |
+
+The before columns are `make thresholds` of 2026-12-20, which ran six corner and temperature pairs at once. The after columns are `signoff sim signoff/tutsa.toml threshold --corner ss_cold,ff_hot --at temp=85 --samples 0 -j 2` on a machine shared with other runs. Each threshold is known to 1 mV before and after. The changes of 0.5 mV are thresholds that the earlier search had narrowed to 1 mV in its sixth run. c1 at ss_cold lies within 0.25 mV of the grid level -308.5 mV, which the earlier run read as high and this one as low, so threshold_error_m5_mv moved by one 2 mV step.
+
+| Run | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|
+| comparator draws | 1.0 + 1.1 min | 0.9 + 1.4 min | 0.9 + 1.0 min | 1.1 + 1.2 min |
+| stage runs, 700 ns before, 590 ns after (min) | 5.4, 5.5, 6.0, 5.2, 5.2 | 4.9, 4.9, 5.1, 5.1 | 5.4, 5.4, 6.0, 5.2, 5.4 | 5.0, 4.9, 5.0, 4.8 |
+| sixth stage run | 200 ns, 2.1 min | | 500 ns, 4.5 min | |
+
+We weighed two more cuts and left them. Running the comparator draws beside the first stage run would save about 2 minutes, but it would put two ngspice processes under one bench, which counts as one job. The draws cannot share a deck with the stage runs, because the kit's mismatch section applies to every device in a deck.
 
 ## Results
 
@@ -129,7 +166,7 @@ Other runs on the earlier comparator and ladder, made with scratch decks in buil
 
 - Ladder with pd high at ff_hot: 42 nA from vrefn_lad, 0.8 nA from vrefp_lad and 5 nA from vdda.
 
-Thresholds in the stage, from the threshold bench on the current cells (`signoff sim signoff/tutsa.toml threshold --corner CORNER --samples 0`, schematic, each corner at its own temperature, run through copies of the configuration under build/work so that two corners could run side by side):
+The next two tables were made with the earlier search (+-32 mV, a 0 V conversion opening each run), before the cut described under Run time. Thresholds in the stage, from the threshold bench on the current cells (`signoff sim signoff/tutsa.toml threshold --corner CORNER --samples 0`, schematic, each corner at its own temperature, run through copies of the configuration under build/work so that two corners could run side by side):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
