@@ -27,6 +27,7 @@ TAIL = 10e-9  # the run ends this long after the last comparator read
 # A level read at the pins sits a few uV off the level applied, so an interval of exactly RESOLUTION reads a
 # little wider. The search accepts that much more instead of spending a run on it.
 READ_TOLERANCE = 10e-6
+
 STAGE_VECTORS = ["ind", "ladd", "phi1e"] + [f"c{number}" for number in range(1, 7)]
 
 # COMPARATOR DRAWS
@@ -294,6 +295,8 @@ def search_thresholds(folder, header, netlist, vdd):
         plan = [(index, level) for index, level in plan if level is not None]
         if not plan:
             return points, ladder, conversions, simulated, run
+        # Every conversion is tested, the first 50 ns after the clock starts, because it gave the outer
+        # threshold within 0.25 mV of a conversion two periods later.
         levels = [level for _, level in plan]
         name = f"stage{run}"
         simulate(folder, name, stage_deck(header, netlist, levels, f"{name}.dat"))
