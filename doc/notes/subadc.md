@@ -117,6 +117,14 @@ The before columns are `make thresholds` of 2026-12-20, which ran six corner and
 | stage runs, 700 ns before, 590 ns after (min) | 5.4, 5.5, 6.0, 5.2, 5.2 | 4.9, 4.9, 5.1, 5.1 | 5.4, 5.4, 6.0, 5.2, 5.4 | 5.0, 4.9, 5.0, 4.8 |
 | sixth stage run | 200 ns, 2.1 min | | 500 ns, 4.5 min | |
 
+Wall time depends on the load of the machine, so the two searches were also run side by side at ss_cold and 85 C, each with one ngspice process. The earlier search ran from a copy of the bench as it stood on main, with the same header and netlist, and the new one through `signoff sim signoff/tutsa.toml threshold --corner ss_cold --at temp=85 --samples 0`. Both gave the same figures as the runs above.
+
+| Run | ss_cold before | ss_cold after |
+|---|---|---|
+| comparator draws (min) | 1.0 + 1.1 | 1.0 + 1.1 |
+| stage runs (min) | 5.7, 6.0, 6.8, 6.3, 6.0, 1.5 | 4.9, 5.2, 5.8, 5.7 |
+| run_minutes | 34.4 | 23.7 |
+
 We weighed two more cuts and left them. Running the comparator draws beside the first stage run would save about 2 minutes, but it would put two ngspice processes under one bench, which counts as one job. The draws cannot share a deck with the stage runs, because the kit's mismatch section applies to every device in a deck.
 
 ## Results
