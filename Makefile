@@ -65,7 +65,7 @@ crossings: all
 	signoff sim benches/crossings.toml residue loop startup settle clkgen subadc --samples 0 \
 	  --corner $(CROSSINGS) --at temp=-40,85 -j 5 --out $(SWEEPS)/crossings
 
-# The threshold row runs each corner at its own temperature only; this runs both ends of every corner.
+# The threshold row runs each corner at 85 C only; this runs both ends of every corner.
 thresholds: all
 	signoff sim signoff/tutsa.toml threshold --corner tt,ss_cold,ff_hot --samples 0 --at temp=-40,85 -j 6 \
 	  --out $(SWEEPS)/thresholds
