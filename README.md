@@ -11,8 +11,8 @@ The grouping is found once, held through power-down and reused unchanged.
  vinp/vinn ─┬───────────────────────────────────────────────────┐
             │                                                   v
             │   ┌──────────────── tutsa_mdac ─────────────────────────────┐
-            │   │ 16 x tutsa_unit (cap pair + static 4-way address switch)│
-            │   │ group buses gb0..gb3 (p and n)                          │
+            │   │ tutsa_array: 16 x tutsa_unit (cap pair + static 4-way   │
+            │   │ address switch), group buses gb0..gb3, drawn            │
             │   │ tutsa_fbsw (gb0) + 3 x tutsa_dacsw (gb1..gb3)           │──> voutp/voutn (0.8 pF each)
             │   │ top-plate switches, tutsa_ota + tutsa_cmfb              │
             │   └──────────^───────────────^──────────────^──────────────┘
@@ -30,10 +30,11 @@ make
 make test
 ```
 
-The first command netlists the xschem leaf cells and builds the controller's d_cosim library and the
-model's search testbench (Verilator). The second
+The first command netlists the xschem leaf cells, draws the capacitor array with Magic
+(build/layout/tutsa_array.gds) and builds the controller's d_cosim library and the model's search
+testbench (Verilator). The second
 runs the unit tests of the project's measurement code and then `signoff run` on each configuration in
-signoff/. The machine must carry ngspice, xschem, Verilator, Python 3, the IHP SG13G2 PDK under
+signoff/. The machine must carry ngspice, xschem, Magic, Verilator, Python 3, the IHP SG13G2 PDK under
 `$PDK_ROOT` and the sign-off command `signoff`, which this project needs and does not contain. pytest is
 installed from PyPI when it is missing. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 Until every row is met it ends with `SIGNOFF OPEN`, and signoff/pending lists what is still open.
