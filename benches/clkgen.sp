@@ -11,11 +11,11 @@ rpd pdsrc pd 1k
 xclk clk pd phi1 phi1b phi1e phi1eb phi2 phi2b strobe strobeb vdda 0 tutsa_clkgen
 
 * LOADS
-* Switch gates of the array are lumped as wire loads. The six comparators are real and see a small input, so none sits metastable.
+* Switch gates of the array are lumped as wire loads. phi2 carries the 32/0.5 um feedback switches, about 500 fF of gate. The six comparators are real and see a small input, so none sits metastable.
 xl1 phi1 0 cparasitic C=250f
 xl1b phi1b 0 cparasitic C=250f
-xl2 phi2 0 cparasitic C=250f
-xl2b phi2b 0 cparasitic C=250f
+xl2 phi2 0 cparasitic C=500f
+xl2b phi2b 0 cparasitic C=300f
 xl1e phi1e 0 cparasitic C=80f
 xl1eb phi1eb 0 cparasitic C=80f
 xcomp1 vinp vinn vinn vinp strobe strobeb q1 qb1 vdda 0 tutsa_comp

@@ -166,9 +166,12 @@ Review of the first cut
      - minor
      - The xschem sheets are the sources, edited as schematics, with the kit's MOS symbols, whose wrapper
        computes the junction areas. The writer, its device lists and the own symbols are gone. Every netlist
-       matched the old one device by device in nets, model, w, l, ng and m. The sheets are still grids of
-       labelled devices, and are redrawn by function with the array and in the cells' next redesign.
-     - make netlists; redrawing is pending (schematic_layout)
+       matched the old one device by device in nets, model, w, l, ng and m. tutsa_comp, tutsa_ladder, the
+       new tutsa_array and tutsa_unit are drawn by function with wires on their signal paths. The redrawn
+       unit matched the old netlist device by device, with the PMOS switches' drain and source exchanged,
+       before its switches became single fingers for the array. The other sheets are still grids and are
+       redrawn in their next redesign.
+     - make netlists; the remaining sheets are pending (schematic_layout)
    * - D8
      - CI ran 64 minutes against an aim of 30, and this review adds loop, threshold, load and mismatch
        search runs.

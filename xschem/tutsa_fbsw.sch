@@ -285,9 +285,9 @@ C {devices/lab_pin.sym} 540 1170 0 0 {name=l_MRNP_S lab=vrefn}
 C {devices/lab_pin.sym} 540 1200 0 0 {name=l_MRNP_B lab=vdda}
 T {weak at 0.35 V, kept for symmetry of injection} 460 1260 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1200 0 0 {name=MOPN
-w=16u
+w=32u
 l=0.5u
-ng=8
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -295,11 +295,11 @@ C {devices/lab_pin.sym} 1060 1170 0 0 {name=l_MOPN_D lab=gb0p}
 C {devices/lab_pin.sym} 1020 1200 0 1 {name=l_MOPN_G lab=phi2}
 C {devices/lab_pin.sym} 1060 1230 0 0 {name=l_MOPN_S lab=voutp}
 C {devices/lab_pin.sym} 1060 1200 0 0 {name=l_MOPN_B lab=vssa}
-T {inside the loop; 0.5 um keeps it on at mid-rail at ss and -40 C} 980 1260 0 0 0.2 0.2 {layer=8}
+T {inside the loop; 0.5 um keeps it on at mid-rail at ss and -40 C, and 32 um keeps its pole clear of the crossover} 980 1260 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1200 0 0 {name=MOPP
-w=32u
+w=64u
 l=0.13u
-ng=16
+ng=32
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -309,9 +309,9 @@ C {devices/lab_pin.sym} 1580 1170 0 0 {name=l_MOPP_S lab=voutp}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l_MOPP_B lab=vdda}
 T {about 2.5 kohm at mid-rail, ss and -40 C; wider made the residue worse} 1500 1260 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1200 0 0 {name=MONN
-w=16u
+w=32u
 l=0.5u
-ng=8
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -321,9 +321,9 @@ C {devices/lab_pin.sym} 2100 1230 0 0 {name=l_MONN_S lab=voutn}
 C {devices/lab_pin.sym} 2100 1200 0 0 {name=l_MONN_B lab=vssa}
 T {mirror of the p side} 2020 1260 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MONP
-w=32u
+w=64u
 l=0.13u
-ng=16
+ng=32
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}

@@ -136,6 +136,21 @@ With both, `signoff sim signoff/tutsa.toml loop --corner ss_cold,ff_hot` (schema
 
 The 70 degree target now holds at both corners and temperature ends, with 0.8 degree to spare at ss_cold and -40 C. The tt figures are those of the sign-off run in the README.
 
+### With the array extracted
+
+The drawn array puts about 90 fF of wiring on each top plate, where the schematic had estimated 52 fF, and
+`signoff sim signoff/tutsa.toml loop --corner ss_cold` (extracted array) gave 68.0 degrees at -40 C with
+D = +3, under the 70 degree target. We tried two changes.
+
+- The zero resistors at 7.5 um (about 1.04 kohm) gave 70.8 degrees, but the settle bench's error at 40 ns
+  rose from 0.17 to 0.28 mV at -40 C and from 0.23 to 0.34 mV at 85 C, because the lower zero leaves a slow
+  doublet. We kept 6 um.
+- The output pair of tutsa_fbsw at twice its width (32/0.5 um NMOS, 64/0.13 um PMOS) cuts the series
+  resistance of the feedback path from about 4.3 to 3.2 kohm at 0.6 V. The same run gave 72.1 degrees at
+  -40 C and 78.2 degrees at 85 C, and the residue at ss_cold and -40 C stayed at 0.077 % FS. We kept this.
+  phi2 now carries about 500 fF of gate, so the clock generator bench lumps 500 fF on phi2 and 300 fF on
+  phi2b, where clock_order still counts no error at the three corners.
+
 ### Planted fault
 
 tests/faults/swapped_miller.patch ties the n-side Miller capacitor CCN to zp instead of zn, as if CCN were a copy of CCP left unrenamed. Applied to a copy of the project (`patch -p1`, `make netlists`), the same loop runs give pm_deg of -21.4 and -18.5 at tt, -46.0 and -23.8 at ss_cold, and -16.9 and -15.6 at ff_hot (-40 C and 85 C), with cm_pm_deg still near 80 degrees.
