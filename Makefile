@@ -46,9 +46,21 @@ python-packages:
 unit-tests: python-packages
 	$(PYTHON) -m pytest -q tests
 
+# The block configurations (the array's DRC, LVS and own row) take a core or two for a few minutes, so
+# they run beside the stage's, whose last half hour leaves most cores idle. Their logs follow it.
+BLOCK_CONFIGS := $(filter-out signoff/tutsa.toml,$(SIGNOFF_CONFIGS))
+
 signoff: all
 	@echo "== open items (signoff/pending)"; cat signoff/pending
-	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p $(BUILD)/logs; status=0; pids=""; \
+	for config in $(BLOCK_CONFIGS); do \
+	  signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "== signoff run signoff/tutsa.toml"; signoff run signoff/tutsa.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do \
+	  echo "== signoff run $$config"; cat $(BUILD)/logs/$$(basename $$config .toml).log; \
+	done; exit $$status
 
 # SWEEPS
 # Runs outside the sign-off, each into its own folder under build/sweeps. Their figures are recorded in doc/.

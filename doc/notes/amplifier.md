@@ -76,7 +76,7 @@ Checks from scratch decks in build/work/amp (not benches):
 
 ## Loop bench
 
-loop opens the amplify loop of tutsa_mdac itself. make builds build/loop/tutsa_mdac_open.spice from spice/tutsa_mdac.spice with sed, renaming only the OTA's own connections: its outputs become ota_outp and ota_outn and its vcmfb pin becomes ota_vcmfb. Everything else is the MDAC as it stands: sixteen tutsa_unit cells on the reset grouping, tutsa_fbsw, three tutsa_dacsw, the top-plate switches, tutsa_cmfb and the wire loads, with tutsa_bias for the bias current and a 0.8 pF cap_cmim load on each output. References, vcm and the inputs come through their 10 ohm and 50 ohm sources, and the phases, bus controls, cal and pd are held at their amplify levels through 100 ohm.
+loop opens the amplify loop of tutsa_mdac itself. make builds build/loop/tutsa_mdac_open.spice from spice/tutsa_mdac.spice with sed, renaming only the OTA's own connections: its outputs become ota_outp and ota_outn and its vcmfb pin becomes ota_vcmfb. Everything else is the MDAC as it stands: tutsa_array on the reset grouping (its extraction, as in every stage bench), tutsa_fbsw, three tutsa_dacsw, the top-plate switches, tutsa_cmfb and the wire loads, with tutsa_bias for the bias current and a 0.8 pF cap_cmim load on each output. References, vcm and the inputs come through their 10 ohm and 50 ohm sources, and the phases, bus controls, cal and pd are held at their amplify levels through 100 ohm.
 
 Each break gets Tian's two injections, one run each: a voltage source in series, pointing along the loop (OTA output to network, CMFB to OTA pin), and a current into the downstream node. With A and C the current through the break and the downstream voltage in the current run, and B and D the same in the voltage run, the return ratio is
 
