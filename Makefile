@@ -107,7 +107,7 @@ doc/tutsa_array.png: $(BUILD)/layout/tutsa_array.gds tools/render_layout.py
 plots:
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) tools/plot_residue.py $(BUILD)/signoff/tutsa/spec/residue/tt doc/residue_tt.png 1.2 \
-	  "tt, 27 C, 1.2 V, schematic, residue bench of signoff run signoff/tutsa.toml"
+	  "tt, 27 C, 1.2 V, array extracted, residue bench of signoff run signoff/tutsa.toml"
 
 clean:
 	rm -rf $(BUILD)

@@ -32,8 +32,8 @@ Findings
      - blocker
      - Phase margin target of 70 degrees at every corner, unity-gain frequency sized at ss with wcs
        parasitics, two-pole settling in the model.
-     - loop bench (pm_deg at every corner and both temperature ends, on a copy of the amplify network without
-       the switch resistances), residue bench; model pending
+     - loop bench (pm_deg at every corner and both temperature ends, in tutsa_mdac itself with the array
+       extracted, see D1), residue bench; model pending
    * - R3
      - One conversion a group cannot resolve a 0.21 mV group error under 0.3 mV rms of noise, so the search
        keeps lucky noise draws.
@@ -68,7 +68,7 @@ Findings
      - The OTA amplifies its own offset onto the Miller capacitors while its outputs are shorted.
      - major
      - phi1e also shorts the first-stage outputs.
-     - residue_error_mismatch pending (needs the mismatch search)
+     - residue_error_mismatch, judged after the search on five mismatch draws
    * - R9
      - The simulation rate was assumed, not measured, and could put one wake run past the CI limit.
      - major
@@ -115,7 +115,8 @@ Review of the first cut
      - The loop bench breaks tutsa_mdac itself, built from its netlist with only the OTA's connections
        renamed, with Tian's injection at the outputs and at vcmfb, and takes the worse of D = 0 and D = +3. It
        found 55.1 degrees at ss_cold, -40 C and D = +3 on the first cut. The 0.5 um NMOS switch halves of D2
-       and an 830 ohm zero resistor raised it to 70.8 degrees (Amplifier core notes).
+       and an 830 ohm zero resistor raised it to 70.8 degrees. The extracted array took it to 68.0 degrees,
+       and tutsa_fbsw's output pair at twice its width to 72.1 degrees (Amplifier core notes).
      - loop bench (loop_pm, cm_loop_pm at every corner and both temperature ends); fault_swapped_miller
    * - D2
      - The residue at ss_cold and -40 C was 0.273 % against 0.3 %, largest at the D = +-1 levels, and the
@@ -123,9 +124,10 @@ Review of the first cut
      - major
      - The NMOS halves of every mid-rail switch are 0.5 um long. At 0.13 um a 12 um NMOS measured 155 kohm at
        0.6 V at ss, 1.08 V and -40 C, so the buses and top plates had not reached vin and vcm at the
-       sampling edge. The residue at ss_cold fell to 0.039 % at -40 C in the sign-off run (Stage integration
-       notes).
-     - residue bench at every corner and both temperature ends; the array's extraction is pending
+       sampling edge. The residue at ss_cold fell to 0.039 % at -40 C on the schematic (Stage integration
+       notes), and with the array extracted it is 0.073 to 0.094 % at every corner and both temperature
+       ends, under the 0.2 % target.
+     - residue bench at every corner and both temperature ends, with the array extracted
    * - D3
      - The sub-ADC's thresholds inside the stage were not measured. The +-0.290 V levels resolved codes 6 and
        0, so the outer thresholds sat at least 22.5 mV inside 312.5 mV, which with 3 sigma of comparator
@@ -177,6 +179,8 @@ Review of the first cut
        search runs.
      - major
      - The wake run ends 1.2 us after release, the cosim run uses a wake count of 2 (2.4 us), the power-down
-       run is 0.8 us, and the rate bench is a make target. A leaner unit decoder was weighed and left for the
-       array drawing (Simulation rate note).
-     - the CI time of the whole sign-off run and the Simulation rate note
+       run is 0.8 us, the rate bench is a make target, the threshold search takes four stage runs, the
+       array's switches are single fingers so that its extraction keeps the schematic's device count, and
+       the array's configuration runs beside the stage's. A leaner unit decoder was weighed and not taken.
+       The fresh-clone run with the array extracted took 65.8 minutes, over the aim (Simulation rate note).
+     - the CI time of the whole sign-off run; the 60-minute aim is pending (ci_time)

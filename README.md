@@ -64,74 +64,86 @@ recorded in doc/notes.
 
 ## Results
 
-Every figure below is from the schematic netlists (every block as transistors, estimated wire loads, no
-layout), made by the sign-off run `signoff run signoff/tutsa.toml` of a fresh-clone .ci/run on 2026-12-20,
-unless the row says otherwise. Nothing is from an extracted layout yet. The only model figures are the
-searches that configure each residue run.
+Every figure below comes from the fresh-clone .ci/run of commit 0dba442 on 2026-12-20, which ran `signoff
+run signoff/tutsa.toml` and `signoff run signoff/tutsa_array.toml`. The Netlist column says what each bench
+simulated. "Array extracted" means the capacitor array from its drawn layout, extracted by Magic with
+capacitance only, and every other block from its schematic with estimated wire loads. The only model
+figures are the searches that configure each residue run.
 
-| Row | Limit | tt (-40 C / 85 C) | ss_cold (-40 C / 85 C) | ff_hot (-40 C / 85 C) | Status |
-|---|---|---|---|---|---|
-| function_tt, function (errors) | 0 | 0 (27 C), 0 / 0 | 0 / 0 | 0 / 0 | met |
-| residue_error (% FS) | 0.3 | 0.040 (27 C), 0.036 / 0.055 | 0.039 / 0.074 | 0.035 / 0.090 | met; the target of 0.2 % with the array extracted waits for the layout |
-| residue_error_mismatch (% FS, five draws at tt) | 0.3 | 0.042 to 0.048 | | | met, after the search |
-| loop_pm (deg) | 55 | 77.8 / 78.7 | 70.8 / 78.5 | 76.8 / 77.5 | met, in the real MDAC, worse of D = 0 and D = +3 |
-| cm_loop_pm (deg) | 55 | 74.4 / 73.9 | 75.1 / 74.3 | 73.7 / 73.1 | met, as above |
-| wakeup (us) | 2 | 0.118 | 0.219 (-40 C) | 0.117 (85 C) | met |
-| pd_current (uA) | 5 | 0.070 | 0.047 (-40 C) | 1.51 (85 C) | met |
-| pd_current_low_vddd (uA, vddd 1.08 V) | 5 | | | 3.08 (85 C) | met, own row |
-| power (mW) | 2.5 | 1.44 | | | met |
-| startup (us) | 2 | 0.042 | 0.065 | 0.058 | met |
-| cosim (errors) | 0 | 0 (1 keep, 1 drop, wake count 2) | 0 | 0 | met |
-| threshold_budget (mV) | 62.5 | 37.2 (27 C) | 35.3 (-40 C) | 40.0 (85 C) | met, own row; `make thresholds` gave 33.9 to 41.5 over both ends, worst at 85 C, where the row now runs |
-| clock_order, subadc_codes (errors) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | met, own rows |
-| amplify_settling (mV at 40 ns) | 1.0 | 0.011 / 0.012 | 0.167 / 0.229 | 0.003 / 0.006 | met, own row |
-| noise (uV rms at the input, estimate) | stretch | 108 | 92 | 124 | printed |
-| model_agreement, spread_ratio_median, inl, rtl_bench, rtl_reset, flow_* | | | | | not built, in signoff/pending |
+| Row | Limit | tt (-40 C / 85 C) | ss_cold (-40 C / 85 C) | ff_hot (-40 C / 85 C) | Netlist | Status |
+|---|---|---|---|---|---|---|
+| function_tt, function (errors) | 0 | 0 (27 C), 0 / 0 | 0 / 0 | 0 / 0 | array extracted | met |
+| residue_error (% FS) | 0.3 | 0.078 (27 C), 0.074 / 0.073 | 0.077 / 0.090 | 0.085 / 0.094 | array extracted | met, and under the 0.2 % target everywhere |
+| residue_error_mismatch (% FS, five draws at tt) | 0.3 | 0.063 to 0.082 | | | array extracted | met, after the search |
+| loop_pm (deg) | 55 | 76.7 / 77.5 | 72.1 / 78.2 | 75.0 / 75.8 | array extracted | met, in the real MDAC, worse of D = 0 and D = +3 |
+| cm_loop_pm (deg) | 55 | 72.6 / 72.1 | 73.7 / 72.9 | 71.5 / 71.0 | array extracted | met, as above |
+| wakeup (us) | 2 | 0.118 | 0.219 (-40 C) | 0.117 (85 C) | array extracted | met |
+| pd_current (uA) | 5 | 0.073 | 0.047 (-40 C) | 1.51 (85 C) | array extracted | met |
+| pd_current_low_vddd (uA, vddd 1.08 V) | 5 | | | 3.08 (85 C) | array extracted | met, own row |
+| power (mW) | 2.5 | 1.44 | | | array extracted | met |
+| startup (us) | 2 | 0.042 | 0.065 | 0.058 | schematic | met |
+| cosim (errors) | 0 | 0 (1 keep, 1 drop, wake count 2) | 0 | 0 | array extracted | met |
+| threshold_budget (mV) | 62.5 | 39.9 (85 C) | 42.0 (85 C) | 39.5 (85 C) | array extracted | met, own row |
+| clock_order, subadc_codes (errors) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic | met, own rows |
+| amplify_settling (mV at 40 ns) | 1.0 | 0.011 / 0.012 | 0.167 / 0.229 | 0.003 / 0.006 | schematic | met, own row |
+| noise (uV rms at the input, estimate) | stretch | 111 | 94 | 126 | schematic | printed |
+| top_parasitic (fF, tutsa_array.toml) | 150 | 119.0 | 118.9 | 119.0 | array extracted | met, own row |
+| tutsa_array DRC, LVS | 0 errors, match | | | | layout | KLayout deck clean, Magic DRC 0, LVS 736 devices and 44 ports |
+| model_agreement, spread_ratio_median, inl, rtl_bench, rtl_reset, flow_* | | | | | | not built, in signoff/pending |
 
-The whole CI run took 62.7 minutes on 8 cores, 2.7 minutes over our aim of 60 (Simulation rate note).
+The whole CI run took 65.8 minutes on 8 cores, over our aim of 60 (ci_time in signoff/pending, Simulation
+rate note). signoff/tutsa.toml ended SIGNOFF OPEN with only pending rows open, and signoff/tutsa_array.toml
+ended SIGNOFF PASS.
 
-- Against the 0.2 % target, residue_error comes closest at ff_hot and 85 C (0.090 %, 0.110 % under it)
-  among the locked corners, and at 85 C with ss transistors and bcs passives (0.148 %, 0.052 % under it)
-  among the crossed corners that `make crossings` runs (Corners note). Every other locked figure is at
-  most 0.074 %.
-- The five mismatch draws reduce the worst spread of the four groups from 0.17 to 0.30 % of a unit to 0.04
-  to 0.11 %, from the true differential sizes (the model's search with N = 64, 500 trials and 434 uV rms of
-  measurement noise). `make mismatch-ss` gave 0.035 to 0.046 % over the same five draws at ss_cold and
-  -40 C (Stage integration notes).
-- The loop margin is lowest at ss_cold and -40 C with every DAC bus on the references (70.8 degrees), just
-  over the 70 degree target of the settling budget. At ss transistors with bcs passives it is 65.1 degrees
-  (Corners note).
-- threshold_budget is the worst of the six sub-ADC thresholds in the stage (2.8 to 3.6 mV from ideal) plus
-  3 sigma of comparator offset (10.8 to 12.1 mV sigma from 16 draws), against the 62.5 mV of redundancy.
-  The sign-off run took each corner at its own temperature. `make thresholds`, run afterwards at both ends,
-  found 85 C the worse end at every corner (Sub-ADC notes), so the row now runs at 85 C. That change has
-  not had a whole CI run, but the sweep made the same three runs.
-- The planted fault fault_swapped_miller (a Miller capacitor on the wrong first-stage output) is caught by
-  loop_pm in the same run.
+- Against the 0.2 % target, residue_error comes closest at ff_hot and 85 C (0.094 %, 0.106 % under it).
+  With the schematic array the same corner gave 0.090 %. The extraction raised every figure, most at
+  ff_hot and -40 C (from 0.035 to 0.085 %).
+- The five mismatch draws reduce the worst spread of the four groups from 0.15 to 0.62 % of a unit to 0.04
+  to 0.11 %, from the true differential sizes (the model's search with N = 64, 500 trials and 443 uV rms of
+  measurement noise).
+- The loop margin is lowest at ss_cold and -40 C with every DAC bus on the references (72.1 degrees). The
+  extracted array took it from 70.8 to 68.0 degrees, and the feedback switches at twice their width gave it
+  back (Amplifier core notes).
+- threshold_budget is the worst of the six sub-ADC thresholds in the stage (3.1 to 3.5 mV from ideal) plus
+  3 sigma of comparator offset (12.1 to 12.8 mV sigma from 16 draws), against the 62.5 mV of redundancy.
+- The planted faults are caught: fault_swapped_miller (a Miller capacitor on the wrong first-stage output)
+  by loop_pm, and missing_via (one unit's bottom-plate via stack left out of the layout script) by the
+  array's LVS.
 - The noise figure is an estimate: `.noise` of the amplify-phase network referred to the input by the gain
   of 4, plus the noise that each top-plate reset samples on 1.6 pF and its 150 fF parasitic, read through
   the 1.6 pF. ngspice has no periodic noise analysis.
 
-Residue at tt, 27 C, 1.2 V (residue bench, configured by the search, input read 1 ns before the sampling
-edge, judged 45 ns after the rise of phi2, offset 0.001 mV removed, Vref 0.500 V at the DAC pins, ladder
-current 159 uA):
+Residue at tt, 27 C, 1.2 V (residue bench with the array extracted, configured by the search, input read
+1 ns before the sampling edge, judged 45 ns after the rise of phi2, offset -0.070 mV removed, Vref 0.500 V
+at the DAC pins, ladder current 159 uA):
 
 | Input (V) | Code | Residue (V) | Error (mV) |
 |---|---|---|---|
-| +0.030 | 3 | +0.11990 | -0.10 |
-| -0.030 | 3 | -0.11990 | +0.10 |
-| +0.160 | 4 | +0.13991 | -0.09 |
-| -0.160 | 2 | -0.13991 | +0.09 |
-| +0.290 | 5 | +0.15991 | -0.09 |
-| -0.290 | 1 | -0.15991 | +0.09 |
-| -0.500 | 0 | -0.49960 | +0.40 |
-| +0.500 | 6 | +0.49960 | -0.40 |
-| +0.510 (over range) | 6 | +0.53956 | judged on its code |
+| +0.030 | 3 | +0.11972 | -0.21 |
+| -0.030 | 3 | -0.11996 | +0.11 |
+| +0.160 | 4 | +0.14013 | +0.20 |
+| -0.160 | 2 | -0.14042 | -0.35 |
+| +0.290 | 5 | +0.16055 | +0.62 |
+| -0.290 | 1 | -0.16085 | -0.78 |
+| -0.500 | 0 | -0.49971 | +0.36 |
+| +0.500 | 6 | +0.49941 | -0.53 |
+| +0.510 (over range) | 6 | +0.53934 | judged on its code |
 
 ![Residue at tt](doc/residue_tt.png)
 
 The plot is drawn by `make plots` from the residue bench of a sign-off run; the one above is from the
 fresh-clone run named in this section.
+
+## Layout
+
+![Capacitor array](doc/tutsa_array.png)
+
+The capacitor array (tutsa_array) is drawn by one Magic script, layout/tutsa_array.tcl. The sixteen unit
+pairs sit in a 4 x 8 common-centroid grid with the p and n caps in a checkerboard, each unit where the reset
+grouping puts it, inside a ring of dummy caps. Each unit's decoder and switches sit in a tile under its cap
+pair. The top plates run on TopMetal1 to a spine on each side, with vssa shields, and the group buses never
+run under a cap. The array is 147.0 x 289.3 um. `make doc/tutsa_array.png` renders the picture from the
+GDS, which is built and never committed (Capacitor array layout note).
 
 The controller synthesises to 3,260 generic Yosys cells with its default parameters (not mapped to
 sg13g2_stdcell yet, and not rerun in this change).
@@ -149,7 +161,8 @@ C2, D1 to D8), and the notes on each design failure met so far, with its cause a
 | benches/ | ngspice decks, the command benches (residue, threshold) with their measurement code, and the configurations of the make targets (sweeps.toml, crossings.toml) |
 | rtl/ | tutsa_config and its d_cosim wrapper |
 | model/ | the model's measurement conversion and the search testbench around tutsa_config, built with Verilator |
-| tools/ | the writer of the reset grouping's address ties and the residue plot |
-| signoff/ | the configuration, the copied limits and the list of open items |
+| layout/ | the Magic script that draws the capacitor array |
+| tools/ | the writer of the reset grouping's address ties, the residue plot and the layout picture |
+| signoff/ | the stage's and the array's configurations, the copied limits and the list of open items |
 | doc/ | design review, simulation rate and design notes |
 | tests/ | unit tests of the measurement code and the model, cases/ and faults/ (planted test bugs) |

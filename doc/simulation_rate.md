@@ -45,11 +45,41 @@ NAND of the inverted address bits instead needs four devices where the inverter 
 devices a unit. The decoder of the drawn array is therefore the first cut's, and the unit's netlist is
 unchanged apart from its estimated wire loads, which the extraction replaces.
 
-The fresh-clone .ci/run of 2026-12-20 took 62.7 minutes (390 CPU minutes), of which the sign-off spec check
-took 3,609 s and the planted fault 104 s. Its critical path is the threshold bench, whose five or six stage
-runs follow one another (3.5 to 4.0 simulated us, 30 to 34 minutes a corner). In this run it started 28
-minutes in, after the residue, wake and cosim runs had taken the cores, in the order of the rows that read
-them, where the threshold row, being the project's own, comes after the locked ones. The cosim runs took 32 minutes each (2.4 us, 13 minutes a simulated us), the
-residue runs 8 to 10 minutes and the wake runs about 12 minutes. Narrowing the threshold bench's first
-bracket from +-32 mV to +-16 mV (the thresholds now sit within 4 mV) would save one stage run a corner,
-which would bring the run under 60 minutes; it is on the open list.
+The fresh-clone .ci/run of the first landing (commit a255ed8) took 62.7 minutes (390 CPU minutes), of which
+the sign-off spec check took 3,609 s and the planted fault 104 s. Its critical path was the threshold bench,
+whose five or six stage runs follow one another (3.5 to 4.0 simulated us, 30 to 34 minutes a corner). It
+started 28 minutes in, because signoff starts the runs in the order of the rows that read them and the
+locked rows come before the project's own.
+
+### With the array extracted
+
+The drawn array added three costs: the extracted array in every stage run, the array's own configuration,
+and a layout build. We made three attempts at the 60-minute aim.
+
+| Attempt | Change | Effect |
+|---|---|---|
+| 1 (first landing) | shorter wake, cosim and power-down runs, rate bench out of sign-off | 64 to 62.7 minutes |
+| 2 | threshold search in four stage runs (a +-16 mV first bracket, no warm-up conversion, a shorter tail) | 34.4 to 23.7 minutes a corner, side by side at ss_cold (Sub-ADC notes) |
+| 3 | unit switches drawn as single fingers, and the array's configuration run beside the stage's | Magic extracts each finger as a device, so the first layout gave 1,216 array transistors against 704 and a residue run of 17 minutes; single fingers brought it back to 12 minutes. The array's whole configuration took about a minute beside the stage's |
+
+The fresh-clone .ci/run of commit 0dba442 took 65.8 minutes: about 2.5 minutes of build and unit tests,
+3,748 s of spec check and 134 s of planted fault. The runs of the spec check used about 417 CPU minutes,
+which on 8 cores is 52 minutes even with perfect packing.
+
+| Bench | Runs | Minutes a run | Simulated us |
+|---|---|---|---|
+| residue | 12 | 11.2 to 13.0 | 1.05 |
+| cosim | 3 | 38.2 to 38.7 | 2.4 |
+| threshold | 3 | 25.5 to 25.9 | 2.36 in four runs |
+| wake | 3 | 11.7 to 11.8 | 1.33 |
+| power | 1 | 5.2 | 0.5 |
+| subadc | 6 | 2.8 to 3.1 | |
+
+The critical path is now the cosim bench. Its runs start 23 minutes in, after the twelve residue runs, the
+loop, wake, power-down, power and start-up runs that the locked rows ahead of it read, and take 38 minutes
+at about 16 minutes a simulated us under full load. The threshold runs started 29 minutes in and ended
+about when the cosim runs did. With the order fixed by the locked rows, both paths end 55 to 62 minutes
+into the spec check, so the run stays over 60 minutes unless the cosim or the residue runs get shorter.
+What is left to weigh is KLU for the transient decks only (7 % on the rate bench, and it breaks .noise),
+and a cosim timeline with power-down raised at the start of the lost trial and the run ending after the
+last decision (about 0.2 us, 3 minutes).

@@ -105,3 +105,27 @@ into the left half plane near 300 MHz", before the sub-ADC's gate isolation and 
   so the comparator offsets moved the +-3Vref/8 threshold by more than 27 mV there. The residue stayed in
   range, as the redundancy allows, and the function row counts such a code as good.
 - The sweep's exit status is 1, because model_agreement has no figure yet (it is on the open list).
+
+## Residue with the array extracted
+
+Every stage bench now simulates tutsa_array from its layout, extracted with capacitance only. The first
+layout drew the unit switches with several fingers, and Magic extracts every finger as its own device, so
+the array came out with 1,216 transistors against the schematic's 704 and a residue run at ss_cold took 17
+minutes against 12. The switches are now single fingers of the same width, in the schematic and in the
+layout (Capacitor array layout note).
+
+The fresh-clone CI run of commit 0dba442 gave these residue errors (% FS) with the array extracted, against
+the schematic's in the first landing:
+
+| Corner | -40 C extracted | -40 C schematic | 85 C extracted | 85 C schematic |
+|---|---|---|---|---|
+| tt | 0.074 | 0.036 | 0.073 | 0.055 |
+| ss_cold | 0.077 | 0.039 | 0.090 | 0.074 |
+| ff_hot | 0.085 | 0.035 | 0.094 | 0.090 |
+
+The worst figure is 0.094 % at ff_hot and 85 C, under the 0.2 % target. The array adds about 119 fF to
+each top plate with the plates in antiphase (tutsa_array configuration), against about 52 fF that the
+schematic estimated, and its p and n sides differ by 5 fF. The five mismatch draws at tt gave 0.063 to
+0.082 % after the search. `make mismatch-ss` was not rerun with the array extracted, so the D6 figures
+above are of the schematic.
+
