@@ -43,7 +43,7 @@ Units sit in a 4 x 4 array on each side, unit u in row u / 4 and column u mod 4.
 | 2 (units 8 to 11) | 1 | 0 | 3 | 2 |
 | 3 (units 12 to 15) | 3 | 2 | 1 | 0 |
 
-As an addr word this is 32'h1bb1_4ee4. The layout must place unit u where this table puts it.
+As an addr word this is 32'h1bb1_4ee4. The layout places unit u where this table puts it, with the p and n caps in a checkerboard (Capacitor array layout note).
 
 ## Measurement
 

@@ -48,6 +48,34 @@ in the cosim bench" (the circuits are those of the sign-off run in the README):
 - Not run at the crossings: wake, pdown, power, cosim and threshold, which need the whole stage for 0.8 to
   3.8 us a run.
 
+### With the array extracted
+
+We ran the benches that the array and the wider feedback switches touch again at every crossing, with
+the array extracted, at commit 3d866bf: `signoff sim benches/crossings.toml residue loop clkgen --samples 0
+--corner <the six crossings> --at temp=-40,85 -j 8`. startup, settle and subadc simulate blocks that did
+not change, so they were not rerun.
+
+| Crossing | Temp (C) | residue_error (% FS) | function | loop_pm (deg) | cm_loop_pm (deg) | clock_order |
+|---|---|---|---|---|---|---|
+| ff_low_supply | -40 | 0.102 | 0 | 74.7 | 71.2 | 0 |
+| ff_low_supply | 85 | 0.148 | 0 | 75.9 | 70.8 | 0 |
+| ss_high_supply | -40 | 0.064 | 0 | 78.8 | 73.9 | 0 |
+| ss_high_supply | 85 | 0.074 | 0 | 79.0 | 73.3 | 0 |
+| tt_low_supply | -40 | 0.086 | 0 | 75.8 | 72.4 | 0 |
+| tt_low_supply | 85 | 0.105 | 0 | 77.6 | 72.0 | 0 |
+| tt_high_supply | -40 | 0.078 | 0 | 77.0 | 72.7 | 0 |
+| tt_high_supply | 85 | 0.071 | 0 | 77.6 | 72.2 | 0 |
+| ss_fast_passives | -40 | 0.101 | 0 | 66.7 | 71.1 | 0 |
+| ss_fast_passives | 85 | 0.173 | 0 | 74.2 | 69.6 | 0 |
+| ff_slow_passives | -40 | 0.069 | 0 | 79.0 | 74.4 | 0 |
+| ff_slow_passives | 85 | 0.068 | 0 | 79.8 | 74.1 | 0 |
+
+- Again no row was missed at any crossing.
+- The residue is worst at ss_fast_passives and 85 C, 0.173 % against 0.148 % on the schematic, still
+  inside the 0.2 % target.
+- ss_fast_passives at -40 C keeps the lowest differential margin, 66.7 degrees against 65.1 degrees on
+  the schematic, because the wider feedback switches gained back more than the array's parasitic took.
+
 ## Crossed controller supply
 
 addr and cal come from tutsa_config on vddd, which may sit anywhere in 1.08 to 1.32 V whatever vdda is.
