@@ -51,7 +51,7 @@ in the cosim bench" (the circuits are those of the sign-off run in the README):
 ### With the array extracted
 
 We ran the benches that the array and the wider feedback switches touch again at every crossing, with
-the array extracted, at commit 3d866bf: `signoff sim benches/crossings.toml residue loop clkgen --samples 0
+the array extracted, at commit 0dba442 (the circuits of the CI run in the README): `signoff sim benches/crossings.toml residue loop clkgen --samples 0
 --corner <the six crossings> --at temp=-40,85 -j 8`. startup, settle and subadc simulate blocks that did
 not change, so they were not rerun.
 
