@@ -98,6 +98,9 @@ ended SIGNOFF PASS.
 - Against the 0.2 % target, residue_error comes closest at ff_hot and 85 C (0.094 %, 0.106 % under it).
   With the schematic array the same corner gave 0.090 %. The extraction raised every figure, most at
   ff_hot and -40 C (from 0.035 to 0.085 %).
+  At the crossed corners of `make crossings`, run afterwards with the array extracted, it is worst at ss
+  transistors with bcs passives and 85 C (0.173 %, 0.027 % under the target), and the loop margin is
+  lowest at the same crossing and -40 C (66.7 degrees) (Corners note).
 - The five mismatch draws reduce the worst spread of the four groups from 0.15 to 0.62 % of a unit to 0.04
   to 0.11 %, from the true differential sizes (the model's search with N = 64, 500 trials and 443 uV rms of
   measurement noise).
