@@ -84,7 +84,7 @@ The bench exits non-zero when ngspice fails, a sampling edge or comparator outpu
 
 ### Run time
 
-The threshold row is the critical path of the CI run, so its search was cut from five or six stage runs a corner to four:
+The threshold row was the critical path of the first landing's CI run, so its search was cut from five or six stage runs a corner to four. In the fresh-clone run with the array extracted (commit 0dba442) it then took 25.5 to 25.9 minutes a corner, with the budget at 39.5 to 42.0 mV:
 
 - The first interval is +-16 mV instead of +-32 mV. Every threshold sat within 4.6 mV of its ideal at every corner and both temperature ends (`make thresholds`), and WIDEN still takes a threshold outside the interval. The levels fall on the same 2 mV grid as before.
 - The 0 V conversion that opened every run is gone, and each run stops 10 ns after its last read instead of 18 ns.
