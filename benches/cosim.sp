@@ -9,8 +9,10 @@
 * 4 fF on the p side of unit 11 (reset group 2) and unit 15 (reset group 0). The seed's first swap leaves
 * both groups alone, so it ties and is kept; the swap after the trial lost to power-down moves unit 15 into
 * group 2, which doubles the spread, so it is dropped.
-xextra11 xstage.xmdac.topp xstage.xmdac.xarr.xu11.botp cap_cmim w=1.6u l=1.6u
-xextra15 xstage.xmdac.topp xstage.xmdac.xarr.xu15.botp cap_cmim w=1.6u l=1.6u
+* The bottom plates are named as in the extracted array, which flattens xu11/botp to xu11_botp. A schematic
+* name would make a new, floating node, and the post-script fails a run without one keep and one drop.
+xextra11 xstage.xmdac.topp xstage.xmdac.xarr.xu11_botp cap_cmim w=1.6u l=1.6u
+xextra15 xstage.xmdac.topp xstage.xmdac.xarr.xu15_botp cap_cmim w=1.6u l=1.6u
 
 * INPUT
 * The input is held: in measurement the buses sample the references, not vin.

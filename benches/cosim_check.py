@@ -113,7 +113,10 @@ def check(cycles, wake_count, decisions_expected):
     figures["wake_cycles"] = -1 if wake is None else wake
     figures["grouping_errors"] = int(best_grouping is None or last.addr != best_grouping)
     figures["done"] = int(last.done)
+    # The known capacitances make one swap keep and one drop. Without both, the spread never moved, and
+    # the decisions above agree with the codes whatever the comparison does.
     figures["errors"] = (figures["decision_errors"] + figures["pd_errors"] + figures["grouping_errors"]
-                         + (figures["decisions"] != decisions_expected) + (wake != wake_count) + (not last.done))
+                         + (figures["decisions"] != decisions_expected) + (wake != wake_count) + (not last.done)
+                         + (figures["keeps"] == 0) + (figures["drops"] == 0))
     figures["trials"] = figures["decisions"]
     return figures

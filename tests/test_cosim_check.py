@@ -121,3 +121,20 @@ def test_missing_decisions_count_as_errors():
     for item in cycles:
         item.decision = False
     assert check(cycles, WAKE, decisions_expected=4)["errors"] >= 1
+
+
+def test_equal_codes_everywhere_count_as_errors():
+    flat = (2050, 2050, 2050, 2050)
+    figures = check(build([(100, flat, True, True), (200, flat, True, False), (300, flat, True, False),
+                           (400, flat, True, False)]), WAKE, decisions_expected=4)
+    assert figures["decision_errors"] == 0
+    assert (figures["keeps"], figures["drops"]) == (3, 0)
+    assert figures["errors"] == 1
+
+
+def test_a_run_without_a_keep_counts_as_an_error():
+    figures = check(build([(100, REFERENCE, True, True), (200, WORSE, False, False), (300, WORSE, False, False),
+                           (400, WORSE, False, False)]), WAKE, decisions_expected=4)
+    assert figures["decision_errors"] == 0
+    assert (figures["keeps"], figures["drops"]) == (0, 3)
+    assert figures["errors"] == 1
