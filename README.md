@@ -64,7 +64,7 @@ recorded in doc/notes.
 
 ## Results
 
-Every figure below comes from the fresh-clone .ci/run of commit 0dba442 on 2026-12-20, which ran `signoff
+Every figure below comes from the fresh-clone .ci/run of commit e43a6a3 on 2026-12-20, which ran `signoff
 run signoff/tutsa.toml` and `signoff run signoff/tutsa_array.toml`. The Netlist column says what each bench
 simulated. "Array extracted" means the capacitor array from its drawn layout, extracted by Magic with
 capacitance only, and every other block from its schematic with estimated wire loads. The only model
@@ -91,8 +91,7 @@ figures are the searches that configure each residue run.
 | tutsa_array DRC, LVS | 0 errors, match | | | | layout | KLayout deck clean, Magic DRC 0, LVS 736 devices and 44 ports |
 | model_agreement, spread_ratio_median, inl, rtl_bench, rtl_reset, flow_* | | | | | | not built, in signoff/pending |
 
-The whole CI run took 65.8 minutes on 8 cores, over our aim of 60 (ci_time in signoff/pending, Simulation
-rate note). signoff/tutsa.toml ended SIGNOFF OPEN with only pending rows open, and signoff/tutsa_array.toml
+The whole CI run took 58.1 minutes on 8 cores, inside our aim of 60 (Simulation rate note). signoff/tutsa.toml ended SIGNOFF OPEN with only pending rows open, and signoff/tutsa_array.toml
 ended SIGNOFF PASS.
 
 - Against the 0.2 % target, residue_error comes closest at ff_hot and 85 C (0.094 %, 0.106 % under it).

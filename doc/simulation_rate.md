@@ -63,23 +63,25 @@ and a layout build. We made three attempts at the 60-minute aim.
 | 3 | unit switches drawn as single fingers, and the array's configuration run beside the stage's | Magic extracts each finger as a device, so the first layout gave 1,216 array transistors against 704 and a residue run of 17 minutes; single fingers brought it back to 12 minutes. The array's whole configuration took about a minute beside the stage's |
 
 The fresh-clone .ci/run of commit 0dba442 took 65.8 minutes: about 2.5 minutes of build and unit tests,
-3,748 s of spec check and 134 s of planted fault. The runs of the spec check used about 417 CPU minutes,
-which on 8 cores is 52 minutes even with perfect packing.
+3,748 s of spec check and 134 s of planted fault. The run of commit e43a6a3, which changed only the cosim
+bench's two node names and its check, took 58.1 minutes: 3,317 s of spec check and 110 s of planted fault.
+Every bench ran about 12 % faster in the second run with the same figures, so the difference is the load of
+the host, not the change. The runs of the spec check used about 363 CPU minutes in the second run and 417 in
+the first.
 
-| Bench | Runs | Minutes a run | Simulated us |
-|---|---|---|---|
-| residue | 12 | 11.2 to 13.0 | 1.05 |
-| cosim | 3 | 38.2 to 38.7 | 2.4 |
-| threshold | 3 | 25.5 to 25.9 | 2.36 in four runs |
-| wake | 3 | 11.7 to 11.8 | 1.33 |
-| power | 1 | 5.2 | 0.5 |
-| subadc | 6 | 2.8 to 3.1 | |
+| Bench | Runs | Minutes a run (e43a6a3) | Minutes a run (0dba442) | Simulated us |
+|---|---|---|---|---|
+| residue | 12 | 10.0 to 10.8 | 11.2 to 13.0 | 1.05 |
+| cosim | 3 | 33.7 to 34.5 | 38.2 to 38.7 | 2.4 |
+| threshold | 3 | 21.5 to 22.3 | 25.5 to 25.9 | 2.36 in four runs |
+| wake | 3 | 10.6 to 10.9 | 11.7 to 11.8 | 1.33 |
+| power | 1 | 4.6 | 5.2 | 0.5 |
+| subadc | 6 | 2.2 to 2.8 | 2.8 to 3.1 | |
 
-The critical path is now the cosim bench. Its runs start 23 minutes in, after the twelve residue runs, the
-loop, wake, power-down, power and start-up runs that the locked rows ahead of it read, and take 38 minutes
-at about 16 minutes a simulated us under full load. The threshold runs started 29 minutes in and ended
-about when the cosim runs did. With the order fixed by the locked rows, both paths end 55 to 62 minutes
-into the spec check, so the run stays over 60 minutes unless the cosim or the residue runs get shorter.
-What is left to weigh is KLU for the transient decks only (7 % on the rate bench, and it breaks .noise),
-and a cosim timeline with power-down raised at the start of the lost trial and the run ending after the
-last decision (about 0.2 us, 3 minutes).
+The critical path is now the cosim bench. Its runs start about 22 minutes in, after the twelve residue runs
+and the loop, wake, power-down, power and start-up runs that the locked rows ahead of it read, and take 34
+to 39 minutes. The threshold runs start about 29 minutes in and end at about the same time. A host as
+loaded as in the first run puts the whole run over 60 minutes again, so the margin is small. What is left
+to weigh is KLU for the transient decks only (7 % on the rate bench, and it breaks .noise), and a cosim
+timeline with power-down raised at the start of the lost trial and the run ending after the last decision
+(about 0.2 us, 3 minutes).

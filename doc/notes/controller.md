@@ -297,4 +297,4 @@ Samples 3 to 5 were not rerun on these switches.
 - A search file loaded with `source` replaced the circuit and lost the mismatch draw. Its first line is now `*ng_script`, which makes ngspice run it as commands on the loaded circuit.
 - The model testbench started with rst_n low and released it before any rising edge, so the model's asynchronous reset never acted and every seed gave the same noise. rst_n is now held over a rising edge.
 - The search testbench counted 499 decisions, because the last decision is registered on the same edge as done. It now waits one more cycle before it checks the count.
-- In the fresh-clone run of commit 0dba442 the cosim bench passed at every corner with two keeps and no drop, and every code was 2050. The bench's two 4 fF capacitors named the bottom plates by their schematic path (xstage.xmdac.xarr.xu11.botp). The extracted array flattens that net to xu11_botp, and signoff rewrites such a path only where it starts at an instance of the extracted cell, so each capacitor hung on a new floating node and the array had no known error. The decisions still agreed with the codes, so the row passed while showing nothing. The bench now names the extracted nets, and the check counts a run without a keep or without a drop as an error (two tests added).
+- In the fresh-clone run of commit 0dba442 the cosim bench passed at every corner with two keeps and no drop, and every code was 2050. The bench's two 4 fF capacitors named the bottom plates by their schematic path (xstage.xmdac.xarr.xu11.botp). The extracted array flattens that net to xu11_botp, and signoff rewrites such a path only where it starts at an instance of the extracted cell, so each capacitor hung on a new floating node and the array had no known error. The decisions still agreed with the codes, so the row passed while showing nothing. The bench now names the extracted nets, and the check counts a run without a keep or without a drop as an error (two tests added). In the fresh-clone run of commit e43a6a3 it gave one keep and one drop at every corner.
