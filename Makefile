@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test signoff unit-tests python-packages plots clean rate mismatch-ss crossings thresholds layout
+.PHONY: all netlists test signoff unit-tests python-packages plots datasheet clean rate mismatch-ss crossings thresholds layout
 all: netlists layout benches/reset_grouping.inc cosim model $(BUILD)/loop/tutsa_mdac_open.spice
 
 # NETLISTS
@@ -102,12 +102,24 @@ $(BUILD)/layout/tutsa_array.gds: layout/tutsa_array.tcl
 doc/tutsa_array.png: $(BUILD)/layout/tutsa_array.gds tools/render_layout.py
 	$(PYTHON_EXE) tools/render_layout.py $< $@
 
-# PLOTS
-# Drawn from the residue bench of the last signoff run; the PNG is committed with this rule as its generator.
+# PLOTS AND DATASHEET
+# Drawn from a sign-off run (SIGNOFF_RUN, build/signoff by default) and named by RUN, which says which run it
+# was. The PNGs and doc/datasheet.md are committed with these rules as their generators.
+SIGNOFF_RUN ?= $(BUILD)/signoff
+RUN ?=
+
 plots:
+	@test -n "$(RUN)" || { echo "give RUN, the name of the sign-off run in $(SIGNOFF_RUN)"; exit 1; }
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) tools/plot_residue.py $(BUILD)/signoff/tutsa/spec/residue/tt doc/residue_tt.png 1.2 \
-	  "tt, 27 C, 1.2 V, array extracted, residue bench of signoff run signoff/tutsa.toml"
+	$(PYTHON) tools/plot_residue.py $(SIGNOFF_RUN)/tutsa/spec/residue/tt doc/residue_tt.png 1.2 \
+	  "tt, 27 C, 1.2 V, array extracted, $(RUN)"
+	$(PYTHON) tools/plot_wake.py $(SIGNOFF_RUN)/tutsa/spec/wake/ss_cold doc/wake_ss_cold.png 1.08 \
+	  "ss_cold, -40 C, 1.08 V, array extracted, $(RUN)"
+
+datasheet:
+	@test -n "$(RUN)" || { echo "give RUN, the name of the sign-off run in $(SIGNOFF_RUN)"; exit 1; }
+	$(PYTHON) tools/datasheet.py tools/datasheet_template.md doc/datasheet.md "$(RUN)" \
+	  $(SIGNOFF_RUN)/tutsa $(SIGNOFF_RUN)/tutsa_array signoff/tutsa.toml signoff/tutsa_array.toml
 
 clean:
 	rm -rf $(BUILD)

@@ -66,6 +66,10 @@ xrnp tpn phi1eb vcm vdda sg13_lv_pmos w=8u l=0.13u ng=1 m=1 as=2.72e-12 ad=2.72e
 .meas tran error45_mv param='abs((outp45-outn45)-(outpend-outnend))*1000'
 .meas tran step_v param='outpend-outnend'
 .meas tran cm_error_mv param='((outpend+outnend)/2-0.6)*1000'
+* Bias, OTA and CMFB together, over four whole cycles before the held amplify phase
+.meas tran isupply avg i(vsupply) from=249.5n to=649.5n
+.meas tran vsup find v(vdda) at=1n
+.meas tran amplifier_power_mw param='-isupply*vsup*1e3'
 
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(vdda) i(vsupply)
 .end

@@ -47,7 +47,7 @@ xlsz3 sz3 0 cparasitic C=4f
 
 * The operating point of the whole sub-ADC diverges at ss_cold, so the run starts from zero. The first code is read 85 ns later.
 .tran 100p 1010n uic
-.save v(code0) v(code1) v(code2) v(vdda) i(vddadc) i(vrp) v(xadc.t3) v(xadc.t7) v(xadc.t9) v(xadc.t13)
+.save v(code0) v(code1) v(code2) v(vdda) i(vddadc) i(vddclk) i(vrp) v(xadc.t3) v(xadc.t7) v(xadc.t9) v(xadc.t13)
 
 .control
 run
@@ -120,16 +120,19 @@ let code_errors = code_errors + (code_10 ne 6)
 * LADDER AND SUPPLY
 meas tran iladder avg i(vrp) from=100n to=1000n
 meas tran iadc avg i(vddadc) from=100n to=1000n
+meas tran iclock avg i(vddclk) from=100n to=1000n
 meas tran tap3 avg v(xadc.t3) from=100n to=1000n
 meas tran tap7 avg v(xadc.t7) from=100n to=1000n
 meas tran tap9 avg v(xadc.t9) from=100n to=1000n
 meas tran tap13 avg v(xadc.t13) from=100n to=1000n
 let ladder_current_ua = -iladder * 1e6
 let subadc_power_uw = -iadc * vsup * 1e6
+let clock_power_uw = -iclock * vsup * 1e6
+let ladder_power_uw = ladder_current_ua * 0.5
 let threshold_inner_mv = (tap9 - tap7) * 1e3
 let threshold_outer_mv = (tap13 - tap3) * 1e3
 print code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 code_9 code_10
-print code_errors ladder_current_ua subadc_power_uw threshold_inner_mv threshold_outer_mv
+print code_errors ladder_current_ua subadc_power_uw clock_power_uw ladder_power_uw threshold_inner_mv threshold_outer_mv
 quit
 .endc
 

@@ -1,0 +1,310 @@
+#!/usr/bin/env python3
+import csv
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+MARKER = re.compile(r"^@(\w+)@$")
+
+# VIEWS
+# What each bench simulates. Every stage bench has the array from its extraction, and signoff's values.csv
+# calls the configuration's netlist the schematic, so the view is taken from the bench.
+VIEWS = {
+    "residue": "extraction", "threshold": "extraction", "wake": "extraction", "pdown": "extraction",
+    "power": "extraction", "cosim": "extraction", "loop": "extraction", "parasitic": "extraction",
+    "startup": "schematic", "noise": "schematic", "settle": "schematic", "clkgen": "schematic",
+    "subadc": "schematic",
+    "spread": "model",
+    "rtl": "controller", "flow": "controller",
+}
+VIEW_TITLES = {
+    "extraction": "Whole stage with the array extracted",
+    "schematic": "Blocks from their schematics",
+    "model": "Model",
+    "controller": "Controller",
+}
+MODEL_ROWS = {"model_agreement"}  # the model against the extracted stage
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# LIMITS
+
+def read_rows(configurations):
+    """Rows of the given configurations and the files that they include, in order, keyed by name."""
+    rows = {}
+    for path in configurations:
+        try:
+            config = tomllib.loads(Path(path).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"cannot read {path}: {error}") from None
+        parts = []
+        if "include" in config:
+            included = Path(config["include"])
+            try:
+                parts.append(tomllib.loads(included.read_text()))
+            except (OSError, tomllib.TOMLDecodeError) as error:
+                raise DatasheetError(f"cannot read {included}: {error}") from None
+        parts.append(config)
+        for part in parts:
+            for spec in part.get("spec", []):
+                if spec["name"] in rows:
+                    raise DatasheetError(f"row {spec['name']} is given twice")
+                rows[spec["name"]] = spec
+    if not rows:
+        raise DatasheetError("the configurations hold no rows")
+    return rows
+
+
+def view_of(spec):
+    if spec["name"] in MODEL_ROWS:
+        return "model"
+    bench = spec["figure"].split(".")[0]
+    if bench not in VIEWS:
+        raise DatasheetError(f"row {spec['name']} reads bench {bench}, whose view is not known")
+    return VIEWS[bench]
+
+
+# VALUES
+
+def read_values(paths):
+    """Entries of signoff's values.csv files, as {row: [(where, value)]}. An empty value is a row not measured."""
+    values = {}
+    for path in paths:
+        try:
+            with open(path, newline="") as handle:
+                reader = csv.DictReader(handle)
+                if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+                    raise DatasheetError(f"{path} has no row, where and value columns")
+                for number, line in enumerate(reader, 2):
+                    if not line["row"] or line["where"] is None:
+                        raise DatasheetError(f"{path}:{number}: a line without a row or a place")
+                    entries = values.setdefault(line["row"], [])
+                    if line["value"] in ("", None):
+                        continue
+                    try:
+                        value = float(line["value"])
+                    except ValueError:
+                        raise DatasheetError(f"{path}:{number}: value '{line['value']}' is not a number") from None
+                    if not math.isfinite(value):
+                        raise DatasheetError(f"{path}:{number}: value {line['value']}")
+                    entries.append((line["where"], value))
+        except OSError as error:
+            raise DatasheetError(f"cannot read {path}: {error}") from None
+    return values
+
+
+def worst(spec, numbers):
+    """The worst of the numbers against the row's limit: the largest under a max, the smallest under a min."""
+    if not numbers:
+        return None
+    if "max" in spec and "min" not in spec:
+        return max(numbers)
+    if "min" in spec and "max" not in spec:
+        return min(numbers)
+    if "min" in spec:
+        return max(numbers, key=lambda value: max(value - spec["max"], spec["min"] - value))
+    return max(numbers)
+
+
+def meets(spec, value):
+    return ("max" not in spec or value <= spec["max"]) and ("min" not in spec or value >= spec["min"])
+
+
+def summary(spec, entries):
+    """Corner columns, min, typ, max and the mark of one row. Samples count under their corner. Typ is tt at
+    27 C, the median of tt's mismatch draws, or the worse of tt's two temperature ends where the row runs only
+    there. A row judged on its mean shows the mean at each corner and as typ."""
+    by_corner = {corner: [value for where, value in entries if where.split()[0] == corner] for corner in CORNERS}
+    unknown = [where for where, _ in entries if where.split()[0] not in CORNERS]
+    if unknown:
+        raise DatasheetError(f"row {spec['name']} has values at unknown places {unknown}")
+    numbers = [value for _, value in entries]
+    nominal = [value for where, value in entries if where == "tt"]
+    drawn = [value for where, value in entries if where.startswith("tt sample")]
+    if spec.get("statistic") == "mean":
+        corners = {corner: sum(found) / len(found) if found else None for corner, found in by_corner.items()}
+        typical = corners["tt"]
+    else:
+        corners = {corner: worst(spec, found) for corner, found in by_corner.items()}
+        if len(nominal) == 1:
+            typical = nominal[0]
+        elif drawn:
+            typical = median(drawn)
+        else:
+            typical = corners["tt"]
+    if not numbers:
+        mark = "not run"
+    elif spec.get("stretch"):
+        mark = "printed"
+    elif spec.get("statistic") == "mean":
+        mark = "pass" if meets(spec, sum(numbers) / len(numbers)) else "FAIL"
+    else:
+        mark = "pass" if all(meets(spec, value) for value in numbers) else "FAIL"
+    return {
+        "corners": corners,
+        "min": min(numbers) if numbers else None,
+        "typ": typical,
+        "max": max(numbers) if numbers else None,
+        "mark": mark,
+        "count": len(numbers),
+    }
+
+
+# TABLES
+
+def number(value):
+    if value is None:
+        return ""
+    if value == 0:
+        return "0"
+    magnitude = abs(value)
+    if magnitude >= 100:
+        return f"{value:.1f}"
+    if magnitude >= 1:
+        return f"{value:.3g}"
+    return f"{value:.3g}"
+
+
+def limit_text(spec):
+    if spec.get("stretch") and "max" not in spec and "min" not in spec:
+        return "none"
+    parts = []
+    if "min" in spec:
+        parts.append(f">= {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"<= {spec['max']:g}")
+    text = " and ".join(parts)
+    if spec.get("statistic") == "mean":
+        text += f", mean of {spec.get('samples', '')}"
+    return text
+
+
+def results_table(rows, values, view):
+    lines = ["| Row | Unit | Limit | tt | ss_cold | ff_hot | Min | Typ | Max | Mark |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for name, spec in rows.items():
+        if view_of(spec) != view:
+            continue
+        found = summary(spec, values.get(name, []))
+        corners = [number(found["corners"][corner]) for corner in CORNERS]
+        lines.append(f"| {name} | {spec.get('unit', '')} | {limit_text(spec)} | {' | '.join(corners)} | "
+                     f"{number(found['min'])} | {number(found['typ'])} | {number(found['max'])} | {found['mark']} |")
+    if len(lines) == 2:
+        raise DatasheetError(f"no row has the view {view}")
+    return "\n".join(lines)
+
+
+# BENCH FIGURES
+# Figures that no row reads, taken from the logs of the sign-off run: command.log of a command bench, post.log
+# and run.log of a deck.
+
+def bench_figures(run, bench):
+    """{place folder: {name: value}} of one bench's runs."""
+    folder = Path(run) / "spec" / bench
+    if not folder.is_dir():
+        raise DatasheetError(f"the run has no {bench} bench ({folder})")
+    found = {}
+    for place in sorted(item for item in folder.iterdir() if item.is_dir()):
+        figures = {}
+        for log in ("command.log", "run.log", "post.log"):
+            path = place / log
+            if path.exists():
+                for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})\s*$", path.read_text()):
+                    figures[name] = float(value)
+        found[place.name] = figures
+    if not found:
+        raise DatasheetError(f"the {bench} bench has no runs in {folder}")
+    return found
+
+
+def figure_at(found, place, name):
+    if place not in found or name not in found[place]:
+        raise DatasheetError(f"no {name} at {place}")
+    return found[place][name]
+
+
+def samples(found, name):
+    values = [figures[name] for place, figures in sorted(found.items()) if "sample" in place and name in figures]
+    if not values:
+        raise DatasheetError(f"no sample printed {name}")
+    return values
+
+
+def median(values):
+    ordered = sorted(values)
+    middle = len(ordered) // 2
+    return ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
+
+
+# DOCUMENT
+
+def render(template, tables):
+    lines = []
+    used = set()
+    for line in template.split("\n"):
+        match = MARKER.match(line.strip())
+        if match:
+            if match[1] not in tables:
+                raise DatasheetError(f"the template asks for @{match[1]}@, which is not made")
+            lines.append(tables[match[1]])
+            used.add(match[1])
+        else:
+            lines.append(line)
+    missing = set(tables) - used
+    if missing:
+        raise DatasheetError(f"the template has no place for {', '.join(sorted(missing))}")
+    return "\n".join(lines)
+
+
+def power_table(stage_run):
+    """Power by block from the blocks' own benches at tt and both temperature ends, and the whole stage at
+    27 C from the power bench."""
+    power = bench_figures(stage_run, "power")
+    subadc = bench_figures(stage_run, "subadc")
+    settle = bench_figures(stage_run, "settle")
+    blocks = [
+        ("Bias, OTA and CMFB", settle, "amplifier_power_mw", 1.0, "settle"),
+        ("Comparators and decoder", subadc, "subadc_power_uw", 1e-3, "subadc"),
+        ("Ladder", subadc, "ladder_power_uw", 1e-3, "subadc"),
+        ("Clock generator, lumped loads", subadc, "clock_power_uw", 1e-3, "subadc"),
+    ]
+    lines = ["| Block | tt, -40 C (mW) | tt, 85 C (mW) | Bench |", "|---|---|---|---|"]
+    for name, found, figure, scale, bench in blocks:
+        cold = figure_at(found, "tt_temp_-40", figure) * scale
+        hot = figure_at(found, "tt_temp_85", figure) * scale
+        lines.append(f"| {name} | {cold:.3f} | {hot:.3f} | {bench} |")
+    total = figure_at(power, "tt", "total_mw")
+    lines.append(f"| Whole stage at 10 MS/s, every pin | {total:.3f} at 27 C | | power |")
+    return "\n".join(lines)
+
+
+def main(arguments):
+    if len(arguments) < 6:
+        print("usage: datasheet.py TEMPLATE OUTPUT RUN_NAME STAGE_RUN ARRAY_RUN CONFIGURATION...", file=sys.stderr)
+        return 2
+    template, output, run_name, stage_run, array_run = arguments[:5]
+    try:
+        rows = read_rows(arguments[5:])
+        values = read_values([Path(stage_run) / "spec/values.csv", Path(array_run) / "spec/values.csv"])
+        unknown = sorted(set(values) - set(rows))
+        if unknown:
+            raise DatasheetError(f"values.csv has rows that no configuration gives: {', '.join(unknown)}")
+        tables = {f"RESULTS_{view.upper()}": results_table(rows, values, view) for view in VIEW_TITLES}
+        tables["POWER"] = power_table(stage_run)
+        text = render(Path(template).read_text().replace("@RUN@", run_name), tables)
+    except (DatasheetError, OSError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    Path(output).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
