@@ -4,352 +4,474 @@ K {}
 V {}
 S {}
 E {}
-T {tutsa_fbsw} -600 -260 0 0 0.4 0.4 {}
-C {devices/ipin.sym} -600 -160 0 0 {name=p_phi1 lab=phi1}
-C {devices/ipin.sym} -600 -130 0 0 {name=p_phi1b lab=phi1b}
-C {devices/ipin.sym} -600 -100 0 0 {name=p_phi2 lab=phi2}
-C {devices/ipin.sym} -600 -70 0 0 {name=p_phi2b lab=phi2b}
-C {devices/ipin.sym} -600 -40 0 0 {name=p_cal lab=cal}
-C {devices/iopin.sym} -600 -10 0 0 {name=p_gb0p lab=gb0p}
-C {devices/iopin.sym} -600 20 0 0 {name=p_gb0n lab=gb0n}
-C {devices/iopin.sym} -600 50 0 0 {name=p_vinp lab=vinp}
-C {devices/iopin.sym} -600 80 0 0 {name=p_vinn lab=vinn}
-C {devices/iopin.sym} -600 110 0 0 {name=p_vrefp lab=vrefp}
-C {devices/iopin.sym} -600 140 0 0 {name=p_vrefn lab=vrefn}
-C {devices/iopin.sym} -600 170 0 0 {name=p_voutp lab=voutp}
-C {devices/iopin.sym} -600 200 0 0 {name=p_voutn lab=voutn}
-C {devices/iopin.sym} -600 230 0 0 {name=p_vdda lab=vdda}
-C {devices/iopin.sym} -600 260 0 0 {name=p_vssa lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MCN
-w=0.5u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l_MCN_D lab=calb}
-C {devices/lab_pin.sym} -20 0 0 1 {name=l_MCN_G lab=cal}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l_MCN_S lab=vssa}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l_MCN_B lab=vssa}
-T {cal changes once a conversion} -60 60 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MCP
+T {tutsa_fbsw} 60 -240 0 0 0.4 0.4 {}
+T {gb0 tracks the input in phi1, sits on the references in phi1 with cal high, and closes the loop to the outputs in phi2.} 60 -180 0 0 0.2 0.2 {layer=8}
+C {devices/ipin.sym} 60 -130 0 0 {name=p_phi1 lab=phi1}
+C {devices/ipin.sym} 60 -100 0 0 {name=p_phi1b lab=phi1b}
+C {devices/ipin.sym} 60 -70 0 0 {name=p_phi2 lab=phi2}
+C {devices/ipin.sym} 60 -40 0 0 {name=p_phi2b lab=phi2b}
+C {devices/iopin.sym} 260 -130 0 0 {name=p_vdda lab=vdda}
+C {devices/iopin.sym} 260 -100 0 0 {name=p_vssa lab=vssa}
+T {phi1 is not used} 140 -135 0 0 0.2 0.2 {layer=8}
+
+P 4 5 40 -10 780 -10 780 1080 40 1080 40 -10 {dash=8}
+T {SWITCH CONTROL} 50 1090 0 0 0.3 0.3 {}
+P 4 5 880 20 1480 20 1480 1080 880 1080 880 20 {dash=8}
+T {GB0P SWITCHES} 890 1090 0 0 0.3 0.3 {}
+P 4 5 1520 20 2120 20 2120 1080 1520 1080 1520 20 {dash=8}
+T {GB0N SWITCHES} 1530 1090 0 0 0.3 0.3 {}
+
+C {devices/ipin.sym} 100 120 0 0 {name=p_cal lab=cal}
+N 100 120 160 120 {lab=cal}
+N 180 60 160 60 {lab=cal}
+N 160 60 160 180 {lab=cal}
+N 160 180 180 180 {lab=cal}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 60 0 0 {name=MCP
 w=1u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 540 30 0 0 {name=l_MCP_D lab=calb}
-C {devices/lab_pin.sym} 500 0 0 1 {name=l_MCP_G lab=cal}
-C {devices/lab_pin.sym} 540 -30 0 0 {name=l_MCP_S lab=vdda}
-C {devices/lab_pin.sym} 540 0 0 0 {name=l_MCP_B lab=vdda}
-T {cal changes once a conversion} 460 60 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MTNA
-w=2u
+N 220 30 220 10 {lab=vdda}
+C {devices/lab_pin.sym} 220 10 0 0 {name=l_MCP_S lab=vdda}
+N 220 60 240 60 {lab=vdda}
+C {devices/lab_pin.sym} 240 60 0 1 {name=l_MCP_B lab=vdda}
+T {cal changes once a conversion} 300 40 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 180 0 0 {name=MCN
+w=0.5u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 -30 0 0 {name=l_MTNA_D lab=track}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l_MTNA_G lab=phi1b}
-C {devices/lab_pin.sym} 1060 30 0 0 {name=l_MTNA_S lab=vssa}
-C {devices/lab_pin.sym} 1060 0 0 0 {name=l_MTNA_B lab=vssa}
-T {drives the wide input switch gates} 980 60 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MTNB
-w=2u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1580 -30 0 0 {name=l_MTNB_D lab=track}
-C {devices/lab_pin.sym} 1540 0 0 1 {name=l_MTNB_G lab=cal}
-C {devices/lab_pin.sym} 1580 30 0 0 {name=l_MTNB_S lab=vssa}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l_MTNB_B lab=vssa}
-T {drives the wide input switch gates} 1500 60 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 0 0 0 {name=MTPA
+N 220 180 240 180 {lab=vssa}
+C {devices/lab_pin.sym} 240 180 0 1 {name=l_MCN_B lab=vssa}
+N 220 210 220 230 {lab=vssa}
+C {devices/lab_pin.sym} 220 230 0 0 {name=l_MCN_S lab=vssa}
+T {cal changes once a conversion} 300 190 0 0 0.2 0.2 {layer=8}
+N 220 90 220 120 {lab=calb}
+N 220 120 220 150 {lab=calb}
+N 220 120 280 120 {lab=calb}
+C {devices/lab_pin.sym} 280 120 0 1 {name=l_calb lab=calb}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 340 0 0 {name=MTPA
 w=8u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 30 0 0 {name=l_MTPA_D lab=tx}
-C {devices/lab_pin.sym} 2060 0 0 1 {name=l_MTPA_G lab=phi1b}
-C {devices/lab_pin.sym} 2100 -30 0 0 {name=l_MTPA_S lab=vdda}
-C {devices/lab_pin.sym} 2100 0 0 0 {name=l_MTPA_B lab=vdda}
-T {series pmos of the nor, doubled} 2020 60 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MTPB
+N 220 310 220 290 {lab=vdda}
+C {devices/lab_pin.sym} 220 290 0 0 {name=l_MTPA_S lab=vdda}
+N 180 340 160 340 {lab=phi1b}
+C {devices/lab_pin.sym} 160 340 0 0 {name=l_MTPA_G lab=phi1b}
+N 220 340 240 340 {lab=vdda}
+C {devices/lab_pin.sym} 240 340 0 1 {name=l_MTPA_B lab=vdda}
+T {series pmos of the nor, doubled} 270 330 0 0 0.2 0.2 {layer=8}
+N 220 370 220 390 {lab=tx}
+N 220 390 220 410 {lab=tx}
+C {devices/lab_wire.sym} 220 390 0 1 {name=l_tx sig_type=std_logic lab=tx}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 440 0 0 {name=MTPB
 w=8u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 330 0 0 {name=l_MTPB_D lab=track}
-C {devices/lab_pin.sym} -20 300 0 1 {name=l_MTPB_G lab=cal}
-C {devices/lab_pin.sym} 20 270 0 0 {name=l_MTPB_S lab=tx}
-C {devices/lab_pin.sym} 20 300 0 0 {name=l_MTPB_B lab=vdda}
-T {series pmos of the nor, doubled} -60 360 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 300 0 0 {name=MTIN
-w=3u
+N 180 440 160 440 {lab=cal}
+C {devices/lab_pin.sym} 160 440 0 0 {name=l_MTPB_G lab=cal}
+N 220 440 240 440 {lab=vdda}
+C {devices/lab_pin.sym} 240 440 0 1 {name=l_MTPB_B lab=vdda}
+T {series pmos of the nor, doubled} 270 430 0 0 0.2 0.2 {layer=8}
+N 220 470 220 500 {lab=track}
+N 220 500 220 530 {lab=track}
+N 220 500 380 500 {lab=track}
+N 380 500 380 530 {lab=track}
+N 380 500 450 500 {lab=track}
+N 450 500 520 500 {lab=track}
+C {devices/lab_wire.sym} 450 500 0 1 {name=l_track sig_type=std_logic lab=track}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 560 0 0 {name=MTNA
+w=2u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 540 270 0 0 {name=l_MTIN_D lab=trackb}
-C {devices/lab_pin.sym} 500 300 0 1 {name=l_MTIN_G lab=track}
-C {devices/lab_pin.sym} 540 330 0 0 {name=l_MTIN_S lab=vssa}
-C {devices/lab_pin.sym} 540 300 0 0 {name=l_MTIN_B lab=vssa}
-T {complement for the wide pmos switches} 460 360 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 300 0 0 {name=MTIP
+N 180 560 160 560 {lab=phi1b}
+C {devices/lab_pin.sym} 160 560 0 0 {name=l_MTNA_G lab=phi1b}
+N 220 560 240 560 {lab=vssa}
+C {devices/lab_pin.sym} 240 560 0 1 {name=l_MTNA_B lab=vssa}
+N 220 590 220 610 {lab=vssa}
+C {devices/lab_pin.sym} 220 610 0 0 {name=l_MTNA_S lab=vssa}
+T {drives the wide input switch gates} 90 630 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 560 0 0 {name=MTNB
+w=2u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 340 560 320 560 {lab=cal}
+C {devices/lab_pin.sym} 320 560 0 0 {name=l_MTNB_G lab=cal}
+N 380 560 400 560 {lab=vssa}
+C {devices/lab_pin.sym} 400 560 0 1 {name=l_MTNB_B lab=vssa}
+N 380 590 380 610 {lab=vssa}
+C {devices/lab_pin.sym} 380 610 0 0 {name=l_MTNB_S lab=vssa}
+T {drives the wide input switch gates} 250 645 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cpara.sym} 450 530 0 0 {name=WTR
+model=cparasitic
+C=2f
+spiceprefix=X}
+N 450 560 450 580 {lab=vssa}
+C {devices/lab_pin.sym} 450 580 0 0 {name=l_WTR_c1 lab=vssa}
+T {local drive net} 420 465 0 0 0.2 0.2 {layer=8}
+
+N 540 440 520 440 {lab=track}
+N 520 440 520 560 {lab=track}
+N 520 560 540 560 {lab=track}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 440 0 0 {name=MTIP
 w=6u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 330 0 0 {name=l_MTIP_D lab=trackb}
-C {devices/lab_pin.sym} 1020 300 0 1 {name=l_MTIP_G lab=track}
-C {devices/lab_pin.sym} 1060 270 0 0 {name=l_MTIP_S lab=vdda}
-C {devices/lab_pin.sym} 1060 300 0 0 {name=l_MTIP_B lab=vdda}
-T {complement for the wide pmos switches} 980 360 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 300 0 0 {name=MRNA
-w=0.5u
+N 580 410 580 390 {lab=vdda}
+C {devices/lab_pin.sym} 580 390 0 0 {name=l_MTIP_S lab=vdda}
+N 580 440 600 440 {lab=vdda}
+C {devices/lab_pin.sym} 600 440 0 1 {name=l_MTIP_B lab=vdda}
+T {complement for the wide
+pmos switches} 610 405 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 560 0 0 {name=MTIN
+w=3u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 270 0 0 {name=l_MRNA_D lab=charge}
-C {devices/lab_pin.sym} 1540 300 0 1 {name=l_MRNA_G lab=phi1b}
-C {devices/lab_pin.sym} 1580 330 0 0 {name=l_MRNA_S lab=vssa}
-C {devices/lab_pin.sym} 1580 300 0 0 {name=l_MRNA_B lab=vssa}
-T {reference switches are small} 1500 360 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 300 0 0 {name=MRNB
-w=0.5u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 2100 270 0 0 {name=l_MRNB_D lab=charge}
-C {devices/lab_pin.sym} 2060 300 0 1 {name=l_MRNB_G lab=calb}
-C {devices/lab_pin.sym} 2100 330 0 0 {name=l_MRNB_S lab=vssa}
-C {devices/lab_pin.sym} 2100 300 0 0 {name=l_MRNB_B lab=vssa}
-T {reference switches are small} 2020 360 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MRPA
+N 580 560 600 560 {lab=vssa}
+C {devices/lab_pin.sym} 600 560 0 1 {name=l_MTIN_B lab=vssa}
+N 580 590 580 610 {lab=vssa}
+C {devices/lab_pin.sym} 580 610 0 0 {name=l_MTIN_S lab=vssa}
+T {complement for the wide
+pmos switches} 610 575 0 0 0.2 0.2 {layer=8}
+N 580 470 580 500 {lab=trackb}
+N 580 500 580 530 {lab=trackb}
+N 580 500 640 500 {lab=trackb}
+C {devices/lab_pin.sym} 640 500 0 1 {name=l_trackb lab=trackb}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 760 0 0 {name=MRPA
 w=2u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l_MRPA_D lab=rx}
-C {devices/lab_pin.sym} -20 600 0 1 {name=l_MRPA_G lab=phi1b}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l_MRPA_S lab=vdda}
-C {devices/lab_pin.sym} 20 600 0 0 {name=l_MRPA_B lab=vdda}
-T {series pmos of the nor} -60 660 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 600 0 0 {name=MRPB
+N 220 730 220 710 {lab=vdda}
+C {devices/lab_pin.sym} 220 710 0 0 {name=l_MRPA_S lab=vdda}
+N 180 760 160 760 {lab=phi1b}
+C {devices/lab_pin.sym} 160 760 0 0 {name=l_MRPA_G lab=phi1b}
+N 220 760 240 760 {lab=vdda}
+C {devices/lab_pin.sym} 240 760 0 1 {name=l_MRPA_B lab=vdda}
+T {series pmos of the nor} 270 750 0 0 0.2 0.2 {layer=8}
+N 220 790 220 810 {lab=rx}
+N 220 810 220 830 {lab=rx}
+C {devices/lab_wire.sym} 220 810 0 1 {name=l_rx sig_type=std_logic lab=rx}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 860 0 0 {name=MRPB
 w=2u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 540 630 0 0 {name=l_MRPB_D lab=charge}
-C {devices/lab_pin.sym} 500 600 0 1 {name=l_MRPB_G lab=calb}
-C {devices/lab_pin.sym} 540 570 0 0 {name=l_MRPB_S lab=rx}
-C {devices/lab_pin.sym} 540 600 0 0 {name=l_MRPB_B lab=vdda}
-T {series pmos of the nor} 460 660 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 600 0 0 {name=MRIN
+N 180 860 160 860 {lab=calb}
+C {devices/lab_pin.sym} 160 860 0 0 {name=l_MRPB_G lab=calb}
+N 220 860 240 860 {lab=vdda}
+C {devices/lab_pin.sym} 240 860 0 1 {name=l_MRPB_B lab=vdda}
+T {series pmos of the nor} 270 850 0 0 0.2 0.2 {layer=8}
+N 220 890 220 920 {lab=charge}
+N 220 920 220 950 {lab=charge}
+N 220 920 380 920 {lab=charge}
+N 380 920 380 950 {lab=charge}
+N 380 920 450 920 {lab=charge}
+N 450 920 520 920 {lab=charge}
+C {devices/lab_wire.sym} 450 920 0 1 {name=l_charge sig_type=std_logic lab=charge}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 980 0 0 {name=MRNA
 w=0.5u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 570 0 0 {name=l_MRIN_D lab=chargeb}
-C {devices/lab_pin.sym} 1020 600 0 1 {name=l_MRIN_G lab=charge}
-C {devices/lab_pin.sym} 1060 630 0 0 {name=l_MRIN_S lab=vssa}
-C {devices/lab_pin.sym} 1060 600 0 0 {name=l_MRIN_B lab=vssa}
-T {complement for the pmos switches} 980 660 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 600 0 0 {name=MRIP
+N 180 980 160 980 {lab=phi1b}
+C {devices/lab_pin.sym} 160 980 0 0 {name=l_MRNA_G lab=phi1b}
+N 220 980 240 980 {lab=vssa}
+C {devices/lab_pin.sym} 240 980 0 1 {name=l_MRNA_B lab=vssa}
+N 220 1010 220 1030 {lab=vssa}
+C {devices/lab_pin.sym} 220 1030 0 0 {name=l_MRNA_S lab=vssa}
+T {reference switches are small} 90 1050 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 980 0 0 {name=MRNB
+w=0.5u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 340 980 320 980 {lab=calb}
+C {devices/lab_pin.sym} 320 980 0 0 {name=l_MRNB_G lab=calb}
+N 380 980 400 980 {lab=vssa}
+C {devices/lab_pin.sym} 400 980 0 1 {name=l_MRNB_B lab=vssa}
+N 380 1010 380 1030 {lab=vssa}
+C {devices/lab_pin.sym} 380 1030 0 0 {name=l_MRNB_S lab=vssa}
+T {reference switches are small} 300 1060 0 0 0.2 0.2 {layer=8}
+
+N 540 860 520 860 {lab=charge}
+N 520 860 520 980 {lab=charge}
+N 520 980 540 980 {lab=charge}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 860 0 0 {name=MRIP
 w=1u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 630 0 0 {name=l_MRIP_D lab=chargeb}
-C {devices/lab_pin.sym} 1540 600 0 1 {name=l_MRIP_G lab=charge}
-C {devices/lab_pin.sym} 1580 570 0 0 {name=l_MRIP_S lab=vdda}
-C {devices/lab_pin.sym} 1580 600 0 0 {name=l_MRIP_B lab=vdda}
-T {complement for the pmos switches} 1500 660 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 600 0 0 {name=MIPN
+N 580 830 580 810 {lab=vdda}
+C {devices/lab_pin.sym} 580 810 0 0 {name=l_MRIP_S lab=vdda}
+N 580 860 600 860 {lab=vdda}
+C {devices/lab_pin.sym} 600 860 0 1 {name=l_MRIP_B lab=vdda}
+T {complement for the
+pmos switches} 610 825 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 980 0 0 {name=MRIN
+w=0.5u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 580 980 600 980 {lab=vssa}
+C {devices/lab_pin.sym} 600 980 0 1 {name=l_MRIN_B lab=vssa}
+N 580 1010 580 1030 {lab=vssa}
+C {devices/lab_pin.sym} 580 1030 0 0 {name=l_MRIN_S lab=vssa}
+T {complement for the
+pmos switches} 610 995 0 0 0.2 0.2 {layer=8}
+N 580 890 580 920 {lab=chargeb}
+N 580 920 580 950 {lab=chargeb}
+N 580 920 640 920 {lab=chargeb}
+C {devices/lab_pin.sym} 640 920 0 1 {name=l_chargeb lab=chargeb}
+
+C {devices/iopin.sym} 900 180 0 0 {name=p_vinp lab=vinp}
+N 900 180 1170 180 {lab=vinp}
+N 1170 120 1170 240 {lab=vinp}
+N 1230 120 1230 240 {lab=gb0p}
+N 1230 180 1400 180 {lab=gb0p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 1 0 {name=MIPN
 w=12u
 l=0.5u
 ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 570 0 0 {name=l_MIPN_D lab=gb0p}
-C {devices/lab_pin.sym} 2060 600 0 1 {name=l_MIPN_G lab=track}
-C {devices/lab_pin.sym} 2100 630 0 0 {name=l_MIPN_S lab=vinp}
-C {devices/lab_pin.sym} 2100 600 0 0 {name=l_MIPN_B lab=vssa}
-T {0.5 um: threshold near 0.40 V at ss and -40 C, so it tracks mid-rail inputs} 2020 660 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MIPP
+N 1200 80 1200 60 {lab=track}
+C {devices/lab_pin.sym} 1200 60 0 0 {name=l_MIPN_G lab=track}
+N 1200 120 1200 140 {lab=vssa}
+C {devices/lab_pin.sym} 1200 140 0 1 {name=l_MIPN_B lab=vssa}
+T {0.5 um: threshold near 0.40 V
+at ss and -40 C, so it tracks
+mid-rail inputs} 920 110 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 260 3 0 {name=MIPP
 w=24u
 l=0.13u
 ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 930 0 0 {name=l_MIPP_D lab=gb0p}
-C {devices/lab_pin.sym} -20 900 0 1 {name=l_MIPP_G lab=trackb}
-C {devices/lab_pin.sym} 20 870 0 0 {name=l_MIPP_S lab=vinp}
-C {devices/lab_pin.sym} 20 900 0 0 {name=l_MIPP_B lab=vdda}
-T {carries mid-rail where the nmos is nearly off} -60 960 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 900 0 0 {name=MINN
-w=12u
-l=0.5u
-ng=6
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 540 870 0 0 {name=l_MINN_D lab=gb0n}
-C {devices/lab_pin.sym} 500 900 0 1 {name=l_MINN_G lab=track}
-C {devices/lab_pin.sym} 540 930 0 0 {name=l_MINN_S lab=vinn}
-C {devices/lab_pin.sym} 540 900 0 0 {name=l_MINN_B lab=vssa}
-T {mirror of the p side} 460 960 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 900 0 0 {name=MINP
-w=24u
-l=0.13u
-ng=12
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1060 930 0 0 {name=l_MINP_D lab=gb0n}
-C {devices/lab_pin.sym} 1020 900 0 1 {name=l_MINP_G lab=trackb}
-C {devices/lab_pin.sym} 1060 870 0 0 {name=l_MINP_S lab=vinn}
-C {devices/lab_pin.sym} 1060 900 0 0 {name=l_MINP_B lab=vdda}
-T {mirror of the p side} 980 960 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 900 0 0 {name=MRPN
+N 1200 280 1200 300 {lab=trackb}
+C {devices/lab_pin.sym} 1200 300 0 0 {name=l_MIPP_G lab=trackb}
+N 1200 240 1200 220 {lab=vdda}
+C {devices/lab_pin.sym} 1200 220 0 1 {name=l_MIPP_B lab=vdda}
+T {carries mid-rail where
+the nmos is nearly off} 920 210 0 0 0.2 0.2 {layer=8}
+
+C {devices/iopin.sym} 900 480 0 0 {name=p_vrefp lab=vrefp}
+N 900 480 1170 480 {lab=vrefp}
+N 1170 420 1170 540 {lab=vrefp}
+N 1230 420 1230 540 {lab=gb0p}
+N 1230 480 1400 480 {lab=gb0p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 1 0 {name=MRPN
 w=1u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 870 0 0 {name=l_MRPN_D lab=gb0p}
-C {devices/lab_pin.sym} 1540 900 0 1 {name=l_MRPN_G lab=charge}
-C {devices/lab_pin.sym} 1580 930 0 0 {name=l_MRPN_S lab=vrefp}
-C {devices/lab_pin.sym} 1580 900 0 0 {name=l_MRPN_B lab=vssa}
-T {cal only, 0.85 V passes mainly through the pmos} 1500 960 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 900 0 0 {name=MRPP
+N 1200 380 1200 360 {lab=charge}
+C {devices/lab_pin.sym} 1200 360 0 0 {name=l_MRPN_G lab=charge}
+N 1200 420 1200 440 {lab=vssa}
+C {devices/lab_pin.sym} 1200 440 0 1 {name=l_MRPN_B lab=vssa}
+T {cal only, 0.85 V passes
+mainly through the pmos} 920 420 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 560 3 0 {name=MRPP
 w=4u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 930 0 0 {name=l_MRPP_D lab=gb0p}
-C {devices/lab_pin.sym} 2060 900 0 1 {name=l_MRPP_G lab=chargeb}
-C {devices/lab_pin.sym} 2100 870 0 0 {name=l_MRPP_S lab=vrefp}
-C {devices/lab_pin.sym} 2100 900 0 0 {name=l_MRPP_B lab=vdda}
-T {carries vrefp} 2020 960 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MRNN
-w=2u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 0 {name=l_MRNN_D lab=gb0n}
-C {devices/lab_pin.sym} -20 1200 0 1 {name=l_MRNN_G lab=charge}
-C {devices/lab_pin.sym} 20 1230 0 0 {name=l_MRNN_S lab=vrefn}
-C {devices/lab_pin.sym} 20 1200 0 0 {name=l_MRNN_B lab=vssa}
-T {carries vrefn at 0.35 V} -60 1260 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1200 0 0 {name=MRNP
-w=2u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 540 1230 0 0 {name=l_MRNP_D lab=gb0n}
-C {devices/lab_pin.sym} 500 1200 0 1 {name=l_MRNP_G lab=chargeb}
-C {devices/lab_pin.sym} 540 1170 0 0 {name=l_MRNP_S lab=vrefn}
-C {devices/lab_pin.sym} 540 1200 0 0 {name=l_MRNP_B lab=vdda}
-T {weak at 0.35 V, kept for symmetry of injection} 460 1260 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1200 0 0 {name=MOPN
+N 1200 580 1200 600 {lab=chargeb}
+C {devices/lab_pin.sym} 1200 600 0 0 {name=l_MRPP_G lab=chargeb}
+N 1200 540 1200 520 {lab=vdda}
+C {devices/lab_pin.sym} 1200 520 0 1 {name=l_MRPP_B lab=vdda}
+T {carries vrefp} 920 510 0 0 0.2 0.2 {layer=8}
+
+C {devices/iopin.sym} 900 780 0 0 {name=p_voutp lab=voutp}
+N 900 780 1170 780 {lab=voutp}
+N 1170 720 1170 840 {lab=voutp}
+N 1230 720 1230 840 {lab=gb0p}
+N 1230 780 1400 780 {lab=gb0p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 1 0 {name=MOPN
 w=32u
 l=0.5u
 ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1170 0 0 {name=l_MOPN_D lab=gb0p}
-C {devices/lab_pin.sym} 1020 1200 0 1 {name=l_MOPN_G lab=phi2}
-C {devices/lab_pin.sym} 1060 1230 0 0 {name=l_MOPN_S lab=voutp}
-C {devices/lab_pin.sym} 1060 1200 0 0 {name=l_MOPN_B lab=vssa}
-T {inside the loop; 0.5 um keeps it on at mid-rail at ss and -40 C, and 32 um keeps its pole clear of the crossover} 980 1260 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1200 0 0 {name=MOPP
+N 1200 680 1200 660 {lab=phi2}
+C {devices/lab_pin.sym} 1200 660 0 0 {name=l_MOPN_G lab=phi2}
+N 1200 720 1200 740 {lab=vssa}
+C {devices/lab_pin.sym} 1200 740 0 1 {name=l_MOPN_B lab=vssa}
+T {inside the loop; 0.5 um keeps it on at
+mid-rail at ss and -40 C, and 32 um keeps
+its pole clear of the crossover} 900 700 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 860 3 0 {name=MOPP
 w=64u
 l=0.13u
 ng=32
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 1230 0 0 {name=l_MOPP_D lab=gb0p}
-C {devices/lab_pin.sym} 1540 1200 0 1 {name=l_MOPP_G lab=phi2b}
-C {devices/lab_pin.sym} 1580 1170 0 0 {name=l_MOPP_S lab=voutp}
-C {devices/lab_pin.sym} 1580 1200 0 0 {name=l_MOPP_B lab=vdda}
-T {about 2.5 kohm at mid-rail, ss and -40 C; wider made the residue worse} 1500 1260 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1200 0 0 {name=MONN
+N 1200 880 1200 900 {lab=phi2b}
+C {devices/lab_pin.sym} 1200 900 0 0 {name=l_MOPP_G lab=phi2b}
+N 1200 840 1200 820 {lab=vdda}
+C {devices/lab_pin.sym} 1200 820 0 1 {name=l_MOPP_B lab=vdda}
+T {about 2.5 kohm at mid-rail, ss and
+-40 C; wider made the residue worse} 920 810 0 0 0.2 0.2 {layer=8}
+
+N 1400 180 1400 480 {lab=gb0p}
+N 1400 480 1400 780 {lab=gb0p}
+N 1400 780 1400 1000 {lab=gb0p}
+C {devices/iopin.sym} 1400 1000 1 0 {name=p_gb0p lab=gb0p}
+N 1400 880 1460 880 {lab=gb0p}
+C {sg13g2_pr/cap_cpara.sym} 1460 910 0 0 {name=WGP
+model=cparasitic
+C=20f
+spiceprefix=X}
+N 1460 940 1460 960 {lab=vssa}
+C {devices/lab_pin.sym} 1460 960 0 0 {name=l_WGP_c1 lab=vssa}
+T {bus along the
+whole array} 1290 930 0 0 0.2 0.2 {layer=8}
+
+C {devices/iopin.sym} 2100 180 0 1 {name=p_vinn lab=vinn}
+N 2100 180 1830 180 {lab=vinn}
+N 1830 120 1830 240 {lab=vinn}
+N 1770 120 1770 240 {lab=gb0n}
+N 1770 180 1600 180 {lab=gb0n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 3 1 {name=MINN
+w=12u
+l=0.5u
+ng=6
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 1800 80 1800 60 {lab=track}
+C {devices/lab_pin.sym} 1800 60 0 0 {name=l_MINN_G lab=track}
+N 1800 120 1800 140 {lab=vssa}
+C {devices/lab_pin.sym} 1800 140 0 1 {name=l_MINN_B lab=vssa}
+T {mirror of the p side} 1880 110 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 260 1 1 {name=MINP
+w=24u
+l=0.13u
+ng=12
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+N 1800 280 1800 300 {lab=trackb}
+C {devices/lab_pin.sym} 1800 300 0 0 {name=l_MINP_G lab=trackb}
+N 1800 240 1800 220 {lab=vdda}
+C {devices/lab_pin.sym} 1800 220 0 1 {name=l_MINP_B lab=vdda}
+T {mirror of the p side} 1880 210 0 0 0.2 0.2 {layer=8}
+
+C {devices/iopin.sym} 2100 480 0 1 {name=p_vrefn lab=vrefn}
+N 2100 480 1830 480 {lab=vrefn}
+N 1830 420 1830 540 {lab=vrefn}
+N 1770 420 1770 540 {lab=gb0n}
+N 1770 480 1600 480 {lab=gb0n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 3 1 {name=MRNN
+w=2u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 1800 380 1800 360 {lab=charge}
+C {devices/lab_pin.sym} 1800 360 0 0 {name=l_MRNN_G lab=charge}
+N 1800 420 1800 440 {lab=vssa}
+C {devices/lab_pin.sym} 1800 440 0 1 {name=l_MRNN_B lab=vssa}
+T {carries vrefn at 0.35 V} 1880 410 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 560 1 1 {name=MRNP
+w=2u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+N 1800 580 1800 600 {lab=chargeb}
+C {devices/lab_pin.sym} 1800 600 0 0 {name=l_MRNP_G lab=chargeb}
+N 1800 540 1800 520 {lab=vdda}
+C {devices/lab_pin.sym} 1800 520 0 1 {name=l_MRNP_B lab=vdda}
+T {weak at 0.35 V, kept for
+symmetry of injection} 1880 510 0 0 0.2 0.2 {layer=8}
+
+C {devices/iopin.sym} 2100 780 0 1 {name=p_voutn lab=voutn}
+N 2100 780 1830 780 {lab=voutn}
+N 1830 720 1830 840 {lab=voutn}
+N 1770 720 1770 840 {lab=gb0n}
+N 1770 780 1600 780 {lab=gb0n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 700 3 1 {name=MONN
 w=32u
 l=0.5u
 ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 1170 0 0 {name=l_MONN_D lab=gb0n}
-C {devices/lab_pin.sym} 2060 1200 0 1 {name=l_MONN_G lab=phi2}
-C {devices/lab_pin.sym} 2100 1230 0 0 {name=l_MONN_S lab=voutn}
-C {devices/lab_pin.sym} 2100 1200 0 0 {name=l_MONN_B lab=vssa}
-T {mirror of the p side} 2020 1260 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MONP
+N 1800 680 1800 660 {lab=phi2}
+C {devices/lab_pin.sym} 1800 660 0 0 {name=l_MONN_G lab=phi2}
+N 1800 720 1800 740 {lab=vssa}
+C {devices/lab_pin.sym} 1800 740 0 1 {name=l_MONN_B lab=vssa}
+T {mirror of the p side} 1880 710 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 860 1 1 {name=MONP
 w=64u
 l=0.13u
 ng=32
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1530 0 0 {name=l_MONP_D lab=gb0n}
-C {devices/lab_pin.sym} -20 1500 0 1 {name=l_MONP_G lab=phi2b}
-C {devices/lab_pin.sym} 20 1470 0 0 {name=l_MONP_S lab=voutn}
-C {devices/lab_pin.sym} 20 1500 0 0 {name=l_MONP_B lab=vdda}
-T {mirror of the p side} -60 1560 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 520 1500 0 0 {name=WGP
+N 1800 880 1800 900 {lab=phi2b}
+C {devices/lab_pin.sym} 1800 900 0 0 {name=l_MONP_G lab=phi2b}
+N 1800 840 1800 820 {lab=vdda}
+C {devices/lab_pin.sym} 1800 820 0 1 {name=l_MONP_B lab=vdda}
+T {mirror of the p side} 1880 810 0 0 0.2 0.2 {layer=8}
+
+N 1600 180 1600 480 {lab=gb0n}
+N 1600 480 1600 780 {lab=gb0n}
+N 1600 780 1600 1000 {lab=gb0n}
+C {devices/iopin.sym} 1600 1000 1 0 {name=p_gb0n lab=gb0n}
+N 1600 880 1540 880 {lab=gb0n}
+C {sg13g2_pr/cap_cpara.sym} 1540 910 0 0 {name=WGN
 model=cparasitic
 C=20f
 spiceprefix=X}
-C {devices/lab_pin.sym} 520 1470 0 0 {name=l_WGP_c0 lab=gb0p}
-C {devices/lab_pin.sym} 520 1530 0 0 {name=l_WGP_c1 lab=vssa}
-T {bus along the whole array} 460 1560 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 1040 1500 0 0 {name=WGN
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {devices/lab_pin.sym} 1040 1470 0 0 {name=l_WGN_c0 lab=gb0n}
-C {devices/lab_pin.sym} 1040 1530 0 0 {name=l_WGN_c1 lab=vssa}
-T {bus along the whole array} 980 1560 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 1560 1500 0 0 {name=WTR
-model=cparasitic
-C=2f
-spiceprefix=X}
-C {devices/lab_pin.sym} 1560 1470 0 0 {name=l_WTR_c0 lab=track}
-C {devices/lab_pin.sym} 1560 1530 0 0 {name=l_WTR_c1 lab=vssa}
-T {local drive net} 1500 1560 0 0 0.2 0.2 {layer=8}
+N 1540 940 1540 960 {lab=vssa}
+C {devices/lab_pin.sym} 1540 960 0 0 {name=l_WGN_c1 lab=vssa}
+T {bus along the
+whole array} 1650 930 0 0 0.2 0.2 {layer=8}
