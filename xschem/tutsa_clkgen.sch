@@ -12,14 +12,14 @@ C {devices/iopin.sym} 60 -80 0 0 {name=p_vssa lab=vssa}
 
 P 4 5 40 -10 2300 -10 2300 400 40 400 40 -10 {dash=8}
 T {CLOCK INPUT AND DELAY} 50 410 0 0 0.3 0.3 {}
-P 4 5 40 520 2300 520 2300 1300 40 1300 40 520 {dash=8}
-T {PHI2} 50 1310 0 0 0.3 0.3 {}
-P 4 5 40 1330 2300 1330 2300 2000 40 2000 40 1330 {dash=8}
-T {PHI1E} 50 2010 0 0 0.3 0.3 {}
-P 4 5 40 2030 2300 2030 2300 2730 40 2730 40 2030 {dash=8}
-T {PHI1} 50 2740 0 0 0.3 0.3 {}
-P 4 5 40 2800 2300 2800 2300 3600 40 3600 40 2800 {dash=8}
-T {STROBE} 50 3610 0 0 0.3 0.3 {}
+P 4 5 40 520 2300 520 2300 1310 40 1310 40 520 {dash=8}
+T {PHI2} 50 1313 0 0 0.3 0.3 {}
+P 4 5 40 1332 2300 1332 2300 2017 40 2017 40 1332 {dash=8}
+T {PHI1E} 50 2019 0 0 0.3 0.3 {}
+P 4 5 40 2038 2300 2038 2300 2740 40 2740 40 2038 {dash=8}
+T {PHI1} 50 2743 0 0 0.3 0.3 {}
+P 4 5 40 2800 2300 2800 2300 3612 40 3612 40 2800 {dash=8}
+T {STROBE} 50 3615 0 0 0.3 0.3 {}
 
 C {devices/ipin.sym} 80 220 0 0 {name=p_pd lab=pd}
 N 80 220 160 220 {lab=pd}
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 220 110 0 0 {name=l_MPDP_S lab=vdda}
 N 220 160 240 160 {lab=vdda}
 C {devices/lab_pin.sym} 240 160 0 1 {name=l_MPDP_B lab=vdda}
 T {drives one
-nand input} 245 115 0 0 0.2 0.2 {layer=8}
+nand input} 170 65 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 280 0 0 {name=MPDN
 w=0.3u
 l=0.13u
@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 240 280 0 1 {name=l_MPDN_B lab=vssa}
 N 220 310 220 330 {lab=vssa}
 C {devices/lab_pin.sym} 220 330 0 0 {name=l_MPDN_S lab=vssa}
 T {drives one
-nand input} 245 295 0 0 0.2 0.2 {layer=8}
+nand input} 170 345 0 0 0.2 0.2 {layer=8}
 N 220 190 220 220 {lab=pdb}
 N 220 220 220 250 {lab=pdb}
 N 220 220 290 220 {lab=pdb}
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 500 50 0 0 {name=l_MIPA_S lab=vdda}
 N 500 100 520 100 {lab=vdda}
 C {devices/lab_pin.sym} 520 100 0 1 {name=l_MIPA_B lab=vdda}
 T {nand pull-up, stops the
-clock in power-down} 510 10 0 0 0.2 0.2 {layer=8}
+clock in power-down} 450 5 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 100 0 0 {name=MIPB
 w=0.6u
 l=0.13u
@@ -89,7 +89,7 @@ N 620 100 600 100 {lab=pdb}
 C {devices/lab_pin.sym} 600 100 0 0 {name=l_MIPB_G lab=pdb}
 N 660 100 680 100 {lab=vdda}
 C {devices/lab_pin.sym} 680 100 0 1 {name=l_MIPB_B lab=vdda}
-T {nand pull-up} 690 70 0 0 0.2 0.2 {layer=8}
+T {nand pull-up} 620 15 0 0 0.2 0.2 {layer=8}
 N 500 130 500 160 {lab=clkb}
 N 500 160 660 160 {lab=clkb}
 N 660 160 660 130 {lab=clkb}
@@ -106,7 +106,7 @@ model=sg13_lv_nmos
 spiceprefix=X}
 N 500 220 520 220 {lab=vssa}
 C {devices/lab_pin.sym} 520 220 0 1 {name=l_MINA_B lab=vssa}
-T {series pair of the nand} 560 215 0 0 0.2 0.2 {layer=8}
+T {series pair of the nand} 590 225 0 0 0.2 0.2 {layer=8}
 N 500 250 500 270 {lab=ina}
 N 500 270 500 290 {lab=ina}
 C {devices/lab_wire.sym} 500 270 0 1 {name=l_ina sig_type=std_logic lab=ina}
@@ -123,7 +123,7 @@ N 500 320 520 320 {lab=vssa}
 C {devices/lab_pin.sym} 520 320 0 1 {name=l_MINB_B lab=vssa}
 N 500 350 500 370 {lab=vssa}
 C {devices/lab_pin.sym} 500 370 0 0 {name=l_MINB_S lab=vssa}
-T {series pair of the nand} 530 335 0 0 0.2 0.2 {layer=8}
+T {series pair of the nand} 590 325 0 0 0.2 0.2 {layer=8}
 
 N 820 100 800 100 {lab=clkb}
 N 800 100 800 220 {lab=clkb}
@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 860 50 0 0 {name=l_MTDP_S lab=vdda}
 N 860 100 880 100 {lab=vdda}
 C {devices/lab_pin.sym} 880 100 0 1 {name=l_MTDP_B lab=vdda}
 T {long channel sets t_d,
-balanced edges} 885 55 0 0 0.2 0.2 {layer=8}
+balanced edges} 810 5 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 220 0 0 {name=MTDN
 w=0.22u
 l=1u
@@ -152,7 +152,7 @@ N 860 220 880 220 {lab=vssa}
 C {devices/lab_pin.sym} 880 220 0 1 {name=l_MTDN_B lab=vssa}
 N 860 250 860 270 {lab=vssa}
 C {devices/lab_pin.sym} 860 270 0 0 {name=l_MTDN_S lab=vssa}
-T {long channel sets t_d} 885 235 0 0 0.2 0.2 {layer=8}
+T {long channel sets t_d} 810 285 0 0 0.2 0.2 {layer=8}
 N 860 130 860 160 {lab=tda}
 N 860 160 860 190 {lab=tda}
 N 860 160 980 160 {lab=tda}
@@ -167,7 +167,7 @@ spiceprefix=X}
 N 980 220 980 240 {lab=vssa}
 C {devices/lab_pin.sym} 980 240 0 0 {name=l_CTD_c1 lab=vssa}
 T {about 12 fF,
-t_d near 1 ns} 1000 180 0 0 0.2 0.2 {layer=8}
+t_d near 1 ns} 990 225 0 0 0.2 0.2 {layer=8}
 
 N 1100 100 1080 100 {lab=tda}
 N 1080 100 1080 220 {lab=tda}
@@ -184,7 +184,7 @@ C {devices/lab_pin.sym} 1140 50 0 0 {name=l_MTEP_S lab=vdda}
 N 1140 100 1160 100 {lab=vdda}
 C {devices/lab_pin.sym} 1160 100 0 1 {name=l_MTEP_B lab=vdda}
 T {restores the
-slow edge} 1165 55 0 0 0.2 0.2 {layer=8}
+slow edge} 1090 5 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 220 0 0 {name=MTEN
 w=0.5u
 l=0.13u
@@ -197,7 +197,7 @@ C {devices/lab_pin.sym} 1160 220 0 1 {name=l_MTEN_B lab=vssa}
 N 1140 250 1140 270 {lab=vssa}
 C {devices/lab_pin.sym} 1140 270 0 0 {name=l_MTEN_S lab=vssa}
 T {restores the
-slow edge} 1165 235 0 0 0.2 0.2 {layer=8}
+slow edge} 1090 285 0 0 0.2 0.2 {layer=8}
 N 1140 130 1140 160 {lab=clkdb}
 N 1140 160 1140 190 {lab=clkdb}
 N 1140 160 1210 160 {lab=clkdb}
@@ -219,7 +219,7 @@ C {devices/lab_pin.sym} 1340 50 0 0 {name=l_MCDP_S lab=vdda}
 N 1340 100 1360 100 {lab=vdda}
 C {devices/lab_pin.sym} 1360 100 0 1 {name=l_MCDP_B lab=vdda}
 T {drives two
-nor inputs} 1365 55 0 0 0.2 0.2 {layer=8}
+nor inputs} 1290 5 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 220 0 0 {name=MCDN
 w=0.5u
 l=0.13u
@@ -232,7 +232,7 @@ C {devices/lab_pin.sym} 1360 220 0 1 {name=l_MCDN_B lab=vssa}
 N 1340 250 1340 270 {lab=vssa}
 C {devices/lab_pin.sym} 1340 270 0 0 {name=l_MCDN_S lab=vssa}
 T {drives two
-nor inputs} 1365 235 0 0 0.2 0.2 {layer=8}
+nor inputs} 1290 285 0 0 0.2 0.2 {layer=8}
 N 1340 130 1340 160 {lab=clkd}
 N 1340 160 1340 190 {lab=clkd}
 N 1340 160 1420 160 {lab=clkd}
@@ -245,7 +245,7 @@ spiceprefix=X}
 N 1420 220 1420 240 {lab=vssa}
 C {devices/lab_pin.sym} 1420 240 0 0 {name=l_CWCK_c1 lab=vssa}
 T {runs to two gates
-across the cell} 1435 190 0 0 0.2 0.2 {layer=8}
+across the cell} 1435 212 0 0 0.2 0.2 {layer=8}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MAPA
 w=1.5u
@@ -260,7 +260,7 @@ N 180 600 160 600 {lab=clkd}
 C {devices/lab_pin.sym} 160 600 0 0 {name=l_MAPA_G lab=clkd}
 N 220 600 240 600 {lab=vdda}
 C {devices/lab_pin.sym} 240 600 0 1 {name=l_MAPA_B lab=vdda}
-T {three in series, so three times wider} 275 595 0 0 0.2 0.2 {layer=8}
+T {three in series, so three times wider} 310 595 0 0 0.2 0.2 {layer=8}
 N 220 630 220 650 {lab=a2}
 N 220 650 220 670 {lab=a2}
 C {devices/lab_wire.sym} 220 650 0 1 {name=l_a2 sig_type=std_logic lab=a2}
@@ -275,7 +275,7 @@ N 180 700 160 700 {lab=p1late}
 C {devices/lab_pin.sym} 160 700 0 0 {name=l_MAPB_G lab=p1late}
 N 220 700 240 700 {lab=vdda}
 C {devices/lab_pin.sym} 240 700 0 1 {name=l_MAPB_B lab=vdda}
-T {three in series} 275 695 0 0 0.2 0.2 {layer=8}
+T {three in series} 310 695 0 0 0.2 0.2 {layer=8}
 N 220 730 220 750 {lab=b2}
 N 220 750 220 770 {lab=b2}
 C {devices/lab_wire.sym} 220 750 0 1 {name=l_b2 sig_type=std_logic lab=b2}
@@ -290,7 +290,7 @@ N 180 800 160 800 {lab=pd}
 C {devices/lab_pin.sym} 160 800 0 0 {name=l_MAPC_G lab=pd}
 N 220 800 240 800 {lab=vdda}
 C {devices/lab_pin.sym} 240 800 0 1 {name=l_MAPC_B lab=vdda}
-T {three in series} 275 795 0 0 0.2 0.2 {layer=8}
+T {three in series} 310 795 0 0 0.2 0.2 {layer=8}
 N 220 830 220 860 {lab=x2}
 N 220 860 220 890 {lab=x2}
 N 220 860 540 860 {lab=x2}
@@ -312,7 +312,7 @@ N 220 920 240 920 {lab=vssa}
 C {devices/lab_pin.sym} 240 920 0 1 {name=l_MANA_B lab=vssa}
 N 220 950 220 970 {lab=vssa}
 C {devices/lab_pin.sym} 220 970 0 0 {name=l_MANA_S lab=vssa}
-T {nor pull-down} 230 975 0 0 0.2 0.2 {layer=8}
+T {nor pull-down} 230 985 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 920 0 0 {name=MANB
 w=0.5u
 l=0.13u
@@ -326,7 +326,7 @@ N 380 920 400 920 {lab=vssa}
 C {devices/lab_pin.sym} 400 920 0 1 {name=l_MANB_B lab=vssa}
 N 380 950 380 970 {lab=vssa}
 C {devices/lab_pin.sym} 380 970 0 0 {name=l_MANB_S lab=vssa}
-T {nor pull-down} 390 975 0 0 0.2 0.2 {layer=8}
+T {nor pull-down} 390 985 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 920 0 0 {name=MANC
 w=0.5u
 l=0.13u
@@ -340,7 +340,8 @@ N 540 920 560 920 {lab=vssa}
 C {devices/lab_pin.sym} 560 920 0 1 {name=l_MANC_B lab=vssa}
 N 540 950 540 970 {lab=vssa}
 C {devices/lab_pin.sym} 540 970 0 0 {name=l_MANC_S lab=vssa}
-T {holds phi2 low in power-down} 550 975 0 0 0.2 0.2 {layer=8}
+T {holds phi2 low
+in power-down} 550 985 0 0 0.2 0.2 {layer=8}
 
 N 700 800 680 800 {lab=x2}
 N 680 800 680 920 {lab=x2}
@@ -357,7 +358,7 @@ C {devices/lab_pin.sym} 740 750 0 0 {name=l_MBAP_S lab=vdda}
 N 740 800 760 800 {lab=vdda}
 C {devices/lab_pin.sym} 760 800 0 1 {name=l_MBAP_B lab=vdda}
 T {predriver, fan-out
-about four} 765 755 0 0 0.2 0.2 {layer=8}
+about four} 690 705 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 920 0 0 {name=MBAN
 w=1u
 l=0.13u
@@ -369,7 +370,7 @@ N 740 920 760 920 {lab=vssa}
 C {devices/lab_pin.sym} 760 920 0 1 {name=l_MBAN_B lab=vssa}
 N 740 950 740 970 {lab=vssa}
 C {devices/lab_pin.sym} 740 970 0 0 {name=l_MBAN_S lab=vssa}
-T {predriver} 765 935 0 0 0.2 0.2 {layer=8}
+T {predriver} 690 985 0 0 0.2 0.2 {layer=8}
 N 740 830 740 860 {lab=x2b}
 N 740 860 740 890 {lab=x2b}
 N 740 860 810 860 {lab=x2b}
@@ -391,7 +392,7 @@ C {devices/lab_pin.sym} 900 750 0 0 {name=l_MBBP_S lab=vdda}
 N 900 800 920 800 {lab=vdda}
 C {devices/lab_pin.sym} 920 800 0 1 {name=l_MBBP_B lab=vdda}
 T {250 fF of switch
-gates in 0.2 ns} 925 755 0 0 0.2 0.2 {layer=8}
+gates in 0.2 ns} 850 705 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 920 0 0 {name=MBBN
 w=4u
 l=0.13u
@@ -404,14 +405,14 @@ C {devices/lab_pin.sym} 920 920 0 1 {name=l_MBBN_B lab=vssa}
 N 900 950 900 970 {lab=vssa}
 C {devices/lab_pin.sym} 900 970 0 0 {name=l_MBBN_S lab=vssa}
 T {250 fF of switch
-gates in 0.2 ns} 925 935 0 0 0.2 0.2 {layer=8}
+gates in 0.2 ns} 985 925 0 0 0.2 0.2 {layer=8}
 N 900 830 900 860 {lab=phi2}
 N 900 860 900 890 {lab=phi2}
 N 900 860 1100 860 {lab=phi2}
 N 1100 860 1160 860 {lab=phi2}
-N 1100 860 1100 720 {lab=phi2}
-N 1100 720 2400 720 {lab=phi2}
-C {devices/opin.sym} 2400 720 0 0 {name=p_phi2 lab=phi2}
+N 1100 860 1100 680 {lab=phi2}
+N 1100 680 2400 680 {lab=phi2}
+C {devices/opin.sym} 2400 680 0 0 {name=p_phi2 lab=phi2}
 
 N 840 920 840 1100 {lab=x2b}
 N 860 1100 840 1100 {lab=x2b}
@@ -429,7 +430,7 @@ C {devices/lab_pin.sym} 900 1050 0 0 {name=l_MBCP_S lab=vdda}
 N 900 1100 920 1100 {lab=vdda}
 C {devices/lab_pin.sym} 920 1100 0 1 {name=l_MBCP_B lab=vdda}
 T {predriver of the
-complement} 925 1055 0 0 0.2 0.2 {layer=8}
+complement} 850 1010 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 1220 0 0 {name=MBCN
 w=1u
 l=0.13u
@@ -442,7 +443,7 @@ C {devices/lab_pin.sym} 920 1220 0 1 {name=l_MBCN_B lab=vssa}
 N 900 1250 900 1270 {lab=vssa}
 C {devices/lab_pin.sym} 900 1270 0 0 {name=l_MBCN_S lab=vssa}
 T {predriver of the
-complement} 925 1235 0 0 0.2 0.2 {layer=8}
+complement} 850 1285 0 0 0.2 0.2 {layer=8}
 N 900 1130 900 1160 {lab=x2c}
 N 900 1160 900 1190 {lab=x2c}
 N 900 1160 970 1160 {lab=x2c}
@@ -463,7 +464,7 @@ N 1060 1070 1060 1050 {lab=vdda}
 C {devices/lab_pin.sym} 1060 1050 0 0 {name=l_MBDP_S lab=vdda}
 N 1060 1100 1080 1100 {lab=vdda}
 C {devices/lab_pin.sym} 1080 1100 0 1 {name=l_MBDP_B lab=vdda}
-T {250 fF of switch gates} 1085 1055 0 0 0.2 0.2 {layer=8}
+T {250 fF of switch gates} 1010 1015 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1220 0 0 {name=MBDN
 w=4u
 l=0.13u
@@ -475,7 +476,7 @@ N 1060 1220 1080 1220 {lab=vssa}
 C {devices/lab_pin.sym} 1080 1220 0 1 {name=l_MBDN_B lab=vssa}
 N 1060 1250 1060 1270 {lab=vssa}
 C {devices/lab_pin.sym} 1060 1270 0 0 {name=l_MBDN_S lab=vssa}
-T {250 fF of switch gates} 1085 1235 0 0 0.2 0.2 {layer=8}
+T {250 fF of switch gates} 1010 1285 0 0 0.2 0.2 {layer=8}
 N 1060 1130 1060 1160 {lab=phi2b}
 N 1060 1160 1060 1190 {lab=phi2b}
 N 1060 1160 2400 1160 {lab=phi2b}
@@ -496,7 +497,7 @@ C {devices/lab_pin.sym} 1220 750 0 0 {name=l_MDAP_S lab=vdda}
 N 1220 800 1240 800 {lab=vdda}
 C {devices/lab_pin.sym} 1240 800 0 1 {name=l_MDAP_B lab=vdda}
 T {long channel,
-balanced edges} 1245 755 0 0 0.2 0.2 {layer=8}
+balanced edges} 1170 705 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 920 0 0 {name=MDAN
 w=0.22u
 l=1u
@@ -509,7 +510,7 @@ C {devices/lab_pin.sym} 1240 920 0 1 {name=l_MDAN_B lab=vssa}
 N 1220 950 1220 970 {lab=vssa}
 C {devices/lab_pin.sym} 1220 970 0 0 {name=l_MDAN_S lab=vssa}
 T {long channel, 1 ns
-non-overlap} 1245 935 0 0 0.2 0.2 {layer=8}
+non-overlap} 1170 985 0 0 0.2 0.2 {layer=8}
 N 1220 830 1220 860 {lab=p2a}
 N 1220 860 1220 890 {lab=p2a}
 N 1220 860 1300 860 {lab=p2a}
@@ -524,7 +525,7 @@ spiceprefix=X}
 N 1300 920 1300 940 {lab=vssa}
 C {devices/lab_pin.sym} 1300 940 0 0 {name=l_CDA_c1 lab=vssa}
 T {about 10 fF, 1 ns
-with the gates} 1325 885 0 0 0.2 0.2 {layer=8}
+with the gates} 1310 925 0 0 0.2 0.2 {layer=8}
 
 N 1460 800 1440 800 {lab=p2a}
 N 1440 800 1440 920 {lab=p2a}
@@ -541,7 +542,7 @@ C {devices/lab_pin.sym} 1500 750 0 0 {name=l_MDBP_S lab=vdda}
 N 1500 800 1520 800 {lab=vdda}
 C {devices/lab_pin.sym} 1520 800 0 1 {name=l_MDBP_B lab=vdda}
 T {restores the
-slow edge} 1525 755 0 0 0.2 0.2 {layer=8}
+slow edge} 1450 705 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 920 0 0 {name=MDBN
 w=0.5u
 l=0.13u
@@ -554,7 +555,7 @@ C {devices/lab_pin.sym} 1520 920 0 1 {name=l_MDBN_B lab=vssa}
 N 1500 950 1500 970 {lab=vssa}
 C {devices/lab_pin.sym} 1500 970 0 0 {name=l_MDBN_S lab=vssa}
 T {restores the
-slow edge} 1525 935 0 0 0.2 0.2 {layer=8}
+slow edge} 1450 985 0 0 0.2 0.2 {layer=8}
 N 1500 830 1500 860 {lab=p2late}
 N 1500 860 1500 890 {lab=p2late}
 N 1500 860 1580 860 {lab=p2late}
@@ -566,7 +567,7 @@ C=2f
 spiceprefix=X}
 N 1580 920 1580 940 {lab=vssa}
 C {devices/lab_pin.sym} 1580 940 0 0 {name=l_CWP2_c1 lab=vssa}
-T {feedback route} 1595 895 0 0 0.2 0.2 {layer=8}
+T {feedback route} 1595 912 0 0 0.2 0.2 {layer=8}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=MEPA
 w=1u
@@ -581,7 +582,7 @@ N 180 1400 160 1400 {lab=clkdb}
 C {devices/lab_pin.sym} 160 1400 0 0 {name=l_MEPA_G lab=clkdb}
 N 220 1400 240 1400 {lab=vdda}
 C {devices/lab_pin.sym} 240 1400 0 1 {name=l_MEPA_B lab=vdda}
-T {two in series} 275 1395 0 0 0.2 0.2 {layer=8}
+T {two in series} 310 1395 0 0 0.2 0.2 {layer=8}
 N 220 1430 220 1450 {lab=ae}
 N 220 1450 220 1470 {lab=ae}
 C {devices/lab_wire.sym} 220 1450 0 1 {name=l_ae sig_type=std_logic lab=ae}
@@ -596,7 +597,7 @@ N 180 1500 160 1500 {lab=p2late}
 C {devices/lab_pin.sym} 160 1500 0 0 {name=l_MEPB_G lab=p2late}
 N 220 1500 240 1500 {lab=vdda}
 C {devices/lab_pin.sym} 240 1500 0 1 {name=l_MEPB_B lab=vdda}
-T {two in series} 275 1495 0 0 0.2 0.2 {layer=8}
+T {two in series} 310 1495 0 0 0.2 0.2 {layer=8}
 N 220 1530 220 1560 {lab=x1e}
 N 220 1560 220 1590 {lab=x1e}
 N 220 1560 380 1560 {lab=x1e}
@@ -617,7 +618,7 @@ N 220 1620 240 1620 {lab=vssa}
 C {devices/lab_pin.sym} 240 1620 0 1 {name=l_MENA_B lab=vssa}
 N 220 1650 220 1670 {lab=vssa}
 C {devices/lab_pin.sym} 220 1670 0 0 {name=l_MENA_S lab=vssa}
-T {nor pull-down} 230 1675 0 0 0.2 0.2 {layer=8}
+T {nor pull-down} 230 1685 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 1620 0 0 {name=MENB
 w=0.5u
 l=0.13u
@@ -631,7 +632,7 @@ N 380 1620 400 1620 {lab=vssa}
 C {devices/lab_pin.sym} 400 1620 0 1 {name=l_MENB_B lab=vssa}
 N 380 1650 380 1670 {lab=vssa}
 C {devices/lab_pin.sym} 380 1670 0 0 {name=l_MENB_S lab=vssa}
-T {nor pull-down} 390 1675 0 0 0.2 0.2 {layer=8}
+T {nor pull-down} 390 1685 0 0 0.2 0.2 {layer=8}
 
 N 540 1500 520 1500 {lab=x1e}
 N 520 1500 520 1620 {lab=x1e}
@@ -647,7 +648,7 @@ N 580 1470 580 1450 {lab=vdda}
 C {devices/lab_pin.sym} 580 1450 0 0 {name=l_MFAP_S lab=vdda}
 N 580 1500 600 1500 {lab=vdda}
 C {devices/lab_pin.sym} 600 1500 0 1 {name=l_MFAP_B lab=vdda}
-T {predriver} 605 1455 0 0 0.2 0.2 {layer=8}
+T {predriver} 530 1415 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 1620 0 0 {name=MFAN
 w=0.5u
 l=0.13u
@@ -659,7 +660,7 @@ N 580 1620 600 1620 {lab=vssa}
 C {devices/lab_pin.sym} 600 1620 0 1 {name=l_MFAN_B lab=vssa}
 N 580 1650 580 1670 {lab=vssa}
 C {devices/lab_pin.sym} 580 1670 0 0 {name=l_MFAN_S lab=vssa}
-T {predriver} 605 1635 0 0 0.2 0.2 {layer=8}
+T {predriver} 530 1685 0 0 0.2 0.2 {layer=8}
 N 580 1530 580 1560 {lab=x1eb}
 N 580 1560 580 1590 {lab=x1eb}
 N 580 1560 650 1560 {lab=x1eb}
@@ -681,7 +682,7 @@ C {devices/lab_pin.sym} 740 1450 0 0 {name=l_MFBP_S lab=vdda}
 N 740 1500 760 1500 {lab=vdda}
 C {devices/lab_pin.sym} 760 1500 0 1 {name=l_MFBP_B lab=vdda}
 T {80 fF of top-plate
-switch gates} 765 1455 0 0 0.2 0.2 {layer=8}
+switch gates} 690 1405 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1620 0 0 {name=MFBN
 w=1.5u
 l=0.13u
@@ -694,14 +695,14 @@ C {devices/lab_pin.sym} 760 1620 0 1 {name=l_MFBN_B lab=vssa}
 N 740 1650 740 1670 {lab=vssa}
 C {devices/lab_pin.sym} 740 1670 0 0 {name=l_MFBN_S lab=vssa}
 T {80 fF of top-plate
-switch gates} 765 1635 0 0 0.2 0.2 {layer=8}
+switch gates} 825 1625 0 0 0.2 0.2 {layer=8}
 N 740 1530 740 1560 {lab=phi1e}
 N 740 1560 740 1590 {lab=phi1e}
 N 740 1560 940 1560 {lab=phi1e}
 N 940 1560 1000 1560 {lab=phi1e}
-N 940 1560 940 1420 {lab=phi1e}
-N 940 1420 2400 1420 {lab=phi1e}
-C {devices/opin.sym} 2400 1420 0 0 {name=p_phi1e lab=phi1e}
+N 940 1560 940 1385 {lab=phi1e}
+N 940 1385 2400 1385 {lab=phi1e}
+C {devices/opin.sym} 2400 1385 0 0 {name=p_phi1e lab=phi1e}
 
 N 680 1620 680 1800 {lab=x1eb}
 N 700 1800 680 1800 {lab=x1eb}
@@ -718,8 +719,9 @@ N 740 1770 740 1750 {lab=vdda}
 C {devices/lab_pin.sym} 740 1750 0 0 {name=l_MFCP_S lab=vdda}
 N 740 1800 760 1800 {lab=vdda}
 C {devices/lab_pin.sym} 760 1800 0 1 {name=l_MFCP_B lab=vdda}
-T {predriver of the complement,
-sized up with its driver} 765 1755 0 0 0.2 0.2 {layer=8}
+T {predriver of the
+complement, sized
+up with its driver} 690 1700 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1920 0 0 {name=MFCN
 w=1u
 l=0.13u
@@ -731,8 +733,9 @@ N 740 1920 760 1920 {lab=vssa}
 C {devices/lab_pin.sym} 760 1920 0 1 {name=l_MFCN_B lab=vssa}
 N 740 1950 740 1970 {lab=vssa}
 C {devices/lab_pin.sym} 740 1970 0 0 {name=l_MFCN_S lab=vssa}
-T {predriver of the complement,
-sized up with its driver} 765 1935 0 0 0.2 0.2 {layer=8}
+T {predriver of the
+complement, sized
+up with its driver} 690 1983 0 0 0.2 0.2 {layer=8}
 N 740 1830 740 1860 {lab=x1ec}
 N 740 1860 740 1890 {lab=x1ec}
 N 740 1860 810 1860 {lab=x1ec}
@@ -753,8 +756,9 @@ N 900 1770 900 1750 {lab=vdda}
 C {devices/lab_pin.sym} 900 1750 0 0 {name=l_MFDP_S lab=vdda}
 N 900 1800 920 1800 {lab=vdda}
 C {devices/lab_pin.sym} 920 1800 0 1 {name=l_MFDP_B lab=vdda}
-T {250 fF of top-plate PMOS gates,
-rises before phi1 falls} 925 1755 0 0 0.2 0.2 {layer=8}
+T {250 fF of top-plate
+PMOS gates, rises
+before phi1 falls} 850 1700 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 1920 0 0 {name=MFDN
 w=3u
 l=0.13u
@@ -767,7 +771,7 @@ C {devices/lab_pin.sym} 920 1920 0 1 {name=l_MFDN_B lab=vssa}
 N 900 1950 900 1970 {lab=vssa}
 C {devices/lab_pin.sym} 900 1970 0 0 {name=l_MFDN_S lab=vssa}
 T {250 fF of top-plate
-PMOS gates} 925 1935 0 0 0.2 0.2 {layer=8}
+PMOS gates} 850 1985 0 0 0.2 0.2 {layer=8}
 N 900 1830 900 1860 {lab=phi1eb}
 N 900 1860 900 1890 {lab=phi1eb}
 N 900 1860 2400 1860 {lab=phi1eb}
@@ -788,7 +792,7 @@ C {devices/lab_pin.sym} 1060 1450 0 0 {name=l_MGAP_S lab=vdda}
 N 1060 1500 1080 1500 {lab=vdda}
 C {devices/lab_pin.sym} 1080 1500 0 1 {name=l_MGAP_B lab=vdda}
 T {long channel,
-balanced edges} 1085 1455 0 0 0.2 0.2 {layer=8}
+balanced edges} 1010 1405 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1620 0 0 {name=MGAN
 w=0.22u
 l=0.6u
@@ -801,7 +805,7 @@ C {devices/lab_pin.sym} 1080 1620 0 1 {name=l_MGAN_B lab=vssa}
 N 1060 1650 1060 1670 {lab=vssa}
 C {devices/lab_pin.sym} 1060 1670 0 0 {name=l_MGAN_S lab=vssa}
 T {long channel, 0.5 ns
-tail of phi1} 1085 1635 0 0 0.2 0.2 {layer=8}
+tail of phi1} 1010 1685 0 0 0.2 0.2 {layer=8}
 N 1060 1530 1060 1560 {lab=p1ea}
 N 1060 1560 1060 1590 {lab=p1ea}
 N 1060 1560 1140 1560 {lab=p1ea}
@@ -816,7 +820,7 @@ spiceprefix=X}
 N 1140 1620 1140 1640 {lab=vssa}
 C {devices/lab_pin.sym} 1140 1640 0 0 {name=l_CGA_c1 lab=vssa}
 T {about 1.5 fF
-for 0.5 ns} 1165 1585 0 0 0.2 0.2 {layer=8}
+for 0.5 ns} 1150 1625 0 0 0.2 0.2 {layer=8}
 
 N 1300 1500 1280 1500 {lab=p1ea}
 N 1280 1500 1280 1620 {lab=p1ea}
@@ -833,7 +837,7 @@ C {devices/lab_pin.sym} 1340 1450 0 0 {name=l_MGBP_S lab=vdda}
 N 1340 1500 1360 1500 {lab=vdda}
 C {devices/lab_pin.sym} 1360 1500 0 1 {name=l_MGBP_B lab=vdda}
 T {restores the
-slow edge} 1365 1455 0 0 0.2 0.2 {layer=8}
+slow edge} 1290 1405 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 1620 0 0 {name=MGBN
 w=0.5u
 l=0.13u
@@ -846,7 +850,7 @@ C {devices/lab_pin.sym} 1360 1620 0 1 {name=l_MGBN_B lab=vssa}
 N 1340 1650 1340 1670 {lab=vssa}
 C {devices/lab_pin.sym} 1340 1670 0 0 {name=l_MGBN_S lab=vssa}
 T {restores the
-slow edge} 1365 1635 0 0 0.2 0.2 {layer=8}
+slow edge} 1290 1685 0 0 0.2 0.2 {layer=8}
 N 1340 1530 1340 1560 {lab=p1ed}
 N 1340 1560 1340 1590 {lab=p1ed}
 N 1340 1560 1420 1560 {lab=p1ed}
@@ -865,7 +869,7 @@ N 180 2100 160 2100 {lab=phi1e}
 C {devices/lab_pin.sym} 160 2100 0 0 {name=l_MHPA_G lab=phi1e}
 N 220 2100 240 2100 {lab=vdda}
 C {devices/lab_pin.sym} 240 2100 0 1 {name=l_MHPA_B lab=vdda}
-T {two in series} 275 2095 0 0 0.2 0.2 {layer=8}
+T {two in series} 310 2095 0 0 0.2 0.2 {layer=8}
 N 220 2130 220 2150 {lab=ah}
 N 220 2150 220 2170 {lab=ah}
 C {devices/lab_wire.sym} 220 2150 0 1 {name=l_ah sig_type=std_logic lab=ah}
@@ -880,7 +884,7 @@ N 180 2200 160 2200 {lab=p1ed}
 C {devices/lab_pin.sym} 160 2200 0 0 {name=l_MHPB_G lab=p1ed}
 N 220 2200 240 2200 {lab=vdda}
 C {devices/lab_pin.sym} 240 2200 0 1 {name=l_MHPB_B lab=vdda}
-T {two in series} 275 2195 0 0 0.2 0.2 {layer=8}
+T {two in series} 310 2195 0 0 0.2 0.2 {layer=8}
 N 220 2230 220 2260 {lab=x1b}
 N 220 2260 220 2290 {lab=x1b}
 N 220 2260 380 2260 {lab=x1b}
@@ -901,7 +905,7 @@ N 220 2320 240 2320 {lab=vssa}
 C {devices/lab_pin.sym} 240 2320 0 1 {name=l_MHNA_B lab=vssa}
 N 220 2350 220 2370 {lab=vssa}
 C {devices/lab_pin.sym} 220 2370 0 0 {name=l_MHNA_S lab=vssa}
-T {nor pull-down} 230 2375 0 0 0.2 0.2 {layer=8}
+T {nor pull-down} 230 2385 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 2320 0 0 {name=MHNB
 w=0.5u
 l=0.13u
@@ -915,7 +919,7 @@ N 380 2320 400 2320 {lab=vssa}
 C {devices/lab_pin.sym} 400 2320 0 1 {name=l_MHNB_B lab=vssa}
 N 380 2350 380 2370 {lab=vssa}
 C {devices/lab_pin.sym} 380 2370 0 0 {name=l_MHNB_S lab=vssa}
-T {nor pull-down} 390 2375 0 0 0.2 0.2 {layer=8}
+T {nor pull-down} 390 2385 0 0 0.2 0.2 {layer=8}
 
 N 540 2200 520 2200 {lab=x1b}
 N 520 2200 520 2320 {lab=x1b}
@@ -931,7 +935,7 @@ N 580 2170 580 2150 {lab=vdda}
 C {devices/lab_pin.sym} 580 2150 0 0 {name=l_MJAP_S lab=vdda}
 N 580 2200 600 2200 {lab=vdda}
 C {devices/lab_pin.sym} 600 2200 0 1 {name=l_MJAP_B lab=vdda}
-T {predriver} 605 2155 0 0 0.2 0.2 {layer=8}
+T {predriver} 530 2115 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 2320 0 0 {name=MJAN
 w=1u
 l=0.13u
@@ -943,7 +947,7 @@ N 580 2320 600 2320 {lab=vssa}
 C {devices/lab_pin.sym} 600 2320 0 1 {name=l_MJAN_B lab=vssa}
 N 580 2350 580 2370 {lab=vssa}
 C {devices/lab_pin.sym} 580 2370 0 0 {name=l_MJAN_S lab=vssa}
-T {predriver} 605 2335 0 0 0.2 0.2 {layer=8}
+T {predriver} 530 2385 0 0 0.2 0.2 {layer=8}
 N 580 2230 580 2260 {lab=y1}
 N 580 2260 580 2290 {lab=y1}
 N 580 2260 650 2260 {lab=y1}
@@ -964,7 +968,7 @@ N 740 2170 740 2150 {lab=vdda}
 C {devices/lab_pin.sym} 740 2150 0 0 {name=l_MJBP_S lab=vdda}
 N 740 2200 760 2200 {lab=vdda}
 C {devices/lab_pin.sym} 760 2200 0 1 {name=l_MJBP_B lab=vdda}
-T {250 fF of switch gates} 765 2155 0 0 0.2 0.2 {layer=8}
+T {250 fF of switch gates} 690 2115 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 2320 0 0 {name=MJBN
 w=4u
 l=0.13u
@@ -976,7 +980,7 @@ N 740 2320 760 2320 {lab=vssa}
 C {devices/lab_pin.sym} 760 2320 0 1 {name=l_MJBN_B lab=vssa}
 N 740 2350 740 2370 {lab=vssa}
 C {devices/lab_pin.sym} 740 2370 0 0 {name=l_MJBN_S lab=vssa}
-T {250 fF of switch gates} 765 2335 0 0 0.2 0.2 {layer=8}
+T {250 fF of switch gates} 825 2325 0 0 0.2 0.2 {layer=8}
 N 740 2230 740 2260 {lab=phi1b}
 N 740 2260 740 2290 {lab=phi1b}
 N 740 2260 2400 2260 {lab=phi1b}
@@ -998,7 +1002,7 @@ C {devices/lab_pin.sym} 740 2450 0 0 {name=l_MJCP_S lab=vdda}
 N 740 2500 760 2500 {lab=vdda}
 C {devices/lab_pin.sym} 760 2500 0 1 {name=l_MJCP_B lab=vdda}
 T {predriver of the
-true phase} 765 2455 0 0 0.2 0.2 {layer=8}
+true phase} 690 2410 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 2620 0 0 {name=MJCN
 w=1u
 l=0.13u
@@ -1011,7 +1015,7 @@ C {devices/lab_pin.sym} 760 2620 0 1 {name=l_MJCN_B lab=vssa}
 N 740 2650 740 2670 {lab=vssa}
 C {devices/lab_pin.sym} 740 2670 0 0 {name=l_MJCN_S lab=vssa}
 T {predriver of the
-true phase} 765 2635 0 0 0.2 0.2 {layer=8}
+true phase} 690 2685 0 0 0.2 0.2 {layer=8}
 N 740 2530 740 2560 {lab=y1b}
 N 740 2560 740 2590 {lab=y1b}
 N 740 2560 810 2560 {lab=y1b}
@@ -1032,7 +1036,7 @@ N 900 2470 900 2450 {lab=vdda}
 C {devices/lab_pin.sym} 900 2450 0 0 {name=l_MJDP_S lab=vdda}
 N 900 2500 920 2500 {lab=vdda}
 C {devices/lab_pin.sym} 920 2500 0 1 {name=l_MJDP_B lab=vdda}
-T {250 fF of switch gates} 925 2455 0 0 0.2 0.2 {layer=8}
+T {250 fF of switch gates} 850 2415 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 2620 0 0 {name=MJDN
 w=4u
 l=0.13u
@@ -1044,14 +1048,14 @@ N 900 2620 920 2620 {lab=vssa}
 C {devices/lab_pin.sym} 920 2620 0 1 {name=l_MJDN_B lab=vssa}
 N 900 2650 900 2670 {lab=vssa}
 C {devices/lab_pin.sym} 900 2670 0 0 {name=l_MJDN_S lab=vssa}
-T {250 fF of switch gates} 925 2635 0 0 0.2 0.2 {layer=8}
+T {250 fF of switch gates} 850 2685 0 0 0.2 0.2 {layer=8}
 N 900 2530 900 2560 {lab=phi1}
 N 900 2560 900 2590 {lab=phi1}
 N 900 2560 1100 2560 {lab=phi1}
 N 1100 2560 1160 2560 {lab=phi1}
-N 1100 2560 1100 2700 {lab=phi1}
-N 1100 2700 2400 2700 {lab=phi1}
-C {devices/opin.sym} 2400 2700 0 0 {name=p_phi1 lab=phi1}
+N 1100 2560 1100 2720 {lab=phi1}
+N 1100 2720 2400 2720 {lab=phi1}
+C {devices/opin.sym} 2400 2720 0 0 {name=p_phi1 lab=phi1}
 
 N 1180 2500 1160 2500 {lab=phi1}
 N 1160 2500 1160 2620 {lab=phi1}
@@ -1068,7 +1072,7 @@ C {devices/lab_pin.sym} 1220 2450 0 0 {name=l_MKAP_S lab=vdda}
 N 1220 2500 1240 2500 {lab=vdda}
 C {devices/lab_pin.sym} 1240 2500 0 1 {name=l_MKAP_B lab=vdda}
 T {long channel,
-balanced edges} 1245 2455 0 0 0.2 0.2 {layer=8}
+balanced edges} 1170 2405 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2620 0 0 {name=MKAN
 w=0.22u
 l=1u
@@ -1081,7 +1085,7 @@ C {devices/lab_pin.sym} 1240 2620 0 1 {name=l_MKAN_B lab=vssa}
 N 1220 2650 1220 2670 {lab=vssa}
 C {devices/lab_pin.sym} 1220 2670 0 0 {name=l_MKAN_S lab=vssa}
 T {long channel, 1 ns
-non-overlap} 1245 2635 0 0 0.2 0.2 {layer=8}
+non-overlap} 1170 2685 0 0 0.2 0.2 {layer=8}
 N 1220 2530 1220 2560 {lab=p1a}
 N 1220 2560 1220 2590 {lab=p1a}
 N 1220 2560 1300 2560 {lab=p1a}
@@ -1096,7 +1100,7 @@ spiceprefix=X}
 N 1300 2620 1300 2640 {lab=vssa}
 C {devices/lab_pin.sym} 1300 2640 0 0 {name=l_CKA_c1 lab=vssa}
 T {about 13 fF, 1 ns
-with the gates} 1325 2585 0 0 0.2 0.2 {layer=8}
+with the gates} 1310 2625 0 0 0.2 0.2 {layer=8}
 
 N 1460 2500 1440 2500 {lab=p1a}
 N 1440 2500 1440 2620 {lab=p1a}
@@ -1113,7 +1117,7 @@ C {devices/lab_pin.sym} 1500 2450 0 0 {name=l_MKBP_S lab=vdda}
 N 1500 2500 1520 2500 {lab=vdda}
 C {devices/lab_pin.sym} 1520 2500 0 1 {name=l_MKBP_B lab=vdda}
 T {restores the
-slow edge} 1525 2455 0 0 0.2 0.2 {layer=8}
+slow edge} 1450 2405 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 2620 0 0 {name=MKBN
 w=0.5u
 l=0.13u
@@ -1126,7 +1130,7 @@ C {devices/lab_pin.sym} 1520 2620 0 1 {name=l_MKBN_B lab=vssa}
 N 1500 2650 1500 2670 {lab=vssa}
 C {devices/lab_pin.sym} 1500 2670 0 0 {name=l_MKBN_S lab=vssa}
 T {restores the
-slow edge} 1525 2635 0 0 0.2 0.2 {layer=8}
+slow edge} 1450 2685 0 0 0.2 0.2 {layer=8}
 N 1500 2530 1500 2560 {lab=p1late}
 N 1500 2560 1500 2590 {lab=p1late}
 N 1500 2560 1580 2560 {lab=p1late}
@@ -1138,7 +1142,7 @@ C=2f
 spiceprefix=X}
 N 1580 2620 1580 2640 {lab=vssa}
 C {devices/lab_pin.sym} 1580 2640 0 0 {name=l_CWP1_c1 lab=vssa}
-T {feedback route} 1595 2595 0 0 0.2 0.2 {layer=8}
+T {feedback route} 1595 2612 0 0 0.2 0.2 {layer=8}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 2900 0 0 {name=MSPA
 w=1.5u
@@ -1153,7 +1157,7 @@ N 180 2900 160 2900 {lab=clkd}
 C {devices/lab_pin.sym} 160 2900 0 0 {name=l_MSPA_G lab=clkd}
 N 220 2900 240 2900 {lab=vdda}
 C {devices/lab_pin.sym} 240 2900 0 1 {name=l_MSPA_B lab=vdda}
-T {three in series} 275 2895 0 0 0.2 0.2 {layer=8}
+T {three in series} 310 2895 0 0 0.2 0.2 {layer=8}
 N 220 2930 220 2950 {lab=as}
 N 220 2950 220 2970 {lab=as}
 C {devices/lab_wire.sym} 220 2950 0 1 {name=l_as sig_type=std_logic lab=as}
@@ -1168,7 +1172,7 @@ N 180 3000 160 3000 {lab=phi1e}
 C {devices/lab_pin.sym} 160 3000 0 0 {name=l_MSPB_G lab=phi1e}
 N 220 3000 240 3000 {lab=vdda}
 C {devices/lab_pin.sym} 240 3000 0 1 {name=l_MSPB_B lab=vdda}
-T {three in series} 275 2995 0 0 0.2 0.2 {layer=8}
+T {three in series} 310 2995 0 0 0.2 0.2 {layer=8}
 N 220 3030 220 3050 {lab=bs}
 N 220 3050 220 3070 {lab=bs}
 C {devices/lab_wire.sym} 220 3050 0 1 {name=l_bs sig_type=std_logic lab=bs}
@@ -1183,7 +1187,7 @@ N 180 3100 160 3100 {lab=pd}
 C {devices/lab_pin.sym} 160 3100 0 0 {name=l_MSPC_G lab=pd}
 N 220 3100 240 3100 {lab=vdda}
 C {devices/lab_pin.sym} 240 3100 0 1 {name=l_MSPC_B lab=vdda}
-T {three in series} 275 3095 0 0 0.2 0.2 {layer=8}
+T {three in series} 310 3095 0 0 0.2 0.2 {layer=8}
 N 220 3130 220 3160 {lab=xs}
 N 220 3160 220 3190 {lab=xs}
 N 220 3160 540 3160 {lab=xs}
@@ -1205,7 +1209,7 @@ N 220 3220 240 3220 {lab=vssa}
 C {devices/lab_pin.sym} 240 3220 0 1 {name=l_MSNA_B lab=vssa}
 N 220 3250 220 3270 {lab=vssa}
 C {devices/lab_pin.sym} 220 3270 0 0 {name=l_MSNA_S lab=vssa}
-T {nor pull-down} 230 3275 0 0 0.2 0.2 {layer=8}
+T {nor pull-down} 230 3285 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 3220 0 0 {name=MSNB
 w=0.5u
 l=0.13u
@@ -1219,7 +1223,7 @@ N 380 3220 400 3220 {lab=vssa}
 C {devices/lab_pin.sym} 400 3220 0 1 {name=l_MSNB_B lab=vssa}
 N 380 3250 380 3270 {lab=vssa}
 C {devices/lab_pin.sym} 380 3270 0 0 {name=l_MSNB_S lab=vssa}
-T {nor pull-down} 390 3275 0 0 0.2 0.2 {layer=8}
+T {nor pull-down} 390 3285 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 3220 0 0 {name=MSNC
 w=0.5u
 l=0.13u
@@ -1233,7 +1237,8 @@ N 540 3220 560 3220 {lab=vssa}
 C {devices/lab_pin.sym} 560 3220 0 1 {name=l_MSNC_B lab=vssa}
 N 540 3250 540 3270 {lab=vssa}
 C {devices/lab_pin.sym} 540 3270 0 0 {name=l_MSNC_S lab=vssa}
-T {holds strobe low in power-down} 550 3275 0 0 0.2 0.2 {layer=8}
+T {holds strobe low
+in power-down} 550 3285 0 0 0.2 0.2 {layer=8}
 
 N 700 3100 680 3100 {lab=xs}
 N 680 3100 680 3220 {lab=xs}
@@ -1249,7 +1254,7 @@ N 740 3070 740 3050 {lab=vdda}
 C {devices/lab_pin.sym} 740 3050 0 0 {name=l_MUAP_S lab=vdda}
 N 740 3100 760 3100 {lab=vdda}
 C {devices/lab_pin.sym} 760 3100 0 1 {name=l_MUAP_B lab=vdda}
-T {predriver} 765 3055 0 0 0.2 0.2 {layer=8}
+T {predriver} 690 3015 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 3220 0 0 {name=MUAN
 w=0.5u
 l=0.13u
@@ -1261,7 +1266,7 @@ N 740 3220 760 3220 {lab=vssa}
 C {devices/lab_pin.sym} 760 3220 0 1 {name=l_MUAN_B lab=vssa}
 N 740 3250 740 3270 {lab=vssa}
 C {devices/lab_pin.sym} 740 3270 0 0 {name=l_MUAN_S lab=vssa}
-T {predriver} 765 3235 0 0 0.2 0.2 {layer=8}
+T {predriver} 690 3285 0 0 0.2 0.2 {layer=8}
 N 740 3130 740 3160 {lab=ys}
 N 740 3160 740 3190 {lab=ys}
 N 740 3160 810 3160 {lab=ys}
@@ -1283,7 +1288,7 @@ C {devices/lab_pin.sym} 900 3050 0 0 {name=l_MUBP_S lab=vdda}
 N 900 3100 920 3100 {lab=vdda}
 C {devices/lab_pin.sym} 920 3100 0 1 {name=l_MUBP_B lab=vdda}
 T {tails and resets of
-six comparators} 925 3055 0 0 0.2 0.2 {layer=8}
+six comparators} 850 3005 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 3220 0 0 {name=MUBN
 w=1.5u
 l=0.13u
@@ -1296,7 +1301,7 @@ C {devices/lab_pin.sym} 920 3220 0 1 {name=l_MUBN_B lab=vssa}
 N 900 3250 900 3270 {lab=vssa}
 C {devices/lab_pin.sym} 900 3270 0 0 {name=l_MUBN_S lab=vssa}
 T {tails and resets of
-six comparators} 925 3235 0 0 0.2 0.2 {layer=8}
+six comparators} 985 3225 0 0 0.2 0.2 {layer=8}
 N 900 3130 900 3160 {lab=strobe}
 N 900 3160 900 3190 {lab=strobe}
 N 900 3160 2400 3160 {lab=strobe}
@@ -1318,7 +1323,7 @@ C {devices/lab_pin.sym} 900 3350 0 0 {name=l_MUCP_S lab=vdda}
 N 900 3400 920 3400 {lab=vdda}
 C {devices/lab_pin.sym} 920 3400 0 1 {name=l_MUCP_B lab=vdda}
 T {predriver of the
-complement} 925 3355 0 0 0.2 0.2 {layer=8}
+complement} 850 3310 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 3520 0 0 {name=MUCN
 w=0.5u
 l=0.13u
@@ -1331,7 +1336,7 @@ C {devices/lab_pin.sym} 920 3520 0 1 {name=l_MUCN_B lab=vssa}
 N 900 3550 900 3570 {lab=vssa}
 C {devices/lab_pin.sym} 900 3570 0 0 {name=l_MUCN_S lab=vssa}
 T {predriver of the
-complement} 925 3535 0 0 0.2 0.2 {layer=8}
+complement} 850 3585 0 0 0.2 0.2 {layer=8}
 N 900 3430 900 3460 {lab=ysb}
 N 900 3460 900 3490 {lab=ysb}
 N 900 3460 970 3460 {lab=ysb}
@@ -1353,7 +1358,7 @@ C {devices/lab_pin.sym} 1060 3350 0 0 {name=l_MUDP_S lab=vdda}
 N 1060 3400 1080 3400 {lab=vdda}
 C {devices/lab_pin.sym} 1080 3400 0 1 {name=l_MUDP_B lab=vdda}
 T {complement for six
-comparators} 1085 3355 0 0 0.2 0.2 {layer=8}
+comparators} 1010 3310 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3520 0 0 {name=MUDN
 w=1.5u
 l=0.13u
@@ -1366,7 +1371,7 @@ C {devices/lab_pin.sym} 1080 3520 0 1 {name=l_MUDN_B lab=vssa}
 N 1060 3550 1060 3570 {lab=vssa}
 C {devices/lab_pin.sym} 1060 3570 0 0 {name=l_MUDN_S lab=vssa}
 T {complement for six
-comparators} 1085 3535 0 0 0.2 0.2 {layer=8}
+comparators} 1010 3585 0 0 0.2 0.2 {layer=8}
 N 1060 3430 1060 3460 {lab=strobeb}
 N 1060 3460 1060 3490 {lab=strobeb}
 N 1060 3460 2400 3460 {lab=strobeb}
