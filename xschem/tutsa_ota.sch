@@ -157,7 +157,7 @@ N 240 500 260 500 {lab=gate7}
 C {devices/lab_pin.sym} 260 500 0 1 {name=l_M7P_G lab=gate7}
 N 200 500 180 500 {lab=vssa}
 C {devices/lab_pin.sym} 180 500 0 0 {name=l_M7P_B lab=vssa}
-T {300 uA} 300 495 0 0 0.2 0.2 {layer=8}
+T {300 uA} 320 495 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 590 0 1 {name=MF7P
 w=40u
 l=0.13u
@@ -181,7 +181,7 @@ spiceprefix=X}
 N 600 430 600 450 {lab=vssa}
 C {devices/lab_pin.sym} 600 450 0 0 {name=l_CW3_c1 lab=vssa}
 T {first-stage
-output wiring} 615 395 0 0 0.2 0.2 {layer=8}
+output wiring} 615 425 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 180 0 0 {name=M3P
 w=16u
 l=1u
@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} 740 180 0 0 {name=l_M3P_G lab=vbp}
 N 800 180 820 180 {lab=vdda}
 C {devices/lab_pin.sym} 820 180 0 1 {name=l_M3P_B lab=vdda}
 T {160 uA, 100 input plus 60 cascode, long
-because its conductance loads the fold node} 860 140 0 0 0.2 0.2 {layer=8}
+because its conductance loads the fold node} 890 140 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cpara.sym} 860 280 0 0 {name=CW1
 model=cparasitic
 C=2f
@@ -216,7 +216,7 @@ C {devices/lab_pin.sym} 740 300 0 0 {name=l_M4P_G lab=vcp}
 N 800 300 820 300 {lab=vdda}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l_M4P_B lab=vdda}
 T {cascode, long for gain, fold
-pole still above 400 MHz} 890 285 0 0 0.2 0.2 {layer=8}
+pole still above 400 MHz} 900 305 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 440 0 0 {name=M5P
 w=24u
 l=0.5u
@@ -229,7 +229,7 @@ C {devices/lab_pin.sym} 740 440 0 0 {name=l_M5P_G lab=vcn}
 N 800 440 820 440 {lab=vssa}
 C {devices/lab_pin.sym} 820 440 0 1 {name=l_M5P_B lab=vssa}
 T {cascode, wide for a low
-Vdsat at ss and 85 C} 860 430 0 0 0.2 0.2 {layer=8}
+Vdsat at ss and 85 C} 895 430 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 530 0 0 {name=M6P
 w=8u
 l=1u
@@ -241,7 +241,7 @@ N 760 530 740 530 {lab=ibias}
 C {devices/lab_pin.sym} 740 530 0 0 {name=l_M6P_G lab=ibias}
 N 800 530 820 530 {lab=vssa}
 C {devices/lab_pin.sym} 820 530 0 1 {name=l_M6P_B lab=vssa}
-T {fixed 40 uA} 860 525 0 0 0.2 0.2 {layer=8}
+T {fixed 40 uA} 895 525 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 530 0 0 {name=M6CP
 w=4u
 l=0.5u
@@ -268,8 +268,9 @@ N 800 620 820 620 {lab=vssa}
 C {devices/lab_pin.sym} 820 620 0 1 {name=l_MF6P_B lab=vssa}
 N 800 650 800 670 {lab=vssa}
 C {devices/lab_pin.sym} 800 670 0 0 {name=l_MF6P_S lab=vssa}
-T {drops about 2 mV, and stacks the
-sinks off in power-down} 860 615 0 0 0.2 0.2 {layer=8}
+T {drops about 2 mV,
+and stacks the sinks
+off in power-down} 895 615 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 560 0 0 {name=M1P
 w=40u
 l=0.26u
@@ -280,7 +281,7 @@ spiceprefix=X}
 N 1080 560 1100 560 {lab=vssa}
 C {devices/lab_pin.sym} 1100 560 0 1 {name=l_M1P_B lab=vssa}
 T {moderate inversion,
-gm about 1.8 mS} 1095 575 0 0 0.2 0.2 {layer=8}
+gm about 1.8 mS} 1090 635 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 690 0 0 {name=MT
 w=8u
 l=1u
@@ -295,7 +296,7 @@ C {devices/lab_pin.sym} 1220 690 0 1 {name=l_MT_B lab=vssa}
 N 1200 720 1200 740 {lab=vssa}
 C {devices/lab_pin.sym} 1200 740 0 0 {name=l_MT_S lab=vssa}
 T {200 uA tail, low Vds
-at ss and -40 C} 1230 715 0 0 0.2 0.2 {layer=8}
+at ss and -40 C} 1230 735 0 0 0.2 0.2 {layer=8}
 
 N 1170 340 1170 460 {lab=xp}
 N 1230 340 1230 460 {lab=xn}
@@ -335,7 +336,7 @@ model=sg13_lv_nmos
 spiceprefix=X}
 N 1320 560 1300 560 {lab=vssa}
 C {devices/lab_pin.sym} 1300 560 0 0 {name=l_M1N_B lab=vssa}
-T {matched to M1P} 1250 585 0 0 0.2 0.2 {layer=8}
+T {matched to M1P} 1235 636 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cpara.sym} 1540 280 0 0 {name=CW2
 model=cparasitic
 C=2f
@@ -368,7 +369,7 @@ N 1640 300 1660 300 {lab=vcp}
 C {devices/lab_pin.sym} 1660 300 0 1 {name=l_M4N_G lab=vcp}
 N 1600 300 1580 300 {lab=vdda}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l_M4N_B lab=vdda}
-T {matched to M4P} 1470 285 0 0 0.2 0.2 {layer=8}
+T {matched to M4P} 1440 305 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1620 440 0 1 {name=M5N
 w=24u
 l=0.5u
@@ -380,7 +381,7 @@ N 1640 440 1660 440 {lab=vcn}
 C {devices/lab_pin.sym} 1660 440 0 1 {name=l_M5N_G lab=vcn}
 N 1600 440 1580 440 {lab=vssa}
 C {devices/lab_pin.sym} 1580 440 0 0 {name=l_M5N_B lab=vssa}
-T {matched to M5P} 1470 425 0 0 0.2 0.2 {layer=8}
+T {matched to M5P} 1440 430 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1620 530 0 1 {name=M6N
 w=8u
 l=1u
@@ -392,7 +393,7 @@ N 1640 530 1660 530 {lab=ibias}
 C {devices/lab_pin.sym} 1660 530 0 1 {name=l_M6N_G lab=ibias}
 N 1600 530 1580 530 {lab=vssa}
 C {devices/lab_pin.sym} 1580 530 0 0 {name=l_M6N_B lab=vssa}
-T {fixed 40 uA} 1480 515 0 0 0.2 0.2 {layer=8}
+T {fixed 40 uA} 1450 525 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 530 0 1 {name=M6CN
 w=4u
 l=0.5u
@@ -419,7 +420,7 @@ N 1600 620 1580 620 {lab=vssa}
 C {devices/lab_pin.sym} 1580 620 0 0 {name=l_MF6N_B lab=vssa}
 N 1600 650 1600 670 {lab=vssa}
 C {devices/lab_pin.sym} 1600 670 0 0 {name=l_MF6N_S lab=vssa}
-T {matched to MF6P} 1460 605 0 0 0.2 0.2 {layer=8}
+T {matched to MF6P} 1420 615 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cpara.sym} 1800 400 0 0 {name=CW4
 model=cparasitic
 C=2f
@@ -511,7 +512,7 @@ C {devices/lab_pin.sym} 220 1200 0 1 {name=l_MB_B lab=vssa}
 N 200 1230 200 1250 {lab=vssa}
 C {devices/lab_pin.sym} 200 1250 0 0 {name=l_MB_S lab=vssa}
 T {20 uA unit, long for mirror
-accuracy, wide for low Vdsat} 240 1215 0 0 0.2 0.2 {layer=8}
+accuracy, wide for low Vdsat} 240 1262 0 0 0.2 0.2 {layer=8}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 960 0 0 {name=MPB
 w=16u
@@ -530,7 +531,7 @@ N 520 1020 460 1020 {lab=vbp}
 N 460 1020 460 960 {lab=vbp}
 N 460 960 480 960 {lab=vbp}
 C {devices/lab_wire.sym} 460 1020 0 0 {name=l_vbp sig_type=std_logic lab=vbp}
-T {1/8 of the fold sources} 580 955 0 0 0.2 0.2 {layer=8}
+T {1/8 of the fold sources} 610 955 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1080 0 0 {name=MSBP
 w=2u
 l=0.13u
@@ -542,8 +543,10 @@ N 480 1080 460 1080 {lab=pdb}
 C {devices/lab_pin.sym} 460 1080 0 0 {name=l_MSBP_G lab=pdb}
 N 520 1080 540 1080 {lab=vssa}
 C {devices/lab_pin.sym} 540 1080 0 1 {name=l_MSBP_B lab=vssa}
-T {opens the leg in power-down because
-long NMOS devices leak at 85 C} 580 1075 0 0 0.2 0.2 {layer=8}
+T {opens the leg in
+power-down because
+long NMOS devices
+leak at 85 C} 610 1062 0 0 0.2 0.2 {layer=8}
 N 520 1110 520 1140 {lab=legbp}
 N 520 1140 520 1170 {lab=legbp}
 C {devices/lab_wire.sym} 520 1140 0 1 {name=l_legbp sig_type=std_logic lab=legbp}
@@ -560,7 +563,8 @@ N 520 1200 540 1200 {lab=vssa}
 C {devices/lab_pin.sym} 540 1200 0 1 {name=l_MBP_B lab=vssa}
 N 520 1230 520 1250 {lab=vssa}
 C {devices/lab_pin.sym} 520 1250 0 0 {name=l_MBP_S lab=vssa}
-T {20 uA into the fold-source diode} 580 1195 0 0 0.2 0.2 {layer=8}
+T {20 uA into the
+fold-source diode} 610 1195 0 0 0.2 0.2 {layer=8}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 960 0 0 {name=MPC
 w=1.5u
@@ -579,8 +583,9 @@ N 840 1020 780 1020 {lab=vcp}
 N 780 1020 780 960 {lab=vcp}
 N 780 960 800 960 {lab=vcp}
 C {devices/lab_wire.sym} 780 1020 0 0 {name=l_vcp sig_type=std_logic lab=vcp}
-T {weak diode sets about 0.2 V
-across the fold sources} 900 955 0 0 0.2 0.2 {layer=8}
+T {weak diode sets
+about 0.2 V across
+the fold sources} 930 950 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 1080 0 0 {name=MSBC
 w=2u
 l=0.13u
@@ -592,7 +597,8 @@ N 800 1080 780 1080 {lab=pdb}
 C {devices/lab_pin.sym} 780 1080 0 0 {name=l_MSBC_G lab=pdb}
 N 840 1080 860 1080 {lab=vssa}
 C {devices/lab_pin.sym} 860 1080 0 1 {name=l_MSBC_B lab=vssa}
-T {opens the leg in power-down} 900 1075 0 0 0.2 0.2 {layer=8}
+T {opens the leg
+in power-down} 930 1075 0 0 0.2 0.2 {layer=8}
 N 840 1110 840 1140 {lab=legbc}
 N 840 1140 840 1170 {lab=legbc}
 C {devices/lab_wire.sym} 840 1140 0 1 {name=l_legbc sig_type=std_logic lab=legbc}
@@ -609,7 +615,7 @@ N 840 1200 860 1200 {lab=vssa}
 C {devices/lab_pin.sym} 860 1200 0 1 {name=l_MBC_B lab=vssa}
 N 840 1230 840 1250 {lab=vssa}
 C {devices/lab_pin.sym} 840 1250 0 0 {name=l_MBC_S lab=vssa}
-T {10 uA} 900 1195 0 0 0.2 0.2 {layer=8}
+T {10 uA} 930 1195 0 0 0.2 0.2 {layer=8}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 960 0 0 {name=MPN
 w=8u
@@ -624,7 +630,7 @@ N 1120 960 1100 960 {lab=vbp}
 C {devices/lab_pin.sym} 1100 960 0 0 {name=l_MPN_G lab=vbp}
 N 1160 960 1180 960 {lab=vdda}
 C {devices/lab_pin.sym} 1180 960 0 1 {name=l_MPN_B lab=vdda}
-T {10 uA} 1220 955 0 0 0.2 0.2 {layer=8}
+T {10 uA} 1250 955 0 0 0.2 0.2 {layer=8}
 N 1160 990 1160 1140 {lab=vcn}
 N 1160 1140 1160 1170 {lab=vcn}
 N 1160 1140 1100 1140 {lab=vcn}
@@ -643,7 +649,7 @@ C {devices/lab_pin.sym} 1180 1200 0 1 {name=l_MNC_B lab=vssa}
 N 1160 1230 1160 1250 {lab=vssa}
 C {devices/lab_pin.sym} 1160 1250 0 0 {name=l_MNC_S lab=vssa}
 T {weak diode keeps the
-sinks out of triode} 1220 1195 0 0 0.2 0.2 {layer=8}
+sinks out of triode} 1250 1195 0 0 0.2 0.2 {layer=8}
 
 C {sg13g2_pr/rppd.sym} 1400 1080 0 0 {name=RG7
 model=rppd
@@ -657,9 +663,10 @@ N 1400 1050 1400 1030 {lab=ibias}
 C {devices/lab_pin.sym} 1400 1030 0 0 {name=l_RG7_P lab=ibias}
 N 1400 1110 1400 1130 {lab=gate7}
 C {devices/lab_pin.sym} 1400 1130 0 0 {name=l_RG7_M lab=gate7}
-T {20 kohm keeps the output common
-mode, coupled through the sink
-gates, off ibias} 1430 1065 0 0 0.2 0.2 {layer=8}
+T {20 kohm keeps the
+output common mode,
+coupled through the sink
+gates, off ibias} 1215 1045 0 0 0.2 0.2 {layer=8}
 
 C {devices/ipin.sym} 1680 1080 0 0 {name=p_vcmfb lab=vcmfb}
 N 1680 1080 1800 1080 {lab=vcmfb}
@@ -677,7 +684,7 @@ C {devices/lab_pin.sym} 1780 960 0 0 {name=l_MCS_G lab=pd}
 N 1840 960 1860 960 {lab=vdda}
 C {devices/lab_pin.sym} 1860 960 0 1 {name=l_MCS_B lab=vdda}
 T {opens in power-down,
-wide to drop little} 1900 955 0 0 0.2 0.2 {layer=8}
+wide to drop little} 1930 955 0 0 0.2 0.2 {layer=8}
 N 1840 990 1840 1020 {lab=cmsrc}
 N 1840 1020 1840 1050 {lab=cmsrc}
 C {devices/lab_wire.sym} 1840 1020 0 1 {name=l_cmsrc sig_type=std_logic lab=cmsrc}
@@ -690,8 +697,9 @@ model=sg13_lv_pmos
 spiceprefix=X}
 N 1840 1080 1860 1080 {lab=vdda}
 C {devices/lab_pin.sym} 1860 1080 0 1 {name=l_MCP_B lab=vdda}
-T {inverts vcmfb so the loop through
-two stages is negative} 1900 1075 0 0 0.2 0.2 {layer=8}
+T {inverts vcmfb so
+the loop through two
+stages is negative} 1930 1070 0 0 0.2 0.2 {layer=8}
 N 1840 1110 1840 1140 {lab=vcmn}
 N 1840 1140 1840 1170 {lab=vcmn}
 N 1840 1140 1780 1140 {lab=vcmn}
@@ -709,7 +717,7 @@ N 1840 1200 1860 1200 {lab=vssa}
 C {devices/lab_pin.sym} 1860 1200 0 1 {name=l_MCD_B lab=vssa}
 N 1840 1230 1840 1250 {lab=vssa}
 C {devices/lab_pin.sym} 1840 1250 0 0 {name=l_MCD_S lab=vssa}
-T {20 uA at balance} 1900 1195 0 0 0.2 0.2 {layer=8}
+T {20 uA at balance} 1930 1195 0 0 0.2 0.2 {layer=8}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 2140 960 0 0 {name=MRS
 w=8u
@@ -724,7 +732,7 @@ N 2120 960 2100 960 {lab=pd}
 C {devices/lab_pin.sym} 2100 960 0 0 {name=l_MRS_G lab=pd}
 N 2160 960 2180 960 {lab=vdda}
 C {devices/lab_pin.sym} 2180 960 0 1 {name=l_MRS_B lab=vdda}
-T {replica of MCS} 2220 955 0 0 0.2 0.2 {layer=8}
+T {replica of MCS} 2250 955 0 0 0.2 0.2 {layer=8}
 N 2160 990 2160 1020 {lab=repsrc}
 N 2160 1020 2160 1050 {lab=repsrc}
 C {devices/lab_wire.sym} 2160 1020 0 1 {name=l_repsrc sig_type=std_logic lab=repsrc}
@@ -738,7 +746,7 @@ spiceprefix=X}
 N 2160 1080 2180 1080 {lab=vdda}
 C {devices/lab_pin.sym} 2180 1080 0 1 {name=l_MRP_B lab=vdda}
 T {replica of MCP gives
-the CMFB reference} 2220 1075 0 0 0.2 0.2 {layer=8}
+the CMFB reference} 2250 1075 0 0 0.2 0.2 {layer=8}
 N 2160 1110 2160 1140 {lab=vbcm}
 N 2160 1140 2160 1170 {lab=vbcm}
 N 2160 1140 2100 1140 {lab=vbcm}
@@ -758,7 +766,7 @@ C {devices/lab_pin.sym} 2100 1200 0 0 {name=l_MSRB_G lab=pdb}
 N 2160 1200 2180 1200 {lab=vssa}
 C {devices/lab_pin.sym} 2180 1200 0 1 {name=l_MSRB_B lab=vssa}
 T {opens the leg
-in power-down} 2220 1195 0 0 0.2 0.2 {layer=8}
+in power-down} 2250 1195 0 0 0.2 0.2 {layer=8}
 N 2160 1230 2160 1260 {lab=legrb}
 N 2160 1260 2160 1290 {lab=legrb}
 C {devices/lab_wire.sym} 2160 1260 0 1 {name=l_legrb sig_type=std_logic lab=legrb}
@@ -775,7 +783,7 @@ N 2160 1320 2180 1320 {lab=vssa}
 C {devices/lab_pin.sym} 2180 1320 0 1 {name=l_MRB_B lab=vssa}
 N 2160 1350 2160 1370 {lab=vssa}
 C {devices/lab_pin.sym} 2160 1370 0 0 {name=l_MRB_S lab=vssa}
-T {20 uA} 2220 1315 0 0 0.2 0.2 {layer=8}
+T {20 uA} 2250 1315 0 0 0.2 0.2 {layer=8}
 
 C {devices/ipin.sym} 60 1540 0 0 {name=p_pd lab=pd}
 N 60 1540 200 1540 {lab=pd}
@@ -805,7 +813,7 @@ N 260 1600 280 1600 {lab=vssa}
 C {devices/lab_pin.sym} 280 1600 0 1 {name=l_MIN_B lab=vssa}
 N 260 1630 260 1650 {lab=vssa}
 C {devices/lab_pin.sym} 260 1650 0 0 {name=l_MIN_S lab=vssa}
-T {local inverter} 290 1625 0 0 0.2 0.2 {layer=8}
+T {local inverter} 290 1660 0 0 0.2 0.2 {layer=8}
 N 260 1510 260 1540 {lab=pdb}
 N 260 1540 260 1570 {lab=pdb}
 N 260 1540 340 1540 {lab=pdb}
@@ -896,7 +904,7 @@ C {devices/lab_pin.sym} 520 1660 0 1 {name=l_MDB_B lab=vssa}
 N 500 1690 500 1710 {lab=vssa}
 C {devices/lab_pin.sym} 500 1710 0 0 {name=l_MDB_S lab=vssa}
 T {NMOS gates
-to vssa} 530 1685 0 0 0.2 0.2 {layer=8}
+to vssa} 530 1722 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1660 0 0 {name=MDN
 w=0.5u
 l=0.13u
@@ -913,7 +921,7 @@ C {devices/lab_pin.sym} 680 1660 0 1 {name=l_MDN_B lab=vssa}
 N 660 1690 660 1710 {lab=vssa}
 C {devices/lab_pin.sym} 660 1710 0 0 {name=l_MDN_S lab=vssa}
 T {NMOS gates
-to vssa} 690 1685 0 0 0.2 0.2 {layer=8}
+to vssa} 690 1722 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1660 0 0 {name=MDC
 w=0.5u
 l=0.13u
@@ -930,7 +938,7 @@ C {devices/lab_pin.sym} 840 1660 0 1 {name=l_MDC_B lab=vssa}
 N 820 1690 820 1710 {lab=vssa}
 C {devices/lab_pin.sym} 820 1710 0 0 {name=l_MDC_S lab=vssa}
 T {NMOS gates
-to vssa} 850 1685 0 0 0.2 0.2 {layer=8}
+to vssa} 850 1722 0 0 0.2 0.2 {layer=8}
 
 N 1330 1500 1330 1620 {lab=outp}
 N 1390 1500 1390 1620 {lab=outn}
