@@ -52,7 +52,7 @@ N 300 170 300 150 {lab=vdda}
 C {devices/lab_pin.sym} 300 150 0 0 {name=l_MP1_S lab=vdda}
 N 300 200 280 200 {lab=vdda}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l_MP1_B lab=vdda}
-T {1:1 mirror} 190 220 0 0 0.2 0.2 {layer=8}
+T {1:1 mirror} 180 245 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 400 0 1 {name=MN1
 w=4u
 l=2u
@@ -77,7 +77,7 @@ N 500 170 500 150 {lab=vdda}
 C {devices/lab_pin.sym} 500 150 0 0 {name=l_MP2_S lab=vdda}
 N 500 200 520 200 {lab=vdda}
 C {devices/lab_pin.sym} 520 200 0 1 {name=l_MP2_B lab=vdda}
-T {1:1 mirror} 530 170 0 0 0.2 0.2 {layer=8}
+T {1:1 mirror} 545 140 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 300 0 1 {name=MSN
 w=2u
 l=0.13u
@@ -89,8 +89,9 @@ N 540 300 560 300 {lab=pdb}
 C {devices/lab_pin.sym} 560 300 0 1 {name=l_MSN_G lab=pdb}
 N 500 300 480 300 {lab=vssa}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l_MSN_B lab=vssa}
-T {opens the loop in power-down,
-MN2 leaks at 85 C} 318 275 0 0 0.2 0.2 {layer=8}
+T {opens the loop in
+power-down, MN2
+leaks at 85 C} 320 262 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 400 0 0 {name=MN2
 w=4u
 l=2u
@@ -100,7 +101,7 @@ model=sg13_lv_nmos
 spiceprefix=X}
 N 500 400 520 400 {lab=vssa}
 C {devices/lab_pin.sym} 520 400 0 1 {name=l_MN2_B lab=vssa}
-T {K = 4} 540 410 0 0 0.2 0.2 {layer=8}
+T {K = 4} 540 438 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 500 500 0 0 {name=RB
 model=rppd
 w=1u
@@ -151,7 +152,7 @@ N 260 660 240 660 {lab=pd}
 C {devices/lab_pin.sym} 240 660 0 0 {name=l_MS1_G lab=pd}
 N 300 660 320 660 {lab=vdda}
 C {devices/lab_pin.sym} 320 660 0 1 {name=l_MS1_B lab=vdda}
-T {weak pull-up, off in power-down} 340 640 0 0 0.2 0.2 {layer=8}
+T {weak pull-up, off in power-down} 330 612 0 0 0.2 0.2 {layer=8}
 N 300 690 300 720 {lab=start}
 N 300 720 300 750 {lab=start}
 N 300 720 480 720 {lab=start}
@@ -220,7 +221,7 @@ N 220 950 220 930 {lab=vdda}
 C {devices/lab_pin.sym} 220 930 0 0 {name=l_MIP_S lab=vdda}
 N 220 980 240 980 {lab=vdda}
 C {devices/lab_pin.sym} 240 980 0 1 {name=l_MIP_B lab=vdda}
-T {local inverter} 250 955 0 0 0.2 0.2 {layer=8}
+T {local inverter} 240 925 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1100 0 0 {name=MIN
 w=0.5u
 l=0.13u
@@ -232,7 +233,7 @@ N 220 1100 240 1100 {lab=vssa}
 C {devices/lab_pin.sym} 240 1100 0 1 {name=l_MIN_B lab=vssa}
 N 220 1130 220 1150 {lab=vssa}
 C {devices/lab_pin.sym} 220 1150 0 0 {name=l_MIN_S lab=vssa}
-T {local inverter} 250 1120 0 0 0.2 0.2 {layer=8}
+T {local inverter} 240 1158 0 0 0.2 0.2 {layer=8}
 N 220 1010 220 1040 {lab=pdb}
 N 220 1040 220 1070 {lab=pdb}
 N 220 1040 300 1040 {lab=pdb}
@@ -252,7 +253,7 @@ N 460 980 480 980 {lab=vdda}
 C {devices/lab_pin.sym} 480 980 0 1 {name=l_MDP_B lab=vdda}
 N 460 1010 460 1030 {lab=vpg}
 C {devices/lab_pin.sym} 460 1030 0 0 {name=l_MDP_D lab=vpg}
-T {PMOS gates to vdda} 490 1005 0 0 0.2 0.2 {layer=8}
+T {PMOS gates to vdda} 470 1045 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1100 0 0 {name=MDN
 w=0.5u
 l=0.13u
@@ -268,4 +269,4 @@ N 620 1100 640 1100 {lab=vssa}
 C {devices/lab_pin.sym} 640 1100 0 1 {name=l_MDN_B lab=vssa}
 N 620 1130 620 1150 {lab=vssa}
 C {devices/lab_pin.sym} 620 1150 0 0 {name=l_MDN_S lab=vssa}
-T {NMOS gates to vssa} 650 1115 0 0 0.2 0.2 {layer=8}
+T {NMOS gates to vssa} 650 1160 0 0 0.2 0.2 {layer=8}

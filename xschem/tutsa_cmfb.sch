@@ -53,7 +53,7 @@ spiceprefix=X}
 N 1060 220 1060 240 {lab=vssa}
 C {devices/lab_pin.sym} 1060 240 0 0 {name=l_CW1_c1 lab=vssa}
 T {gate wiring
-to the OTA} 1075 195 0 0 0.2 0.2 {layer=8}
+to the OTA} 1075 212 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 1200 160 1 0 {name=C1N
 model=cap_cmim
 w=8.1u
@@ -91,7 +91,7 @@ N 240 560 240 580 {lab=phi1b}
 C {devices/lab_pin.sym} 240 580 0 0 {name=l_MCPP_G lab=phi1b}
 N 240 520 240 500 {lab=vdda}
 C {devices/lab_pin.sym} 240 500 0 1 {name=l_MCPP_B lab=vdda}
-T {transmission gate} 255 580 0 0 0.2 0.2 {layer=8}
+T {transmission gate} 90 600 0 0 0.2 0.2 {layer=8}
 
 C {sg13g2_pr/cap_cmim.sym} 520 460 3 0 {name=C2P
 model=cap_cmim
@@ -118,7 +118,7 @@ N 240 680 220 680 {lab=phi2}
 C {devices/lab_pin.sym} 220 680 0 0 {name=l_MAPN_G lab=phi2}
 N 280 680 300 680 {lab=vssa}
 C {devices/lab_pin.sym} 300 680 0 1 {name=l_MAPN_B lab=vssa}
-T {transmission gate} 190 725 0 0 0.2 0.2 {layer=8}
+T {transmission gate} 190 760 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 680 2 0 {name=MAPP
 w=2u
 l=0.13u
@@ -130,7 +130,7 @@ N 440 680 460 680 {lab=phi2b}
 C {devices/lab_pin.sym} 460 680 0 1 {name=l_MAPP_G lab=phi2b}
 N 400 680 380 680 {lab=vdda}
 C {devices/lab_pin.sym} 380 680 0 0 {name=l_MAPP_B lab=vdda}
-T {transmission gate} 400 725 0 0 0.2 0.2 {layer=8}
+T {transmission gate} 400 760 0 0 0.2 0.2 {layer=8}
 
 N 550 460 680 460 {lab=botp}
 N 680 460 810 460 {lab=botp}
@@ -151,7 +151,7 @@ N 580 680 560 680 {lab=phi2}
 C {devices/lab_pin.sym} 560 680 0 0 {name=l_MBPN_G lab=phi2}
 N 620 680 640 680 {lab=vssa}
 C {devices/lab_pin.sym} 640 680 0 1 {name=l_MBPN_B lab=vssa}
-T {transmission gate} 530 725 0 0 0.2 0.2 {layer=8}
+T {transmission gate} 530 760 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 680 2 0 {name=MBPP
 w=2u
 l=0.13u
@@ -163,7 +163,7 @@ N 780 680 800 680 {lab=phi2b}
 C {devices/lab_pin.sym} 800 680 0 1 {name=l_MBPP_G lab=phi2b}
 N 740 680 720 680 {lab=vdda}
 C {devices/lab_pin.sym} 720 680 0 0 {name=l_MBPP_B lab=vdda}
-T {transmission gate} 740 725 0 0 0.2 0.2 {layer=8}
+T {transmission gate} 740 760 0 0 0.2 0.2 {layer=8}
 
 N 810 460 810 580 {lab=botp}
 N 870 460 870 580 {lab=vcmfb}
@@ -210,7 +210,7 @@ N 1760 360 1760 340 {lab=phi1}
 C {devices/lab_pin.sym} 1760 340 0 0 {name=l_MCNN_G lab=phi1}
 N 1760 400 1760 420 {lab=vssa}
 C {devices/lab_pin.sym} 1760 420 0 1 {name=l_MCNN_B lab=vssa}
-T {transmission gate} 1775 325 0 0 0.2 0.2 {layer=8}
+T {transmission gate} 1800 325 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 540 1 1 {name=MCNP
 w=2u
 l=0.13u
@@ -222,7 +222,7 @@ N 1760 560 1760 580 {lab=phi1b}
 C {devices/lab_pin.sym} 1760 580 0 0 {name=l_MCNP_G lab=phi1b}
 N 1760 520 1760 500 {lab=vdda}
 C {devices/lab_pin.sym} 1760 500 0 1 {name=l_MCNP_B lab=vdda}
-T {transmission gate} 1775 580 0 0 0.2 0.2 {layer=8}
+T {transmission gate} 1813 600 0 0 0.2 0.2 {layer=8}
 
 C {sg13g2_pr/cap_cmim.sym} 1480 460 1 0 {name=C2N
 model=cap_cmim
@@ -248,7 +248,7 @@ N 1760 680 1780 680 {lab=phi2}
 C {devices/lab_pin.sym} 1780 680 0 1 {name=l_MANN_G lab=phi2}
 N 1720 680 1700 680 {lab=vssa}
 C {devices/lab_pin.sym} 1700 680 0 0 {name=l_MANN_B lab=vssa}
-T {transmission gate} 1740 725 0 0 0.2 0.2 {layer=8}
+T {transmission gate} 1740 760 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1580 680 2 1 {name=MANP
 w=2u
 l=0.13u
@@ -260,7 +260,7 @@ N 1560 680 1540 680 {lab=phi2b}
 C {devices/lab_pin.sym} 1540 680 0 0 {name=l_MANP_G lab=phi2b}
 N 1600 680 1620 680 {lab=vdda}
 C {devices/lab_pin.sym} 1620 680 0 1 {name=l_MANP_B lab=vdda}
-T {transmission gate} 1530 725 0 0 0.2 0.2 {layer=8}
+T {transmission gate} 1530 760 0 0 0.2 0.2 {layer=8}
 
 N 1450 460 1320 460 {lab=botn}
 N 1320 460 1190 460 {lab=botn}
@@ -281,7 +281,7 @@ N 1420 680 1440 680 {lab=phi2}
 C {devices/lab_pin.sym} 1440 680 0 1 {name=l_MBNN_G lab=phi2}
 N 1380 680 1360 680 {lab=vssa}
 C {devices/lab_pin.sym} 1360 680 0 0 {name=l_MBNN_B lab=vssa}
-T {transmission gate} 1390 725 0 0 0.2 0.2 {layer=8}
+T {transmission gate} 1390 760 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 680 2 1 {name=MBNP
 w=2u
 l=0.13u
@@ -293,7 +293,7 @@ N 1220 680 1200 680 {lab=phi2b}
 C {devices/lab_pin.sym} 1200 680 0 0 {name=l_MBNP_G lab=phi2b}
 N 1260 680 1280 680 {lab=vdda}
 C {devices/lab_pin.sym} 1280 680 0 1 {name=l_MBNP_B lab=vdda}
-T {transmission gate} 1190 725 0 0 0.2 0.2 {layer=8}
+T {transmission gate} 1190 760 0 0 0.2 0.2 {layer=8}
 
 N 1190 460 1190 580 {lab=botn}
 N 1130 460 1130 580 {lab=vcmfb}

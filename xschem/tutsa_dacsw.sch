@@ -17,9 +17,9 @@ C {devices/ipin.sym} 260 -80 0 0 {name=p_seln lab=seln}
 C {devices/ipin.sym} 260 -50 0 0 {name=p_selz lab=selz}
 C {devices/iopin.sym} 460 -140 0 0 {name=p_vdda lab=vdda}
 C {devices/iopin.sym} 460 -110 0 0 {name=p_vssa lab=vssa}
-T {phi2b is not used} 130 -55 0 0 0.2 0.2 {layer=8}
+T {phi2b is not used} 60 -25 0 0 0.2 0.2 {layer=8}
 
-P 4 5 40 20 780 20 780 1640 40 1640 40 20 {dash=8}
+P 4 5 40 20 800 20 800 1640 40 1640 40 20 {dash=8}
 T {SWITCH CONTROL} 50 1650 0 0 0.3 0.3 {}
 P 4 5 880 20 1480 20 1480 1340 880 1340 880 20 {dash=8}
 T {GBP SWITCHES} 890 1350 0 0 0.3 0.3 {}
@@ -39,7 +39,7 @@ N 180 100 160 100 {lab=phi1b}
 C {devices/lab_pin.sym} 160 100 0 0 {name=l_MTPA_G lab=phi1b}
 N 220 100 240 100 {lab=vdda}
 C {devices/lab_pin.sym} 240 100 0 1 {name=l_MTPA_B lab=vdda}
-T {series pmos of the nor, doubled} 270 90 0 0 0.2 0.2 {layer=8}
+T {series pmos of the nor, doubled} 310 90 0 0 0.2 0.2 {layer=8}
 N 220 130 220 150 {lab=tx}
 N 220 150 220 170 {lab=tx}
 C {devices/lab_wire.sym} 220 150 0 1 {name=l_tx sig_type=std_logic lab=tx}
@@ -54,7 +54,7 @@ N 180 200 160 200 {lab=cal}
 C {devices/lab_pin.sym} 160 200 0 0 {name=l_MTPB_G lab=cal}
 N 220 200 240 200 {lab=vdda}
 C {devices/lab_pin.sym} 240 200 0 1 {name=l_MTPB_B lab=vdda}
-T {series pmos of the nor, doubled} 270 190 0 0 0.2 0.2 {layer=8}
+T {series pmos of the nor, doubled} 310 190 0 0 0.2 0.2 {layer=8}
 N 220 230 220 260 {lab=track}
 N 220 260 220 290 {lab=track}
 N 220 260 380 260 {lab=track}
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 580 150 0 0 {name=l_MTIP_S lab=vdda}
 N 580 200 600 200 {lab=vdda}
 C {devices/lab_pin.sym} 600 200 0 1 {name=l_MTIP_B lab=vdda}
 T {complement for the wide
-pmos switches} 610 165 0 0 0.2 0.2 {layer=8}
+pmos switches} 665 205 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 320 0 0 {name=MTIN
 w=3u
 l=0.13u
@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 600 320 0 1 {name=l_MTIN_B lab=vssa}
 N 580 350 580 370 {lab=vssa}
 C {devices/lab_pin.sym} 580 370 0 0 {name=l_MTIN_S lab=vssa}
 T {complement for the wide
-pmos switches} 610 335 0 0 0.2 0.2 {layer=8}
+pmos switches} 665 325 0 0 0.2 0.2 {layer=8}
 N 580 230 580 260 {lab=trackb}
 N 580 260 580 290 {lab=trackb}
 N 580 260 640 260 {lab=trackb}
@@ -152,7 +152,7 @@ N 340 480 320 480 {lab=selp}
 C {devices/lab_pin.sym} 320 480 0 0 {name=l_MUPB_G lab=selp}
 N 380 480 400 480 {lab=vdda}
 C {devices/lab_pin.sym} 400 480 0 1 {name=l_MUPB_B lab=vdda}
-T {nand pull-up} 410 445 0 0 0.2 0.2 {layer=8}
+T {nand pull-up} 410 428 0 0 0.2 0.2 {layer=8}
 N 220 510 220 540 {lab=upb}
 N 220 540 380 540 {lab=upb}
 N 380 540 380 510 {lab=upb}
@@ -171,7 +171,7 @@ N 180 600 160 600 {lab=phi2}
 C {devices/lab_pin.sym} 160 600 0 0 {name=l_MUNA_G lab=phi2}
 N 220 600 240 600 {lab=vssa}
 C {devices/lab_pin.sym} 240 600 0 1 {name=l_MUNA_B lab=vssa}
-T {series nmos of the nand} 280 600 0 0 0.2 0.2 {layer=8}
+T {series nmos of the nand} 310 600 0 0 0.2 0.2 {layer=8}
 N 220 630 220 650 {lab=ux}
 N 220 650 220 670 {lab=ux}
 C {devices/lab_wire.sym} 220 650 0 1 {name=l_ux sig_type=std_logic lab=ux}
@@ -188,7 +188,7 @@ N 220 700 240 700 {lab=vssa}
 C {devices/lab_pin.sym} 240 700 0 1 {name=l_MUNB_B lab=vssa}
 N 220 730 220 750 {lab=vssa}
 C {devices/lab_pin.sym} 220 750 0 0 {name=l_MUNB_S lab=vssa}
-T {series nmos of the nand} 280 700 0 0 0.2 0.2 {layer=8}
+T {series nmos of the nand} 310 700 0 0 0.2 0.2 {layer=8}
 
 N 540 480 520 480 {lab=upb}
 N 520 480 520 600 {lab=upb}
@@ -205,7 +205,7 @@ C {devices/lab_pin.sym} 580 430 0 0 {name=l_MUIP_S lab=vdda}
 N 580 480 600 480 {lab=vdda}
 C {devices/lab_pin.sym} 600 480 0 1 {name=l_MUIP_B lab=vdda}
 T {drives the reference
-switches} 610 445 0 0 0.2 0.2 {layer=8}
+switches} 665 485 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 600 0 0 {name=MUIN
 w=1u
 l=0.13u
@@ -218,7 +218,7 @@ C {devices/lab_pin.sym} 600 600 0 1 {name=l_MUIN_B lab=vssa}
 N 580 630 580 650 {lab=vssa}
 C {devices/lab_pin.sym} 580 650 0 0 {name=l_MUIN_S lab=vssa}
 T {drives the reference
-switches} 610 615 0 0 0.2 0.2 {layer=8}
+switches} 665 605 0 0 0.2 0.2 {layer=8}
 N 580 510 580 540 {lab=up}
 N 580 540 580 570 {lab=up}
 N 580 540 640 540 {lab=up}
@@ -251,7 +251,7 @@ N 340 860 320 860 {lab=seln}
 C {devices/lab_pin.sym} 320 860 0 0 {name=l_MDPB_G lab=seln}
 N 380 860 400 860 {lab=vdda}
 C {devices/lab_pin.sym} 400 860 0 1 {name=l_MDPB_B lab=vdda}
-T {nand pull-up} 410 825 0 0 0.2 0.2 {layer=8}
+T {nand pull-up} 410 808 0 0 0.2 0.2 {layer=8}
 N 220 890 220 920 {lab=downb}
 N 220 920 380 920 {lab=downb}
 N 380 920 380 890 {lab=downb}
@@ -270,7 +270,7 @@ N 180 980 160 980 {lab=phi2}
 C {devices/lab_pin.sym} 160 980 0 0 {name=l_MDNA_G lab=phi2}
 N 220 980 240 980 {lab=vssa}
 C {devices/lab_pin.sym} 240 980 0 1 {name=l_MDNA_B lab=vssa}
-T {series nmos of the nand} 280 980 0 0 0.2 0.2 {layer=8}
+T {series nmos of the nand} 310 980 0 0 0.2 0.2 {layer=8}
 N 220 1010 220 1030 {lab=dx}
 N 220 1030 220 1050 {lab=dx}
 C {devices/lab_wire.sym} 220 1030 0 1 {name=l_dx sig_type=std_logic lab=dx}
@@ -287,7 +287,7 @@ N 220 1080 240 1080 {lab=vssa}
 C {devices/lab_pin.sym} 240 1080 0 1 {name=l_MDNB_B lab=vssa}
 N 220 1110 220 1130 {lab=vssa}
 C {devices/lab_pin.sym} 220 1130 0 0 {name=l_MDNB_S lab=vssa}
-T {series nmos of the nand} 280 1080 0 0 0.2 0.2 {layer=8}
+T {series nmos of the nand} 310 1080 0 0 0.2 0.2 {layer=8}
 
 N 540 860 520 860 {lab=downb}
 N 520 860 520 980 {lab=downb}
@@ -304,7 +304,7 @@ C {devices/lab_pin.sym} 580 810 0 0 {name=l_MDIP_S lab=vdda}
 N 580 860 600 860 {lab=vdda}
 C {devices/lab_pin.sym} 600 860 0 1 {name=l_MDIP_B lab=vdda}
 T {drives the reference
-switches} 610 825 0 0 0.2 0.2 {layer=8}
+switches} 665 865 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 980 0 0 {name=MDIN
 w=1u
 l=0.13u
@@ -317,7 +317,7 @@ C {devices/lab_pin.sym} 600 980 0 1 {name=l_MDIN_B lab=vssa}
 N 580 1010 580 1030 {lab=vssa}
 C {devices/lab_pin.sym} 580 1030 0 0 {name=l_MDIN_S lab=vssa}
 T {drives the reference
-switches} 610 995 0 0 0.2 0.2 {layer=8}
+switches} 665 985 0 0 0.2 0.2 {layer=8}
 N 580 890 580 920 {lab=down}
 N 580 920 580 950 {lab=down}
 N 580 920 640 920 {lab=down}
@@ -337,7 +337,7 @@ C {devices/lab_pin.sym} 160 1240 0 0 {name=l_MZPA_G lab=phi1}
 N 220 1240 240 1240 {lab=vdda}
 C {devices/lab_pin.sym} 240 1240 0 1 {name=l_MZPA_B lab=vdda}
 T {pull-up, either input
-of the first pair} 60 1170 0 0 0.2 0.2 {layer=8}
+of the first pair} 60 1140 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 1240 0 0 {name=MZPB
 w=2u
 l=0.13u
@@ -352,7 +352,7 @@ C {devices/lab_pin.sym} 320 1240 0 0 {name=l_MZPB_G lab=cal}
 N 380 1240 400 1240 {lab=vdda}
 C {devices/lab_pin.sym} 400 1240 0 1 {name=l_MZPB_B lab=vdda}
 T {pull-up, either input
-of the first pair} 430 1230 0 0 0.2 0.2 {layer=8}
+of the first pair} 470 1228 0 0 0.2 0.2 {layer=8}
 N 220 1270 220 1290 {lab=zy}
 N 220 1290 300 1290 {lab=zy}
 N 300 1290 380 1290 {lab=zy}
@@ -384,8 +384,9 @@ N 340 1340 320 1340 {lab=selz}
 C {devices/lab_pin.sym} 320 1340 0 0 {name=l_MZPD_G lab=selz}
 N 380 1340 400 1340 {lab=vdda}
 C {devices/lab_pin.sym} 400 1340 0 1 {name=l_MZPD_B lab=vdda}
-T {pull-up, either input
-of the second pair} 420 1305 0 0 0.2 0.2 {layer=8}
+T {pull-up, either
+input of the
+second pair} 440 1290 0 0 0.2 0.2 {layer=8}
 N 220 1370 220 1400 {lab=midb}
 N 220 1400 380 1400 {lab=midb}
 N 380 1400 380 1370 {lab=midb}
@@ -434,7 +435,7 @@ N 340 1460 320 1460 {lab=phi2}
 C {devices/lab_pin.sym} 320 1460 0 0 {name=l_MZNC_G lab=phi2}
 N 380 1460 400 1460 {lab=vssa}
 C {devices/lab_pin.sym} 400 1460 0 1 {name=l_MZNC_B lab=vssa}
-T {second and-branch} 410 1475 0 0 0.2 0.2 {layer=8}
+T {second and-branch} 470 1472 0 0 0.2 0.2 {layer=8}
 N 380 1490 380 1510 {lab=zx2}
 N 380 1510 380 1530 {lab=zx2}
 C {devices/lab_wire.sym} 380 1510 0 1 {name=l_zx2 sig_type=std_logic lab=zx2}
@@ -451,7 +452,7 @@ N 380 1560 400 1560 {lab=vssa}
 C {devices/lab_pin.sym} 400 1560 0 1 {name=l_MZND_B lab=vssa}
 N 380 1590 380 1610 {lab=vssa}
 C {devices/lab_pin.sym} 380 1610 0 0 {name=l_MZND_S lab=vssa}
-T {second and-branch} 410 1575 0 0 0.2 0.2 {layer=8}
+T {second and-branch} 470 1572 0 0 0.2 0.2 {layer=8}
 
 N 540 1340 520 1340 {lab=midb}
 N 520 1340 520 1460 {lab=midb}
@@ -468,7 +469,7 @@ C {devices/lab_pin.sym} 580 1290 0 0 {name=l_MZIP_S lab=vdda}
 N 580 1340 600 1340 {lab=vdda}
 C {devices/lab_pin.sym} 600 1340 0 1 {name=l_MZIP_B lab=vdda}
 T {drives the wide
-vcm switches} 610 1305 0 0 0.2 0.2 {layer=8}
+vcm switches} 665 1345 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 1460 0 0 {name=MZIN
 w=2u
 l=0.13u
@@ -481,7 +482,7 @@ C {devices/lab_pin.sym} 600 1460 0 1 {name=l_MZIN_B lab=vssa}
 N 580 1490 580 1510 {lab=vssa}
 C {devices/lab_pin.sym} 580 1510 0 0 {name=l_MZIN_S lab=vssa}
 T {drives the wide
-vcm switches} 610 1475 0 0 0.2 0.2 {layer=8}
+vcm switches} 665 1465 0 0 0.2 0.2 {layer=8}
 N 580 1370 580 1400 {lab=mid}
 N 580 1400 580 1430 {lab=mid}
 N 580 1400 640 1400 {lab=mid}

@@ -14,7 +14,7 @@ C {devices/iopin.sym} 260 -130 0 0 {name=p_vdda lab=vdda}
 C {devices/iopin.sym} 260 -100 0 0 {name=p_vssa lab=vssa}
 T {phi1 is not used} 140 -135 0 0 0.2 0.2 {layer=8}
 
-P 4 5 40 -10 780 -10 780 1080 40 1080 40 -10 {dash=8}
+P 4 5 40 -10 800 -10 800 1080 40 1080 40 -10 {dash=8}
 T {SWITCH CONTROL} 50 1090 0 0 0.3 0.3 {}
 P 4 5 880 20 1480 20 1480 1080 880 1080 880 20 {dash=8}
 T {GB0P SWITCHES} 890 1090 0 0 0.3 0.3 {}
@@ -68,7 +68,7 @@ N 180 340 160 340 {lab=phi1b}
 C {devices/lab_pin.sym} 160 340 0 0 {name=l_MTPA_G lab=phi1b}
 N 220 340 240 340 {lab=vdda}
 C {devices/lab_pin.sym} 240 340 0 1 {name=l_MTPA_B lab=vdda}
-T {series pmos of the nor, doubled} 270 330 0 0 0.2 0.2 {layer=8}
+T {series pmos of the nor, doubled} 310 330 0 0 0.2 0.2 {layer=8}
 N 220 370 220 390 {lab=tx}
 N 220 390 220 410 {lab=tx}
 C {devices/lab_wire.sym} 220 390 0 1 {name=l_tx sig_type=std_logic lab=tx}
@@ -83,7 +83,7 @@ N 180 440 160 440 {lab=cal}
 C {devices/lab_pin.sym} 160 440 0 0 {name=l_MTPB_G lab=cal}
 N 220 440 240 440 {lab=vdda}
 C {devices/lab_pin.sym} 240 440 0 1 {name=l_MTPB_B lab=vdda}
-T {series pmos of the nor, doubled} 270 430 0 0 0.2 0.2 {layer=8}
+T {series pmos of the nor, doubled} 310 430 0 0 0.2 0.2 {layer=8}
 N 220 470 220 500 {lab=track}
 N 220 500 220 530 {lab=track}
 N 220 500 380 500 {lab=track}
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 580 390 0 0 {name=l_MTIP_S lab=vdda}
 N 580 440 600 440 {lab=vdda}
 C {devices/lab_pin.sym} 600 440 0 1 {name=l_MTIP_B lab=vdda}
 T {complement for the wide
-pmos switches} 610 405 0 0 0.2 0.2 {layer=8}
+pmos switches} 665 445 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 560 0 0 {name=MTIN
 w=3u
 l=0.13u
@@ -155,7 +155,7 @@ C {devices/lab_pin.sym} 600 560 0 1 {name=l_MTIN_B lab=vssa}
 N 580 590 580 610 {lab=vssa}
 C {devices/lab_pin.sym} 580 610 0 0 {name=l_MTIN_S lab=vssa}
 T {complement for the wide
-pmos switches} 610 575 0 0 0.2 0.2 {layer=8}
+pmos switches} 665 565 0 0 0.2 0.2 {layer=8}
 N 580 470 580 500 {lab=trackb}
 N 580 500 580 530 {lab=trackb}
 N 580 500 640 500 {lab=trackb}
@@ -174,7 +174,7 @@ N 180 760 160 760 {lab=phi1b}
 C {devices/lab_pin.sym} 160 760 0 0 {name=l_MRPA_G lab=phi1b}
 N 220 760 240 760 {lab=vdda}
 C {devices/lab_pin.sym} 240 760 0 1 {name=l_MRPA_B lab=vdda}
-T {series pmos of the nor} 270 750 0 0 0.2 0.2 {layer=8}
+T {series pmos of the nor} 310 750 0 0 0.2 0.2 {layer=8}
 N 220 790 220 810 {lab=rx}
 N 220 810 220 830 {lab=rx}
 C {devices/lab_wire.sym} 220 810 0 1 {name=l_rx sig_type=std_logic lab=rx}
@@ -189,7 +189,7 @@ N 180 860 160 860 {lab=calb}
 C {devices/lab_pin.sym} 160 860 0 0 {name=l_MRPB_G lab=calb}
 N 220 860 240 860 {lab=vdda}
 C {devices/lab_pin.sym} 240 860 0 1 {name=l_MRPB_B lab=vdda}
-T {series pmos of the nor} 270 850 0 0 0.2 0.2 {layer=8}
+T {series pmos of the nor} 310 850 0 0 0.2 0.2 {layer=8}
 N 220 890 220 920 {lab=charge}
 N 220 920 220 950 {lab=charge}
 N 220 920 380 920 {lab=charge}
@@ -241,7 +241,7 @@ C {devices/lab_pin.sym} 580 810 0 0 {name=l_MRIP_S lab=vdda}
 N 580 860 600 860 {lab=vdda}
 C {devices/lab_pin.sym} 600 860 0 1 {name=l_MRIP_B lab=vdda}
 T {complement for the
-pmos switches} 610 825 0 0 0.2 0.2 {layer=8}
+pmos switches} 665 865 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 980 0 0 {name=MRIN
 w=0.5u
 l=0.13u
@@ -254,7 +254,7 @@ C {devices/lab_pin.sym} 600 980 0 1 {name=l_MRIN_B lab=vssa}
 N 580 1010 580 1030 {lab=vssa}
 C {devices/lab_pin.sym} 580 1030 0 0 {name=l_MRIN_S lab=vssa}
 T {complement for the
-pmos switches} 610 995 0 0 0.2 0.2 {layer=8}
+pmos switches} 665 985 0 0 0.2 0.2 {layer=8}
 N 580 890 580 920 {lab=chargeb}
 N 580 920 580 950 {lab=chargeb}
 N 580 920 640 920 {lab=chargeb}
