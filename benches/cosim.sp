@@ -27,13 +27,14 @@ vnextn_source next_drive_n_source 0 pulse(0.85 0.35 85n 1n 1n 99n 200n)
 rnextn next_drive_n_source next_drive_n 50
 
 * CONTROLS
-* Reset released in cycle 0, start sampled at the edge of cycle 1, pd raised in the middle of the second swap
-* trial and sampled low again at the edge of cycle 15.
+* Reset released in cycle 0, start sampled at the edge of cycle 1. pd rises in the first cycle of the second
+* swap trial, is sampled high at the edge of cycle 13 and low at the edge of cycle 14, so the controller holds
+* from cycle 14 and measures again from cycle 16. The run ends in cycle 21, after the last decision.
 vreset reset_source 0 pwl(0 0 50n 0 50.2n {vddd})
 rreset reset_source rst_n 100
 vstart start_source 0 pwl(0 0 60n 0 60.2n {vddd} 130n {vddd} 130.2n 0)
 rstart start_source start 100
-vpd pd_source 0 pwl(0 0 1350n 0 1350.2n {vddd} 1500n {vddd} 1500.2n 0)
+vpd pd_source 0 pwl(0 0 1240n 0 1240.2n {vddd} 1390n {vddd} 1390.2n 0)
 rpd pd_source pd 100
 ainputs [rst_n pd start clk] [rst_n_d pd_d start_d clk_d] input_bridge
 .model input_bridge adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
@@ -113,7 +114,7 @@ amonitor [q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] [qa11 qa10 qa9 qa8 qa7 qa6 qa5 
 bcode code 0 v = 2048 * v(qa11) + 1024 * v(qa10) + 512 * v(qa9) + 256 * v(qa8) + 128 * v(qa7) + 64 * v(qa6) +
 + 32 * v(qa5) + 16 * v(qa4) + 8 * v(qa3) + 4 * v(qa2) + 2 * v(qa1) + 1 * v(qa0)
 
-.tran 1n 2400n uic
+.tran 1n 2200n uic
 .save v(cal) v(pd) v(done) v(decision) v(kept) v(refresh) v(code) v(voutp) v(voutn)
 + v(addr0) v(addr1) v(addr2) v(addr3) v(addr4) v(addr5) v(addr6) v(addr7) v(addr8) v(addr9) v(addr10) v(addr11) v(addr12) v(addr13) v(addr14) v(addr15) v(addr16) v(addr17) v(addr18) v(addr19) v(addr20) v(addr21) v(addr22) v(addr23) v(addr24) v(addr25) v(addr26) v(addr27) v(addr28) v(addr29) v(addr30) v(addr31)
 .control

@@ -16,13 +16,14 @@ class Cycle:
     kept: bool
     refresh: bool
     addr: int
-    code: int  # the quantizer's code of this cycle's conversion
+    code: int  # the quantizer's code of this cycle's conversion, -1 outside measurement
 
 
 def read_cycles(columns, first_edge, period, count, vddd):
     """Samples the controller's pins and the quantizer's code once a cycle. Flags are read in the middle
-    of the cycle and pd also just before its edge. The code of a cycle's conversion is read 30 % into the
-    next cycle, after the quantizer sampled it and before it samples again."""
+    of the cycle and pd also just before its edge. The code of a measurement cycle's conversion is read 30 %
+    into the next cycle, after the quantizer sampled it and before it samples again. Other cycles get -1, so
+    the run may end within the last cycle."""
     half = vddd / 2
     time = columns["time"]
     found = []
@@ -35,8 +36,9 @@ def read_cycles(columns, first_edge, period, count, vddd):
         middle = edge + period / 2
         late = edge + period * 1.3
         address = sum(level(f"a{bit}", middle) << bit for bit in range(32))
-        code = round(sample(time, columns["code"], late))
-        found.append(Cycle(level("cal", middle), level("pd", middle), level("pd", edge - period * 0.01),
+        cal = level("cal", middle)
+        code = round(sample(time, columns["code"], late)) if cal else -1
+        found.append(Cycle(cal, level("pd", middle), level("pd", edge - period * 0.01),
                            level("done", middle), level("decision", middle), level("kept", middle),
                            level("refresh", middle), address, code))
     return found

@@ -9,7 +9,7 @@ from measure import MeasureError, read_wrdata  # noqa: E402
 
 FIRST_EDGE = 20e-9
 PERIOD = 100e-9
-CYCLES = 23
+CYCLES = 22
 WAKE_COUNT = 2  # the cosim wrapper's setting
 DECISIONS = 3  # the reset grouping and two swap trials; one more is lost to power-down
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from cosim_check import Cycle, check, clipped, group_sizes, spread  # noqa: E402
+from cosim_check import Cycle, check, clipped, group_sizes, read_cycles, spread  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 WAKE = 3
@@ -138,3 +138,30 @@ def test_a_run_without_a_keep_counts_as_an_error():
     assert figures["decision_errors"] == 0
     assert (figures["keeps"], figures["drops"]) == (0, 3)
     assert figures["errors"] == 1
+
+
+def waveforms(end, cal_cycles, code=1234):
+    """Columns of a two-point-a-cycle run: cal high in the listed cycles, a constant code, every other pin low."""
+    time, columns = [], {name: [] for name in ["cal", "pd", "done", "decision", "kept", "refresh", "code"]
+                                                 + [f"a{bit}" for bit in range(32)]}
+    step = 0.0
+    while step <= end + 1e-15:
+        cycle = int((step - 20e-9) // 100e-9)
+        time.append(step)
+        for name in columns:
+            columns[name].append(1.2 if name == "cal" and cycle in cal_cycles else 0.0)
+        columns["code"][-1] = code
+        step += 10e-9
+    columns["time"] = time
+    return columns
+
+
+def test_code_read_only_in_measurement_cycles():
+    cycles = read_cycles(waveforms(2200e-9, {16, 17}), 20e-9, 100e-9, 22, 1.2)
+    assert [item.code for item in cycles[15:19]] == [-1, 1234, 1234, -1]
+    assert cycles[16].cal and not cycles[21].cal
+
+
+def test_code_after_the_run_fails():
+    with pytest.raises(MeasureError):
+        read_cycles(waveforms(2200e-9, {21}), 20e-9, 100e-9, 22, 1.2)
