@@ -171,9 +171,11 @@ Review of the first cut
        matched the old one device by device in nets, model, w, l, ng and m. tutsa_comp, tutsa_ladder, the
        new tutsa_array and tutsa_unit are drawn by function with wires on their signal paths. The redrawn
        unit matched the old netlist device by device, with the PMOS switches' drain and source exchanged,
-       before its switches became single fingers for the array. The other sheets are still grids and are
-       redrawn in their next redesign.
-     - make netlists; the remaining sheets are pending (schematic_layout)
+       before its switches became single fingers for the array. tutsa_ota, tutsa_cmfb, tutsa_fbsw,
+       tutsa_bias, tutsa_dacsw, tutsa_clkgen and tutsa_dacdec were then redrawn by function too, and each
+       netlist equals the grid's line for line once comments are left out (61, 28, 29, 16, 46, 83 and 116
+       devices). The loop and clkgen benches at tt gave the same figures before and after.
+     - make netlists, with every leaf sheet drawn by function
    * - D8
      - CI ran 64 minutes against an aim of 30, and this review adds loop, threshold, load and mismatch
        search runs.
