@@ -1,15 +1,20 @@
 #!/usr/bin/env python3
+import math
 import os
 import sys
+import threading
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, conversions, ideal_code, read_wrdata, residue_figures, simulate  # noqa: E402
 from search import (SearchError, measurement_noise_uv, noise_deck, parse_search, printed_word,  # noqa: E402
-                    unit_paths, unit_size_commands, word_commands)
+                    read_units, unit_paths, unit_size_commands, word_commands)
+from model_blocks import (BlockError, amplifier_deck, array_deck, array_figures, gain_figures,  # noqa: E402
+                          model_errors, model_parameters, read_sweep, run_model, settle_deck, settle_figures)
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
-from grouping import RESET_GROUPS, switchable_ties  # noqa: E402
+from grouping import RESET_GROUPS, groups_of, switchable_ties  # noqa: E402
 
 ROOT = Path.cwd()
 PERIOD = 100e-9
@@ -106,13 +111,44 @@ wrdata residue.dat {' '.join(VECTORS)}
 """
 
 
+# MODEL BLOCKS
+# They run beside the stage transient, at most one at a time, so a run holds two ngspice processes. The array
+# run needs the grouping, which the stage deck's search writes within its first seconds.
+
+def block_runs(folder, header, netlist, vdd, stage):
+    simulate(folder, "amplifier", amplifier_deck(header, netlist))
+    gain = gain_figures(read_sweep(folder))
+    simulate(folder, "settle", settle_deck(header, netlist))
+    settle = settle_figures(read_wrdata(folder / "settle.dat", ["outd", "phi2"]), vdd)
+    while not (folder / "grouping.cir").exists():
+        if not stage.is_alive():
+            raise BlockError("the stage run ended without a grouping")
+        time.sleep(1)
+    search = parse_search((folder / "search.txt").read_text())
+    groups = groups_of(search["addr"])
+    log = simulate(folder, "array", array_deck(header, netlist, groups))
+    array = array_figures(log, read_units(folder / "array_units.txt"), groups)
+    return array, gain, settle
+
+
+def model_curve(folder, judged, sizes, addr, parameters):
+    """The model over the input range with the ideal codes of the run's ladder, for the transfer plot."""
+    ladder = sum(item.vref_ladder for item in judged) / len(judged)
+    vref = sum(item.vref for item in judged) / len(judged)
+    rows = [(step / 200, ideal_code(step / 200, ladder), vref) for step in range(-110, 111)]
+    outputs = run_model(folder, "model_curve", rows, sizes, addr, parameters)
+    (folder / "model_curve.txt").write_text("".join(f"{vin:.6f} {code} {vout:.9f}\n"
+                                                    for (vin, code, _), vout in zip(rows, outputs)))
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     stop = FIRST_EDGE + len(SEQUENCE) * PERIOD + 5e-9
-    for stale in ("units.txt", "grouping.cir", "search.txt", "residue.dat"):
+    for stale in ("units.txt", "grouping.cir", "search.txt", "residue.dat", "array_units.txt", "amplifier_up.dat", "amplifier_down.dat",
+                  "settle.dat", "model_curve.txt"):
         (folder / stale).unlink(missing_ok=True)
 
     # MEASUREMENT NOISE
@@ -122,9 +158,31 @@ def main():
         print(f"residue: {error}", file=sys.stderr)
         return 1
 
-    # SEARCH, THEN THE STAGE WITH ITS GROUPING
+    # SEARCH, THEN THE STAGE WITH ITS GROUPING, AND THE MODEL'S BLOCK RUNS BESIDE IT
+    outcome = {}
+
+    def stage_run():
+        try:
+            outcome["log"] = simulate(folder, "residue", deck(header, netlist, stop, noise_uv, seed))
+        except MeasureError as error:
+            outcome["error"] = error
+
+    stage = threading.Thread(target=stage_run)
+    stage.start()
+    started = time.monotonic()
     try:
-        log = simulate(folder, "residue", deck(header, netlist, stop, noise_uv, seed))
+        blocks = block_runs(folder, header, netlist, vdd, stage)
+    except (MeasureError, SearchError, BlockError, OSError) as error:
+        blocks = error
+    block_seconds = time.monotonic() - started
+    stage.join()
+    if isinstance(blocks, Exception):
+        print(f"residue: model block run: {blocks}", file=sys.stderr)
+        return 1
+    try:
+        if "error" in outcome:
+            raise outcome["error"]
+        log = outcome["log"]
         search = parse_search((folder / "search.txt").read_text())
         for name in ("tie", "stage"):
             if printed_word(log, name) != search["addr"]:
@@ -145,14 +203,48 @@ def main():
     except MeasureError as error:
         print(f"residue: {error}", file=sys.stderr)
         return 1
+
+    # MODEL AT THE SAME CODES AND REFERENCE
+    array, gain, settle = blocks
+    parameters = model_parameters(array, gain, settle)
+    sizes = [float(line) for line in (folder / "sizes.txt").read_text().split()]
+    try:
+        rows = [(item.vin, item.code, item.vref) for item in judged[:9]]
+        modelled = run_model(folder, "model", rows, sizes, search["addr"], parameters)
+        differences = model_errors([item.vout for item in judged[:9]], modelled)
+        model_curve(folder, judged[:9], sizes, search["addr"], parameters)
+    except (BlockError, OSError, ValueError) as error:
+        print(f"residue: model: {error}", file=sys.stderr)
+        return 1
+
     for level, item in zip([0.0] + LEVELS + [OVER_RANGE, AFTER_OVER_RANGE], judged):
         name = f"{'m' if level < 0 else 'p'}{abs(level) * 1000:03.0f}"
         print(f"residue_{name}_v = {item.vout:.6f}")
         print(f"code_{name} = {item.code}")
-    time = columns["time"]
-    ladder = sum((time[i] - time[i - 1]) * columns["iladder"][i] for i in range(1, len(time))) / (time[-1] - time[0])
+    for level, value in zip([0.0] + LEVELS, modelled):
+        name = f"{'m' if level < 0 else 'p'}{abs(level) * 1000:03.0f}"
+        print(f"model_{name}_v = {value:.6f}")
+    time_points = columns["time"]
+    ladder = sum((time_points[i] - time_points[i - 1]) * columns["iladder"][i]
+                 for i in range(1, len(time_points))) / (time_points[-1] - time_points[0])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"model_error_pct = {100 * max(abs(value) for value in differences) / 1.0:.5g}")
+    print(f"model_worst_mv = {1e3 * max(differences, key=abs):.4g}")
+    print(f"model_gain_db = {parameters['gain_db']:.4g}")
+    print(f"model_gain_swing_db = {20 * math.log10(gain['gain_swing']):.4g}")
+    print(f"model_fn_mhz = {parameters['fn_mhz']:.4g}")
+    print(f"model_damping = {parameters['damping']:.4g}")
+    print(f"model_slew_v_per_us = {parameters['slew_v_per_us']:.4g}")
+    print(f"model_delay_ns = {parameters['delay_ns']:.3g}")
+    print(f"model_settle_fit_rms_pct = {100 * settle['fit_rms']:.3g}")
+    print(f"settle_error45_mv = {settle['error45_mv']:.4g}")
+    print(f"model_settle_error45_mv = {settle['model_error45_mv']:.4g}")
+    for bus in range(4):
+        print(f"model_group{bus}_ff = {array['group_ff'][bus]:.5g}")
+    print(f"model_parasitic_ff = {array['parasitic_ff']:.4g}")
+    print(f"model_offset_mv = {parameters['offset_mv']:.4g}")
+    print(f"model_blocks_s = {block_seconds:.3g}")
     print(f"ladder_current_ua = {ladder * 1e6:.4g}")
     print(f"measurement_noise_uv = {noise_uv:.4g}")
     print(f"configured_spread_pct = {search['configured_spread_pct']:.5g}")

@@ -21,3 +21,27 @@ $(MODEL_BINARY): model/tutsa_model_tb.sv $(MODEL_COMMON)
 	verilator $(VERILATOR_FLAGS) --top-module tutsa_model_tb --Mdir $(dir $@)obj -o $(abspath $@) \
 	  model/tutsa_model_pkg.sv model/tutsa_model.sv model/tutsa_model_tb.sv \
 	  > $(dir $@)build.log 2>&1 || { tail -20 $(dir $@)build.log; exit 1; }
+
+# SPREAD OVER 101 SEEDS
+# The spread bench over 101 mismatch draws at tt, about 17 minutes on one core. The summary counts the runs that
+# printed no figures, so a failed draw is recorded and not dropped.
+SPREAD_SEEDS := $(BUILD)/sweeps/spread
+.PHONY: spread-seeds
+spread-seeds: all
+	signoff sim signoff/tutsa.toml spread --corner tt --samples 101 -j 2 --out $(SPREAD_SEEDS); \
+	  status=$$?; $(PYTHON) model/spread_summary.py $(SPREAD_SEEDS) | tee $(SPREAD_SEEDS)/summary.txt; exit $$status
+
+# MODEL PLOTS
+# Drawn from the residue bench of a tt run and from the spread sweep above; the PNGs are committed with these
+# rules as their generator.
+RESIDUE_RUN ?= $(BUILD)/signoff/tutsa.sim.residue/spec/residue/tt_temp_27.0
+.PHONY: model-plots
+model-plots: doc/model_transfer_tt.png doc/model_spread.png
+
+doc/model_transfer_tt.png: tools/plot_transfer.py
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) tools/plot_transfer.py $(RESIDUE_RUN) $@ "tt, 27 C, 1.2 V, residue bench with the array extracted"
+
+doc/model_spread.png: tools/plot_spread.py model/spread_summary.py
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) tools/plot_spread.py $(SPREAD_SEEDS) $@ "tt, model search, N = 64, 500 trials"

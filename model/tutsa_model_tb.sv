@@ -1,4 +1,4 @@
-// Model testbench: measurement conversions of one addr word, for the known-answer tests.
+// Model testbench: measurement conversions of one addr word, or normal-mode conversions read from a file.
 module tutsa_model_tb;
   import tutsa_model_pkg::*;
 
@@ -16,6 +16,15 @@ module tutsa_model_tb;
   logic [31:0] addr;
   logic [11:0] q;
   real         residue;
+  real         vin = 0.0;
+  logic [2:0]  code = 3'd3;
+  real         group_coupling [4];
+  real         gain_square;
+  real         gain_cube;
+  real         settle_fn;
+  real         settle_damping;
+  real         slew_rate;
+  real         settle_delay;
 
   initial begin
     clk = 1'b1;
@@ -24,7 +33,8 @@ module tutsa_model_tb;
 
   tutsa_model stage (
     .clk, .rst_n, .cal, .addr, .unit_size, .top_parasitic, .open_loop_gain, .vref, .offset, .noise_rms,
-    .noise_seed, .q, .residue
+    .noise_seed, .q, .residue, .vin, .code, .group_coupling, .gain_square, .gain_cube, .settle_fn,
+    .settle_damping, .slew_rate, .settle_delay
   );
 
   function automatic real optional_real(input string name, input real fallback);
@@ -34,8 +44,41 @@ module tutsa_model_tb;
     return value;
   endfunction
 
+  // NORMAL MODE
+  // One conversion a line of the file: differential input (V), sub-ADC code, Vref at the DAC pins (V).
+  task automatic convert_file(input string path);
+    int  file, count, number;
+    real level, reference;
+    int  value;
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "cannot open %s", path);
+    number = 0;
+    while (!$feof(file)) begin
+      count = $fscanf(file, "%f %d %f\n", level, value, reference);
+      if (count == -1)
+        break;
+      if (count != 3 || value < 0 || value > 6 || !(reference > 0.0 && reference < 1.0))
+        $fatal(1, "%s: conversion %0d is not 'vin code vref'", path, number);
+      @(posedge clk);
+      #1;
+      vin  = level;
+      code = 3'(value);
+      vref = reference;
+      @(negedge clk);
+      @(posedge clk);
+      #1;
+      $display("vout_%0d = %.9f", number, stage.vout);
+      number++;
+    end
+    $fclose(file);
+    if (number == 0)
+      $fatal(1, "%s holds no conversion", path);
+    $display("conversions = %0d", number);
+  endtask
+
   initial begin
-    string path, problem;
+    string path, problem, conversions;
     longint unsigned seed;
     int unsigned count;
     real sum, squares, mean;
@@ -57,10 +100,25 @@ module tutsa_model_tb;
     vref           = optional_real("vref", 0.5);
     top_parasitic  = optional_real("parasitic_ff", 150.0) * 1e-15;
     open_loop_gain = $pow(10.0, optional_real("gain_db", 200.0) / 20.0);
+    for (int bus = 0; bus < 4; bus++)
+      group_coupling[bus] = optional_real($sformatf("coupling%0d_ff", bus), 0.0) * 1e-15;
+    gain_square    = optional_real("gain_square", 0.0);
+    gain_cube      = optional_real("gain_cube", 0.0);
+    settle_fn      = optional_real("fn_mhz", 0.0) * 1e6;
+    settle_damping = optional_real("damping", 1.0);
+    slew_rate      = optional_real("slew_v_per_us", 1e6) * 1e6;
+    settle_delay   = optional_real("delay_ns", 0.0) * 1e-9;
+    if (!(settle_damping > 0.0 && slew_rate > 0.0 && settle_fn >= 0.0 && settle_delay >= 0.0))
+      $fatal(1, "a settling setting is out of range");
 
-    // CONVERSIONS
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
+    if ($value$plusargs("conversions=%s", conversions)) begin
+      convert_file(conversions);
+      $finish;
+    end
+
+    // MEASUREMENT CONVERSIONS
     cal   = 1'b1;
     sum     = 0.0;
     squares = 0.0;

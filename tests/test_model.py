@@ -172,3 +172,111 @@ def test_search_on_identical_units_runs_on_noise(tmp_path):
     assert float(figures["reset_spread_pct"]) == 0
     assert float(figures["configured_spread_pct"]) == 0
     assert 0 < float(figures["measured_spread_codes"]) < 1.0
+
+
+# NORMAL MODE: KNOWN ANSWERS
+
+def normal(folder, sizes, rows, *plusargs, addr=RESET_GROUPING):
+    path = folder / "conversions.txt"
+    path.write_text("".join(f"{vin} {code} {vref}\n" for vin, code, vref in rows))
+    done, figures = run(MODEL, f"+sizes={write_sizes(folder, sizes)}", f"+addr={addr}", f"+conversions={path}",
+                        *plusargs)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert int(figures["conversions"]) == len(rows)
+    return [float(figures[f"vout_{index}"]) for index in range(len(rows))]
+
+
+def test_equal_units_give_four_times_the_input_less_the_code(tmp_path):
+    rows = [(0.0, 3, 0.5), (0.03, 3, 0.5), (0.16, 4, 0.5), (-0.16, 2, 0.5), (0.29, 5, 0.5), (-0.29, 1, 0.5),
+            (0.5, 6, 0.5), (-0.5, 0, 0.5), (0.29, 5, 0.48)]
+    outputs = normal(tmp_path, planted({}), rows)
+    for (vin, code, vref), vout in zip(rows, outputs):
+        assert vout == pytest.approx(4 * vin - (code - 3) * vref, abs=1e-9)
+
+
+def test_feedback_group_sets_the_gain(tmp_path):
+    # unit 0 is on bus 0: 1604 fF x 0.1 V / 404 fF
+    assert normal(tmp_path, planted({0: 4.0}), [(0.1, 3, 0.5)])[0] == pytest.approx(0.397030, abs=1e-6)
+
+
+@pytest.mark.parametrize("unit, rows, expected", [
+    # unit 3 on bus 3, which follows the references only at code 6 and reversed only at code 0
+    (3, [(0.45, 6, 0.5), (-0.45, 0, 0.5), (0.3, 5, 0.5)], [0.2995, -0.2995, 0.203]),
+    # unit 1 on bus 1, which moves at every code but 3
+    (1, [(0.2, 4, 0.5), (-0.2, 2, 0.5), (0.3, 5, 0.5)], [0.297, -0.297, 0.198]),
+])
+def test_each_bus_takes_the_level_of_the_decoder(tmp_path, unit, rows, expected):
+    assert normal(tmp_path, planted({unit: 4.0}), rows) == pytest.approx(expected, abs=1e-6)
+
+
+def test_gain_at_swing_is_solved_with_the_charge_balance(tmp_path):
+    # 400 v + 1750 fF (v / 1000 + 0.01 v^3) = 200 fF V
+    vout = normal(tmp_path, planted({}), [(0.125, 3, 0.5), (-0.125, 3, 0.5)], "+gain_db=60", "+gain_cube=0.01",
+                  "+parasitic_ff=150")
+    level = 0.5
+    for _ in range(50):
+        level = (200 - 1750 * 0.01 * level ** 3) / (400 + 1.75)
+    assert vout == pytest.approx([level, -level], abs=1e-7)
+    assert normal(tmp_path, planted({}), [(0.125, 3, 0.5)], "+gain_db=60", "+parasitic_ff=150")[0] \
+        == pytest.approx(200 / 401.75, abs=1e-7)
+
+
+def test_group_coupling_adds_to_its_bus(tmp_path):
+    # 4 fF more on bus 3 is the same as unit 3 at 104 fF
+    rows = [(0.45, 6, 0.5), (0.3, 5, 0.5)]
+    assert normal(tmp_path, planted({}), rows, "+coupling3_ff=4") == pytest.approx([0.2995, 0.203], abs=1e-6)
+
+
+def test_critically_damped_settling_at_45_ns(tmp_path):
+    # (1 + w t) exp(-w t) of the step is left, w t = 2 pi 20 MHz 45 ns
+    phase = 2 * math.pi * 20e6 * 45e-9
+    left = (1 + phase) * math.exp(-phase)
+    vout = normal(tmp_path, planted({}), [(0.125, 3, 0.5), (-0.125, 3, 0.5)], "+fn_mhz=20", "+damping=1")
+    assert vout[0] == pytest.approx(0.5 * (1 - left), rel=2e-4)
+    assert vout[1] == pytest.approx(-0.5 * (1 - left), rel=2e-4)
+
+
+def test_slewing_limits_a_large_step(tmp_path):
+    # 10 V/us for 45 ns less the 5 ns delay is 0.4 V of the 0.5 V step; the small step is not slewed
+    vout = normal(tmp_path, planted({}), [(0.125, 3, 0.5), (-0.125, 3, 0.5), (0.0125, 3, 0.5)],
+                  "+fn_mhz=400", "+damping=1", "+slew_v_per_us=10", "+delay_ns=5")
+    assert vout[:2] == pytest.approx([0.4, -0.4], abs=1e-4)
+    assert vout[2] == pytest.approx(0.05, abs=1e-5)
+
+
+def test_offset_adds_to_the_normal_residue(tmp_path):
+    assert normal(tmp_path, planted({}), [(0.1, 3, 0.5)], "+offset_mv=-3")[0] == pytest.approx(0.397, abs=1e-9)
+
+
+@pytest.mark.parametrize("text", ["", "0.1 3\n", "0.1 7 0.5\n", "0.1 three 0.5\n", "0.1 3 0.5\n0.2 3 -0.5\n"])
+def test_bad_conversions_file_fails(tmp_path, text):
+    path = tmp_path / "conversions.txt"
+    path.write_text(text)
+    done, figures = run(MODEL, f"+sizes={write_sizes(tmp_path, planted({}))}", f"+addr={RESET_GROUPING}",
+                        f"+conversions={path}")
+    assert done.returncode != 0
+    assert "conversions" not in figures
+
+
+def test_missing_conversions_file_fails(tmp_path):
+    done, _ = run(MODEL, f"+sizes={write_sizes(tmp_path, planted({}))}", f"+addr={RESET_GROUPING}",
+                  f"+conversions={tmp_path / 'none.txt'}")
+    assert done.returncode != 0
+
+
+# SEARCH AT STAGE OFFSETS ACROSS ONE CODE
+# A draw with a reset spread of about 0.6 % of a unit. The controller removes the mean of the four sums, and
+# the noise dithers the quantizer, so no offset inside one code may stop the search.
+DRAW = [100.07, 99.913, 100.017, 99.873, 100.11, 99.97, 100.04, 99.933,
+        100.153, 99.99, 99.897, 100.06, 99.95, 100.09, 99.86, 100.03]
+
+
+@pytest.mark.parametrize("quarter", [0, 1, 2, 3])
+def test_search_falls_at_offsets_across_one_code(tmp_path, quarter):
+    offset_mv = quarter * 1000 / 4096 / 4
+    done, figures = run(SEARCH, f"+sizes={write_sizes(tmp_path, DRAW)}", "+noise_uv=430", "+seed=3",
+                        f"+offset_mv={offset_mv:.5f}")
+    assert done.returncode == 0 and "SEARCH DONE" in done.stdout, done.stdout + done.stderr
+    assert float(figures["reset_spread_pct"]) == pytest.approx(0.587, abs=1e-3)
+    assert float(figures["configured_spread_pct"]) < 0.4 * float(figures["reset_spread_pct"])
+    assert float(figures["measured_spread_codes"]) < float(figures["first_spread_codes"])
