@@ -1,11 +1,15 @@
 import math
 import re
+import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 from grouping import switchable_ties  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+from measure import MeasureError, crossings, numeric_rows, sample  # noqa: E402
 from search import NUMBER, unit_paths, unit_size_commands  # noqa: E402
 
 SETTLE_DECK = ROOT / "benches/ota_settle.sp"
@@ -162,7 +166,6 @@ wrdata amplifier_down.dat outd ind
 def read_sweep(folder):
     """Columns outd and ind of both halves of the sweep, whose wrdata files start with the swept source. The
     0 V point of the second half is dropped, because the first half holds it."""
-    from measure import MeasureError, numeric_rows
     rows = []
     for half in ("up", "down"):
         path = Path(folder) / f"amplifier_{half}.dat"
@@ -289,7 +292,6 @@ def simplex(cost, start, scales, iterations=150):
 def settle_figures(columns, vdd):
     """Natural frequency, damping, slew rate and delay of the last amplify step, fitted from the phi2 rise to
     FIT_SPAN, with the output at SETTLED_AT as its final value."""
-    from measure import crossings, sample
     time, output = columns["time"], columns["outd"]
     rises = [rise for rise in crossings(time, columns["phi2"], vdd / 2, rising=True) if rise > LAST_AMPLIFY - 2e-9]
     if not rises:
@@ -340,7 +342,6 @@ def model_parameters(array, gain, settle):
 
 def run_model(folder, name, rows, sizes, addr, parameters):
     """Normal-mode outputs of the model for rows of (vin, code, vref), with the unit sizes in fF and the addr word."""
-    import subprocess
     if not MODEL_BINARY.exists():
         raise BlockError(f"{MODEL_BINARY} is missing, run make")
     folder = Path(folder)

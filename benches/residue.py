@@ -7,7 +7,8 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, conversions, ideal_code, read_wrdata, residue_figures, simulate  # noqa: E402
+from measure import (FULL_SCALE, MeasureError, conversions, ideal_code, read_wrdata, residue_figures,  # noqa: E402
+                     simulate)
 from search import (SearchError, measurement_noise_uv, noise_deck, parse_search, printed_word,  # noqa: E402
                     read_units, unit_paths, unit_size_commands, word_commands)
 from model_blocks import (BlockError, amplifier_deck, array_deck, array_figures, gain_figures,  # noqa: E402
@@ -147,8 +148,8 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     stop = FIRST_EDGE + len(SEQUENCE) * PERIOD + 5e-9
-    for stale in ("units.txt", "grouping.cir", "search.txt", "residue.dat", "array_units.txt", "amplifier_up.dat", "amplifier_down.dat",
-                  "settle.dat", "model_curve.txt"):
+    for stale in ("units.txt", "grouping.cir", "search.txt", "residue.dat", "array_units.txt", "amplifier_up.dat",
+                  "amplifier_down.dat", "settle.dat", "model_curve.txt"):
         (folder / stale).unlink(missing_ok=True)
 
     # MEASUREMENT NOISE
@@ -207,8 +208,8 @@ def main():
     # MODEL AT THE SAME CODES AND REFERENCE
     array, gain, settle = blocks
     parameters = model_parameters(array, gain, settle)
-    sizes = [float(line) for line in (folder / "sizes.txt").read_text().split()]
     try:
+        sizes = [float(line) for line in (folder / "sizes.txt").read_text().split()]
         rows = [(item.vin, item.code, item.vref) for item in judged[:9]]
         modelled = run_model(folder, "model", rows, sizes, search["addr"], parameters)
         differences = model_errors([item.vout for item in judged[:9]], modelled)
@@ -229,7 +230,7 @@ def main():
                  for i in range(1, len(time_points))) / (time_points[-1] - time_points[0])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"model_error_pct = {100 * max(abs(value) for value in differences) / 1.0:.5g}")
+    print(f"model_error_pct = {100 * max(abs(value) for value in differences) / FULL_SCALE:.5g}")
     print(f"model_worst_mv = {1e3 * max(differences, key=abs):.4g}")
     print(f"model_gain_db = {parameters['gain_db']:.4g}")
     print(f"model_gain_swing_db = {20 * math.log10(gain['gain_swing']):.4g}")
@@ -243,7 +244,7 @@ def main():
     for bus in range(4):
         print(f"model_group{bus}_ff = {array['group_ff'][bus]:.5g}")
     print(f"model_parasitic_ff = {array['parasitic_ff']:.4g}")
-    print(f"model_offset_mv = {parameters['offset_mv']:.4g}")
+    print(f"model_offset_mv = {parameters['offset_mv']:.4f}")
     print(f"model_blocks_s = {block_seconds:.3g}")
     print(f"ladder_current_ua = {ladder * 1e6:.4g}")
     print(f"measurement_noise_uv = {noise_uv:.4g}")
