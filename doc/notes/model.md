@@ -44,12 +44,12 @@ $SIGNOFF_NETLIST, at the corner and temperature of the run. No figure is carried
 |---|---|---|
 | unit sizes | the stage deck itself | each cap_cmim's capacitance, read after 2 ps from uic (as for the search) |
 | c_0 to c_3, C_par | array (benches/model_blocks.py) | the extracted tutsa_array alone on the grouping of the run, top plates held at vcm. Each bus pair carries 1 V differential at 1 MHz, and the differential top-plate charge is C_k. The plates driven in antiphase with every bus held give the whole top-plate capacitance, and C_par is what the groups leave of it. c_k is C_k less the run's own cap_cmim values |
-| A, a2, a3, offset | amplifier | tutsa_ota, tutsa_cmfb and tutsa_bias in the noise bench's amplify network. 1e12 H chokes with a source in series close the loop at DC and set the output from -0.6 to +0.6 V in 25 mV steps, each half swept from 0 V. A least-squares cubic of x against v gives A, a2, a3 and the input offset, which is referred to the output through (C_T + C_par) / C_0 |
+| A, a2, a3, offset | amplifier | tutsa_ota, tutsa_cmfb and tutsa_bias in the noise bench's amplify network. 1e12 H chokes with a source in series close the loop at DC and set the output from -0.6 to +0.6 V in 50 mV steps, each half swept from 0 V. A least-squares cubic of x against v gives A, a2, a3 and the input offset, which is referred to the output through (C_T + C_par) / C_0 |
 | wn, zeta, slew, delay | settle | the network of benches/ota_settle.sp, its last 0.5 V amplify step fitted from the phi2 rise over 50 ns by Nelder-Mead on the same integration as the model |
 
 The amplifier sweep solves its operating points with reltol 1e-7, because x is 10 to 150 uV and the corner's
 reltol of 1e-4 leaves errors of that size. The top-plate wiring of tutsa_mdac (20 fF) and the amplifier's
-input capacitance are not in C_par. They change the gain error at full scale by about 5 %, some 0.04 mV.
+input capacitance are not in C_par. By our estimate they change the gain error at full scale by about 5 %, some 0.04 mV.
 
 The bench prints the parameters as model_gain_db (A), model_gain_swing_db (v / x at 0.5 V), model_fn_mhz,
 model_damping, model_slew_v_per_us, model_delay_ns, model_group0_ff to model_group3_ff (C_k),
@@ -66,18 +66,25 @@ the offset, in % of the 1.0 V full scale. The row model_agreement holds it to 0.
 | Run | model_error_pct | residue_error_pct | A (dB) | at 0.5 V (dB) | fn (MHz) | zeta | slew (V/us) | C_0 to C_3 (fF) | C_par (fF) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt, 27 C | 0.0113 | 0.078 | 74.85 | 74.29 | 101.3 | 1.32 | 97.9 | 402.55, 401.95, 401.96, 402.83 | 102.6 |
-| ss_cold, 85 C | | | | | | | | | |
-| ff_hot, 85 C | | | | | | | | | |
+| ss_cold, 85 C | 0.0091 | 0.090 | 74.07 | 68.56 | 278.6 | 4.22 | 80.5 | 442.04, 441.42, 441.42, 442.24 | 102.6 |
+| ff_hot, 85 C | 0.0227 | 0.094 | 70.02 | 69.50 | 410.6 | 3.39 | 149.5 | 363.29, 362.65, 362.65, 363.54 | 102.6 |
 
 Made by `signoff sim signoff/tutsa.toml residue --corner tt --samples 0 --at temp=27`, then `--corner ss_cold
---at temp=85` and `--corner ff_hot --at temp=85`, with the array extracted. The other three points of the
+--at temp=85` and `--corner ff_hot --at temp=85`, with the array extracted. The other four points of the
 row (tt at -40 and 85 C, ss_cold at -40 C, ff_hot at -40 C) were not run in this change.
 
 - The bus couplings matter. At tt they are 3.1 to 4.0 fF a group (0.8 to 1 % of a group), and groups 0 and 3
-  carry about 0.8 fF more than 1 and 2. Without them the model misses the +-0.290 V levels, where buses 1 and
-  2 move and bus 3 stays on vcm, by about 0.5 mV.
-- The rest of the transistor error is the gain at swing: 0.36 to 0.78 mV at full scale.
-- The settling left at 45 ns is microvolts at tt, so the settling terms hardly enter the agreement there.
+  carry about 0.8 fF more than 1 and 2. The tt run's model with c_k set to 0 misses the stage by up to 0.91 mV
+  (at -0.290 V, where buses 1 and 2 move and bus 3 stays on vcm), close to the row's 1 mV, against 0.11 mV
+  with them.
+- Most of what is left of the transistor error is the gain at swing. At tt and +0.5 V the model gives 0.41 mV
+  of the 0.53 mV that the stage loses, and its largest miss (0.11 mV) is at that level. The cause of the rest
+  was not looked into. The largest miss of the three runs is 0.23 mV, at ff_hot, 85 C and +0.5 V, where the
+  stage loses 0.95 mV and the model 0.73 mV, each less its offset.
+- At ss_cold and 85 C the gain falls from 74.1 dB at rest to 68.6 dB at 0.5 V, so the model without a2 and a3
+  would miss the full-scale levels by about 0.4 mV (0.42 against 0.79 mV of gain error).
+- The settling left at 45 ns is microvolts at tt. At ss_cold and 85 C the settle run leaves 0.099 mV and the
+  fit 0.046 mV, because the run's slow tail is not two-pole. Both are far inside the row.
 
 The three block runs add 27 s of wall time to a residue run at tt. They run beside the stage transient, one
 at a time, so a run holds at most two ngspice processes, and the stage transient (about 9.5 minutes) sets
@@ -136,7 +143,25 @@ conversion, 0.23 codes after 64) is a larger share of what there is to gain. The
 LSB to 0.008 to 0.095 LSB.
 
 `make spread-seeds` runs the same bench over 101 draws and writes build/sweeps/spread/summary.txt (median ratio,
-share within 40 %, failed runs). Its figures are below when it has been run.
+share within 40 %, failed runs). It was run as `signoff sim signoff/tutsa.toml spread --corner tt --samples 101
+-j 1 --out build/sweeps/spread` with the summary script after it (the target itself uses -j 2), and took 12.3
+minutes on one core.
+
+| Figure | 101 draws |
+|---|---|
+| runs with figures | 100 (draw 68 failed, below) |
+| median ratio | 21.3 % (quartiles 11.7 and 33.9 %) |
+| share within 40 % | 0.81 |
+| median reset / configured spread | 0.345 / 0.065 % |
+| inl_before_lsb | median 0.30, 20 draws above 0.5, worst 0.86 |
+| inl_lsb | median 0.058, worst 0.22 |
+
+Three draws with a small reset spread end above it (ratios of 100 to 115 %). Draw 68 failed in the noise
+deck, whose operating point did not converge with that mismatch draw (timestep too small at node xcsn.1 in
+benches/noise.sp). The spread bench then exits 1 and prints nothing, as it must, and the summary counts it.
+The nine draws of the row do not include it.
+
+![Spread and INL over the draws](../model_spread.png)
 
 `make model-plots` draws doc/model_transfer_tt.png from the residue run named by RESIDUE_RUN and
 doc/model_spread.png (spread before and after, INL before and after) from the 101-draw sweep.
