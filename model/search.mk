@@ -23,7 +23,7 @@ $(MODEL_BINARY): model/tutsa_model_tb.sv $(MODEL_COMMON)
 	  > $(dir $@)build.log 2>&1 || { tail -20 $(dir $@)build.log; exit 1; }
 
 # SPREAD OVER 101 SEEDS
-# The spread bench over 101 mismatch draws at tt, about 17 minutes on one core. The summary counts the runs that
+# The spread bench over 101 mismatch draws at tt, about 12 minutes of CPU. The summary counts the runs that
 # printed no figures, so a failed draw is recorded and not dropped.
 SPREAD_SEEDS := $(BUILD)/sweeps/spread
 .PHONY: spread-seeds

@@ -65,7 +65,7 @@ the offset, in % of the 1.0 V full scale. The row model_agreement holds it to 0.
 
 | Run | model_error_pct | residue_error_pct | A (dB) | at 0.5 V (dB) | fn (MHz) | zeta | slew (V/us) | C_0 to C_3 (fF) | C_par (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 27 C | 0.0113 | 0.078 | 74.85 | 74.29 | 101.3 | 1.32 | 97.9 | 402.55, 401.95, 401.96, 402.83 | 102.6 |
+| tt, 27 C | 0.0113 | 0.078 | 74.85 | 74.29 | 122.5 | 1.53 | 139.0 | 402.55, 401.95, 401.96, 402.83 | 102.6 |
 | ss_cold, 85 C | 0.0091 | 0.090 | 74.07 | 68.56 | 278.6 | 4.22 | 80.5 | 442.04, 441.42, 441.42, 442.24 | 102.6 |
 | ff_hot, 85 C | 0.0227 | 0.094 | 70.02 | 69.50 | 410.6 | 3.39 | 149.5 | 363.29, 362.65, 362.65, 363.54 | 102.6 |
 
@@ -86,9 +86,9 @@ row (tt at -40 and 85 C, ss_cold at -40 C, ff_hot at -40 C) were not run in this
 - The settling left at 45 ns is microvolts at tt. At ss_cold and 85 C the settle run leaves 0.099 mV and the
   fit 0.046 mV, because the run's slow tail is not two-pole. Both are far inside the row.
 
-The three block runs add 27 s of wall time to a residue run at tt. They run beside the stage transient, one
-at a time, so a run holds at most two ngspice processes, and the stage transient (about 9.5 minutes) sets
-the run's time. Their CPU time is about 13 s for the settle run, 5 s for its fit, 11 s for the array's five
+The three block runs took 29 s of wall time in the tt run (27 to 29 s in the three runs). They run beside the stage transient, one
+at a time, so a run holds at most two ngspice processes, and the stage transient (9 to 11 minutes here, on a
+shared machine) sets the run's time, so they add nothing to it. Their CPU time is about 13 s for the settle run, 5 s for its fit, 11 s for the array's five
 operating points and 2 s for the amplifier sweep.
 
 ## Spread bench
