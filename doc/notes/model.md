@@ -88,7 +88,8 @@ row (tt at -40 and 85 C, ss_cold at -40 C, ff_hot at -40 C) were not run in this
 
 The three block runs took 29 s of wall time in the tt run (27 to 29 s in the three runs). They run beside the stage transient, one
 at a time, so a run holds at most two ngspice processes, and the stage transient (9 to 11 minutes here, on a
-shared machine) sets the run's time, so they add nothing to it. Their CPU time is about 13 s for the settle run, 5 s for its fit, 11 s for the array's five
+shared machine) sets the run's time. They add about 30 s of CPU on a second core and no wall time while one
+is free. Their CPU time is about 13 s for the settle run, 5 s for its fit, 11 s for the array's five
 operating points and 2 s for the amplifier sweep.
 
 ## Spread bench
