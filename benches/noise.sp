@@ -38,8 +38,8 @@ btemperature kelvin 0 v=temper+273.15
 .nodeset v(outp)=0.6 v(outn)=0.6 v(xota.xp)={vdd-0.6} v(xota.xn)={vdd-0.6} v(xota.foldp)={vdd-0.22} v(xota.foldn)={vdd-0.22}
 .nodeset v(xota.vbp)={vdd-0.53} v(xota.vcp)={vdd-0.8} v(vbcm)={vdd-0.5} v(cmfb)={vdd-0.5} v(xota.tail)=0.2 v(xota.vcmn)=0.4 v(ibias)=0.38 v(xota.vcn)=0.62
 
-* The operating point failed for one mismatch draw of 101 (seed 68) at the summing node of the chokes'
-* loop. A 1e15 ohm shunt on every node lets it converge, and left the figures of seed 1 unchanged.
+* The operating point failed for one mismatch draw of 101 (seed 68), stuck at an inner node of xcsn.
+* A 1e15 ohm shunt on every node lets it converge, and left the figures of seed 1 unchanged.
 .option rshunt=1e15
 
 .control
