@@ -269,6 +269,96 @@ After the NMOS halves of the mid-rail switches were lengthened to 0.5 um, `signo
 
 Samples 3 to 5 were not rerun on these switches.
 
+## Controller testbench
+
+rtl/tutsa_config_tb.sv runs six cases side by side on one clock. Each case is an instance of rtl/tutsa_config_case.sv with its own tutsa_config, its own model (model/tutsa_model.sv, connected by name) and a reference checker. The model's units 0 and 6 are 4 fF large and units 1 and 7 are 4 fF small, with a fixed scatter of up to 0.25 fF on the rest, so the reset grouping has a true spread of 16.0 %. Every case converts with 430 uV rms of noise and a seed of its own.
+
+The checker reads each conversion on the falling edge after the rising edge that took it, with the addr and cal of the cycle that this edge ended, and recomputes every decision from those codes (the four sums, the offset removed, the sizes and the spread in quarter codes, the clipped codes). A run fails when:
+
+- a trial has other than 4N conversions, or a conversion's addr is not the trial remapped for group index / N, which checks that N = 2^LOG2_COUNT conversions make a group (design review R3)
+- a trial is cut short without pd, or a trial with pd high during any of its conversion cycles is decided
+- a complete clean trial is not decided, or a decision comes without one
+- refresh differs from the schedule (the first trial, a repeat after a discarded one, every REFRESH_PERIOD swap trials), a refresh measures other than the best grouping, or a swap trial is not one exchange of two units of different groups
+- kept differs from the rule (a clipped trial is dropped, a refresh is kept, a swap trial is kept when its spread is at most the best one)
+- addr differs from the best grouping while cal is low, done differs from "the trial limit is reached", or cal is high after done
+
+A wrong addr or done is counted once, and the checker then follows the controller, so one wrong decision gives a few failures rather than one a cycle.
+
+| Case | LOG2_COUNT | REFRESH_PERIOD | TRIAL_LIMIT | WAKE_COUNT | Stimulus and own checks |
+|---|---|---|---|---|---|
+| search | 3 | 16 | 150 | 32 | A whole search, whose true spread at done must be at most a quarter of the reset one. Then pd for four cycles, and twice pd for one cycle with start (rtl_finished_after_wake): done stays high, cal low and addr unchanged, with no measurement and no decision. |
+| power | 2 | 4 | 30 | 32 | pd before start (no measurement follows), start during pd, pd in the middle of group 2, in the last conversion, in the idle cycle, and for 200 cycles. Exactly four trials are dropped, because pd in the idle cycle leaves that trial decided and drops the next one. Every wake is exactly 32 edges. |
+| wake | 0 | 0 | 30 | 5 | pd over 1, 2 and 17 edges, each wake exactly 5 edges, with the refresh off |
+| clip | 1 | 3 | 20 | 32 | A code of 4095 or 0 in the first conversion of the first trial, in group 2 and in the last conversion of two swap trials, and in the swap trial before a refresh. Exactly four trials are discarded, the first measurement is repeated, and the refresh after the clipped swap is kept. |
+| reset | 0 | 2 | 25 | 3 | rst_n falls 13 ns into a cycle of a trial after eight decisions. Every output holds its reset value 1 ns later, nothing is measured without start, and the first eight decisions after the new start equal those before the reset. A reset after done clears done at once. |
+| default | 6 | 16 | 4 | 32 | The product's N = 64, four trials of 257 cycles |
+
+The group length is thus checked at N = 1, 2, 4, 8 and 64. Each failure is printed as a line starting with FAIL, and the testbench ends with `failures = N` and `RTL TESTBENCH DONE`. A case that runs past its watchdog ends the simulation with $fatal.
+
+### Reset test
+
+rtl/tutsa_config_reset_tb.sv runs in Icarus (iverilog -g2012). It holds the product's tutsa_config and a short one (LOG2_COUNT = 0, TRIAL_LIMIT = 12, WAKE_COUNT = 3) that reaches done. Every input and register is unknown until rst_n falls at 230 ns, and the clock starts only then. Started earlier, the clock let an unknown state take the default branch of a case statement and leave reset-less registers known. Each of the 74 output bits is checked 1 ns after every clock edge from then on, through a search with q from an LFSR (with 0 and 4095 now and then), a pd pulse, done of the short controller, and a second reset in the middle of a search with q unknown. x_outputs counts the output bits that were ever unknown.
+
+A register without reset whose unknown value reaches the outputs only through a case default (the state register) is still not caught, because Icarus takes the default branch for an unknown selector. In scratch copies, removing the reset of cal, kept, addr or best gave x_outputs = 2, 2, 64 and 64.
+
+### The rtl bench
+
+benches/rtl.py builds both testbenches through rtl/rtl.mk into its own run folder (Verilator for the testbench, Icarus for the reset test), runs them and prints their figures. It exits non-zero when a build or a run fails, when a run does not reach its end line, when a count is missing, garbled or printed twice, or when the number of FAIL lines differs from failures. tests/test_rtl.py covers those cases, including a broken source in a copy of the project.
+
+Results of `signoff sim signoff/tutsa.toml rtl --corner tt` (27 s, 22 s of it the Verilator build):
+
+| Figure | Value |
+|---|---|
+| failures | 0 |
+| x_outputs | 0 (3837 checks) |
+| search_reset_spread_pct | 16.00 |
+| search_configured_spread_pct | 0.050 |
+| power_wake_cycles, short_wake_cycles | 32, 5 |
+| power_dropped_trials | 4 |
+| clip_discards | 4 |
+
+tests/faults/inverted_spread.patch turns the comparison round (spread >= best_spread). With it applied to a scratch copy, `python3 benches/rtl.py` gave failures = 189 and x_outputs = 0. The fault has not been run through `signoff run`. In other scratch copies the testbench counted 6 failures for `<` in place of `<=`, 8 for a wake one cycle long, 40 for a clip flag that is not cleared by a new trial, and 159 for sums that are not restarted at a group's first conversion. A group one conversion short ran into the watchdog, which ends the bench without a figure.
+
+## OpenROAD flow
+
+flow/config.mk takes tutsa_config with its default parameters through the kit's stock ORFS ($FLOW_HOME) on ihp-sg13g2 with sg13g2_stdcell. Yosys reads the RTL with its built-in read_slang (SYNTH_HDL_FRONTEND = slang) and maps for area (ABC_AREA), because every path has room at 10 MHz. benches/flow.py runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=build/flow NUM_CORES=2` up to the final report, after emptying build/flow, and reads the reports that flow/report.tcl writes at the end of that step. The GDS is not streamed.
+
+| Setting | Value | Reason |
+|---|---|---|
+| CORNERS | slow fast | slow is 1.08 V and 125 C, fast 1.32 V and -40 C. The flow repairs both. |
+| set_timing_derate | 0.95 early, 1.05 late | |
+| clock | 100 ns on clk, high first | |
+| clock uncertainty | 0.5 ns setup, 0.1 ns hold | |
+| SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.5 ns, 0.1 ns | |
+| q | input delay 47.0 to 49.5 ns after the falling edge of clk | phi2 rises 2.2 ns (ff_hot) to 4.1 ns (ss_cold) after clk falls (clkgen bench), the quantizer samples 45 ns later and its outputs follow in 0.12 ns. The code is captured on the next falling edge (flow_q_input_delay). |
+| rst_n, pd, start | input delay 10 ns after the rising edge | |
+| outputs | output delay 90 ns, load 50 fF | addr and cal must settle within 10 ns of the rising edge |
+| CORE_UTILIZATION, PLACE_DENSITY | 35 %, 0.45 | spreading the cells cut detailed routing from 9.9 to 7.4 minutes |
+| MAKE_TRACKS | flow/tracks.tcl, 0.48 um in x and 0.42 um in y on Metal1 to Metal5 | the platform's tracks miss the cells' grid |
+| ROUTING_LAYER_ADJUSTMENT | 0.3, with the platform's FASTROUTE_TCL left out | |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | the Liberty fanout limit of 8 binds the clock tree |
+| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells |
+
+flow/report.tcl runs after the stock final report, on the routed design with RCX parasitics and the clock propagated. It writes report_checks for setup and hold at each corner, the half-cycle path (launched by the falling edge, ending at the 32 addr flops, slow corner), the q paths (setup at slow, hold at fast), report_power at each corner, report_design_area and report_cell_usage into reports/.../tutsa_checks.rpt. benches/flow.py takes the worse corner for setup and hold, the worse path group in each report, the last violation count of the detailed router (once it has printed "Complete detail routing"), and the larger leakage of the two corners. A missing section, a report without a path, a slack whose sign disagrees with MET or VIOLATED, a power report without its Total row, or an unfinished router fails the bench. tests/test_flow.py checks this on reports with known answers, in both corner orders.
+
+Results of `signoff sim signoff/tutsa.toml flow --corner tt`, which ran the whole flow in 11.4 minutes on two cores (detailed routing 7.4 minutes, global routing 1.6 minutes):
+
+| Figure | Value | Path or source |
+|---|---|---|
+| setup_slack_ns | 8.12 | addr[28] flop to its port against the 10 ns output window, slow corner |
+| hold_slack_ns | 0.091 | best_spread[17] to itself, fast corner |
+| half_cycle_slack_ns | 23.68 | sum[19] (falling edge) through the spread, the comparison, the swap and the remap to addr[5], arriving 26.1 ns after the falling edge |
+| q_input_slack_ns | 46.12 | q[1] into the sums, captured on the falling edge after the code changes |
+| q_input_hold_slack_ns | 46.81 | fast corner |
+| route_violations | 0 | the detailed router's last count, after four iterations (1121, 363, 287, 0) |
+| leakage_uw | 3.15 | slow corner (1.08 V, 125 C). The fast corner (1.32 V, -40 C) gives 1.81. |
+| cells | 4326 | without fill, 253 of them flops, 79 clock buffers and 99 clock inverters (the sum registers take the falling edge) |
+| area_um2 | 50573 | 37 % of a 405 x 405 um die |
+
+Synthesis gave 4148 cells (47,973 um2). The flow repaired 35 hold endpoints after the clock tree and found no setup violation at any step. The leakage is the controller's retention power while pd is high, because it stays powered on vddd and keeps its registers. Its clock power comes on top while clk runs through power-down, and the controller needs clk then to count the wake cycles. vddd is not part of the specification's power-down current, which counts the analog supplies only.
+
+LVS of the controller is not run, because the flow's make lvs fails as installed. No row asks for it.
+
 ## Checks run
 
 - Verilator lint with -Wall on tutsa_config and on the wrapper: clean.
@@ -280,10 +370,9 @@ Samples 3 to 5 were not rerun on these switches.
 
 ## Open items
 
-- The self-checking testbench, the Icarus reset test and the OpenROAD flow are not written.
 - The settings are parameters, not programmable registers.
 - rst_n is released asynchronously, without a reset synchronizer.
-- No cell count with sg13g2_stdcell mapping has been taken.
+- LVS of the controller's layout is not run (the flow's make lvs fails as installed), and no GDS is streamed.
 
 ## Failures met
 
@@ -298,3 +387,7 @@ Samples 3 to 5 were not rerun on these switches.
 - The model testbench started with rst_n low and released it before any rising edge, so the model's asynchronous reset never acted and every seed gave the same noise. rst_n is now held over a rising edge.
 - The search testbench counted 499 decisions, because the last decision is registered on the same edge as done. It now waits one more cycle before it checks the count.
 - In the fresh-clone run of commit 0dba442 the cosim bench passed at every corner with two keeps and no drop, and every code was 2050. The bench's two 4 fF capacitors named the bottom plates by their schematic path (xstage.xmdac.xarr.xu11.botp). The extracted array flattens that net to xu11_botp, and signoff rewrites such a path only where it starts at an instance of the extracted cell, so each capacitor hung on a new floating node and the array had no known error. The decisions still agreed with the codes, so the row passed while showing nothing. The bench now names the extracted nets, and the check counts a run without a keep or without a drop as an error (two tests added). In the fresh-clone run of commit e43a6a3 it gave one keep and one drop at every corner.
+- The first flow run took its clock uncertainty of 0.5 ns for hold as well, and the placement repair found 286 hold endpoints to buffer. Hold now has 0.1 ns of uncertainty and a 0.1 ns margin, and 35 endpoints were repaired after the clock tree.
+- With the platform's track script, pin access alone took 5.7 minutes (11 CPU minutes) in global routing and again in detailed routing. flow/tracks.tcl puts Metal1 to Metal5 on the cells' grid, and global routing then took 64 to 90 s.
+- The first reset test ran the clock before reset. An unknown state then took the default branch of a case statement and set cal to 0 on the next edge, so a reset left out of cal went unseen. The clock now starts with reset.
+- The first testbench released rst_n on a falling edge, the same event on which the checker reads its state, so the checker sometimes missed a reset and judged the new search against the old best. rst_n is now held over two falling edges.
