@@ -36,7 +36,7 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # FINISH
-# The kit has no clean decap cells, and the extra figures come from the final report.
+# Decap cells are left out of the fill.
 export FILL_CELLS            = sg13g2_fill_1 sg13g2_fill_2
 export POST_FINAL_REPORT_TCL = $(PROJECT_DIR)/flow/report.tcl
 
