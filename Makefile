@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists test signoff unit-tests python-packages plots datasheet clean rate mismatch-ss crossings thresholds layout
-all: netlists layout benches/reset_grouping.inc cosim model $(BUILD)/loop/tutsa_mdac_open.spice
+all: netlists layout benches/reset_grouping.inc cosim model rtl $(BUILD)/loop/tutsa_mdac_open.spice
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -36,6 +36,7 @@ benches/reset_grouping.inc: tools/grouping.py
 
 -include rtl/cosim.mk
 -include model/search.mk
+-include rtl/rtl.mk
 
 # TESTS
 test: all unit-tests signoff
