@@ -104,18 +104,24 @@ doc/tutsa_array.png: $(BUILD)/layout/tutsa_array.gds tools/render_layout.py
 	$(PYTHON_EXE) tools/render_layout.py $< $@
 
 # PLOTS AND DATASHEET
-# Drawn from a sign-off run (SIGNOFF_RUN, build/signoff by default) and named by RUN, which says which run it
-# was. The PNGs and doc/datasheet.md are committed with these rules as their generators.
+# Drawn from a sign-off run (SIGNOFF_RUN, build/signoff by default) named by RUN, and from the spread sweep
+# of make spread-seeds named by SWEEP. The PNGs and doc/datasheet.md are committed with these rules as their
+# generators.
 SIGNOFF_RUN ?= $(BUILD)/signoff
 RUN ?=
+SWEEP ?=
 
 plots:
 	@test -n "$(RUN)" || { echo "give RUN, the name of the sign-off run in $(SIGNOFF_RUN)"; exit 1; }
+	@test -n "$(SWEEP)" || { echo "give SWEEP, the name of the spread sweep in $(SPREAD_SEEDS)"; exit 1; }
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) tools/plot_residue.py $(SIGNOFF_RUN)/tutsa/spec/residue/tt doc/residue_tt.png 1.2 \
 	  "tt, 27 C, 1.2 V, array extracted, $(RUN)"
+	$(PYTHON) tools/plot_transfer.py $(SIGNOFF_RUN)/tutsa/spec/residue/tt doc/model_transfer_tt.png \
+	  "tt, 27 C, 1.2 V, array extracted, $(RUN)"
 	$(PYTHON) tools/plot_wake.py $(SIGNOFF_RUN)/tutsa/spec/wake/ss_cold doc/wake_ss_cold.png 1.08 \
 	  "ss_cold, -40 C, 1.08 V, array extracted, $(RUN)"
+	$(PYTHON) tools/plot_spread.py $(SPREAD_SEEDS) doc/model_spread.png "tt, model search, N = 64, 500 trials, $(SWEEP)"
 
 datasheet:
 	@test -n "$(RUN)" || { echo "give RUN, the name of the sign-off run in $(SIGNOFF_RUN)"; exit 1; }

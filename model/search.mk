@@ -30,18 +30,3 @@ SPREAD_SEEDS := $(BUILD)/sweeps/spread
 spread-seeds: all
 	signoff sim signoff/tutsa.toml spread --corner tt --samples 101 -j 2 --out $(SPREAD_SEEDS); \
 	  status=$$?; $(PYTHON) model/spread_summary.py $(SPREAD_SEEDS) | tee $(SPREAD_SEEDS)/summary.txt; exit $$status
-
-# MODEL PLOTS
-# Drawn from the residue bench of a tt run and from the spread sweep above; the PNGs are committed with these
-# rules as their generator.
-RESIDUE_RUN ?= $(BUILD)/signoff/tutsa.sim.residue/spec/residue/tt_temp_27.0
-.PHONY: model-plots
-model-plots: doc/model_transfer_tt.png doc/model_spread.png
-
-doc/model_transfer_tt.png: tools/plot_transfer.py
-	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) tools/plot_transfer.py $(RESIDUE_RUN) $@ "tt, 27 C, 1.2 V, residue bench with the array extracted"
-
-doc/model_spread.png: tools/plot_spread.py model/spread_summary.py
-	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) tools/plot_spread.py $(SPREAD_SEEDS) $@ "tt, model search, N = 64, 500 trials"

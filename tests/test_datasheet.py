@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
-from datasheet import (DatasheetError, bench_figures, read_rows, read_values, render, results_table,  # noqa: E402
+from datasheet import (DatasheetError, bench_figures, read_rows, read_values, render, results_table, spread_table,  # noqa: E402
                        summary, worst)
 
 UNDER_MAX = {"name": "residue_error", "figure": "residue.residue_error_pct", "max": 0.3}
@@ -102,3 +102,42 @@ def test_typical_of_draws_is_their_median():
     row = {"name": "spread_ratio_median", "figure": "spread.within_40pct", "min": 0.5, "statistic": "mean"}
     found = summary(row, [("tt sample 1", 1.0), ("tt sample 2", 0.0), ("tt sample 3", 1.0), ("tt sample 4", 1.0)])
     assert found["corners"]["tt"] == 0.75 and found["typ"] == 0.75
+
+
+def spread_run(folder, draws):
+    for number, (reset, configured, inl_before, inl_after) in enumerate(draws, 1):
+        place = Path(folder) / f"spec/spread/tt_sample_{number}"
+        place.mkdir(parents=True)
+        (place / "command.log").write_text(
+            f"within_40pct = {int(configured <= 0.4 * reset)}\nratio_pct = {100 * configured / reset}\n"
+            f"reset_spread_pct = {reset}\nconfigured_spread_pct = {configured}\n"
+            f"inl_before_lsb = {inl_before}\ninl_lsb = {inl_after}\n")
+
+
+def test_spread_table(tmp_path):
+    spread_run(tmp_path / "stage", [(0.4, 0.1, 0.5, 0.05), (0.2, 0.1, 0.3, 0.09), (0.6, 0.1, 0.2, 0.02)])
+    (tmp_path / "array").mkdir()
+    (tmp_path / "array/report.json").write_text('{"figures": {"tutsa_array.area_um2": 42527.1}}')
+    unit = tmp_path / "unit.spice"
+    unit.write_text("XCP topp botp cap_cmim w=8u l=8u m=1\nXCN topn botn cap_cmim w=8u l=8u m=1\n")
+    table = spread_table(tmp_path / "stage", tmp_path / "array", unit)
+    assert "| 0.400 | 0.100 |" in table
+    assert "| 2 of 3 |" in table
+    assert "| 0.300 | 0.050 |" in table and "| 0.500 | 0.090 |" in table
+    # 16 pairs of 128 um2 scaled by (0.4 / 0.1) squared
+    assert "| 32,768 | 42,527 |" in table
+    unit.write_text("XCP topp botp cap_cmim w=8u l=8u m=2\n")
+    with pytest.raises(DatasheetError):
+        spread_table(tmp_path / "stage", tmp_path / "array", unit)
+
+
+def test_spread_table_needs_every_figure(tmp_path):
+    spread_run(tmp_path / "stage", [(0.4, 0.1, 0.5, 0.05), (0.2, 0.1, 0.3, 0.09)])
+    log = tmp_path / "stage/spec/spread/tt_sample_2/command.log"
+    log.write_text(log.read_text().replace("inl_lsb = 0.09\n", ""))
+    (tmp_path / "array").mkdir()
+    (tmp_path / "array/report.json").write_text('{"figures": {"tutsa_array.area_um2": 1.0}}')
+    unit = tmp_path / "unit.spice"
+    unit.write_text("XCP topp botp cap_cmim w=8u l=8u m=1\nXCN topn botn cap_cmim w=8u l=8u m=1\n")
+    with pytest.raises(DatasheetError):
+        spread_table(tmp_path / "stage", tmp_path / "array", unit)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import csv
+import json
 import math
 import re
 import sys
@@ -28,6 +29,7 @@ VIEW_TITLES = {
     "controller": "Controller",
 }
 MODEL_ROWS = {"model_agreement"}  # the model against the extracted stage
+UNIT_NETLIST = "build/xschem/tutsa_unit.spice"
 
 
 class DatasheetError(Exception):
@@ -285,6 +287,85 @@ def power_table(stage_run):
     return "\n".join(lines)
 
 
+def unit_cap_area(netlist):
+    """Area in um2 of one unit's cap_cmim pair, from the unit's netlist."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {netlist}: {error}") from None
+    caps = re.findall(r"(?im)^x\S+ \S+ \S+ cap_cmim w=([\d.]+)u l=([\d.]+)u m=1\s*$", text)
+    if len(caps) != 2:
+        raise DatasheetError(f"{netlist} holds {len(caps)} cap_cmim of one finger, not the unit's two")
+    return sum(float(width) * float(length) for width, length in caps)
+
+
+def read_area(array_run):
+    try:
+        report = json.loads((Path(array_run) / "report.json").read_text())
+        return float(report["figures"]["tutsa_array.area_um2"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise DatasheetError(f"no drawn area of tutsa_array in {array_run}: {error}") from None
+
+
+def spread_table(stage_run, array_run, unit_netlist):
+    """Spread, INL and area before and after configuration over the draws of the spread bench."""
+    found = bench_figures(stage_run, "spread")
+    reset = samples(found, "reset_spread_pct")
+    configured = samples(found, "configured_spread_pct")
+    ratio = samples(found, "ratio_pct")
+    within = samples(found, "within_40pct")
+    inl_before = samples(found, "inl_before_lsb")
+    inl_after = samples(found, "inl_lsb")
+    if not len(reset) == len(configured) == len(ratio) == len(within) == len(inl_before) == len(inl_after):
+        raise DatasheetError("the spread draws did not all print every figure")
+    caps = 16 * unit_cap_area(unit_netlist)
+    needed = caps * (median(reset) / median(configured)) ** 2
+    draws = len(reset)
+    lines = ["| Figure | Before | After | View |", "|---|---|---|---|",
+             f"| worst group spread, median of {draws} draws (% of a unit) | {median(reset):.3f} | "
+             f"{median(configured):.3f} | model, units from the extracted array |",
+             f"| configured over unconfigured spread, median | | {median(ratio):.1f} % | model |",
+             f"| draws within 40 % | | {sum(within):.0f} of {draws} | model |",
+             f"| INL at 11 bits, median (LSB) | {median(inl_before):.3f} | {median(inl_after):.3f} | model |",
+             f"| INL at 11 bits, worst (LSB) | {max(inl_before):.3f} | {max(inl_after):.3f} | model |",
+             f"| area (um2) | {needed:,.0f} | {read_area(array_run):,.0f} | before: capacitors alone, "
+             f"scaled from the drawn {caps:,.0f} um2; after: the drawn array |"]
+    return "\n".join(lines)
+
+
+def model_table(stage_run):
+    """The model's parameters and its agreement, from each residue run at a corner and temperature."""
+    found = bench_figures(stage_run, "residue")
+    names = [("model_error_pct", "{:.4f}"), ("model_gain_db", "{:.1f}"), ("model_gain_swing_db", "{:.1f}"),
+             ("model_fn_mhz", "{:.0f}"), ("model_damping", "{:.2f}"), ("model_slew_v_per_us", "{:.0f}"),
+             ("model_parasitic_ff", "{:.1f}")]
+    lines = ["| Run | Model error (% FS) | Gain (dB) | Gain at 0.5 V (dB) | fn (MHz) | Damping | Slew (V/us) | "
+             "Parasitic (fF) |", "|---|---|---|---|---|---|---|---|"]
+    for place, figures in found.items():
+        if "sample" in place:
+            continue
+        cells = [form.format(figure_at(found, place, name)) for name, form in names]
+        lines.append(f"| {place.replace('_temp_', ', ')} C | {' | '.join(cells)} |".replace("| tt C |", "| tt, 27 C |"))
+    return "\n".join(lines)
+
+
+def controller_table(stage_run):
+    flow = bench_figures(stage_run, "flow")
+    if len(flow) != 1:
+        raise DatasheetError(f"the flow bench has {len(flow)} runs, not one")
+    place = next(iter(flow))
+    rows = [("half_cycle_slack_ns", "half-cycle slack, falling-edge sums to addr (ns)", "{:.2f}"),
+            ("q_input_slack_ns", "slack of q against its falling-edge capture (ns)", "{:.2f}"),
+            ("leakage_slow_uw", "retention leakage, slow corner (uW)", "{:.2f}"),
+            ("leakage_fast_uw", "retention leakage, fast corner (uW)", "{:.2f}"),
+            ("cells", "standard cells after the flow", "{:.0f}"),
+            ("area_um2", "cell area (um2)", "{:,.0f}")]
+    lines = ["| Figure | Value |", "|---|---|"]
+    for name, text, form in rows:
+        lines.append(f"| {text} | {form.format(figure_at(flow, place, name))} |")
+    return "\n".join(lines)
+
+
 def main(arguments):
     if len(arguments) < 6:
         print("usage: datasheet.py TEMPLATE OUTPUT RUN_NAME STAGE_RUN ARRAY_RUN CONFIGURATION...", file=sys.stderr)
@@ -298,6 +379,9 @@ def main(arguments):
             raise DatasheetError(f"values.csv has rows that no configuration gives: {', '.join(unknown)}")
         tables = {f"RESULTS_{view.upper()}": results_table(rows, values, view) for view in VIEW_TITLES}
         tables["POWER"] = power_table(stage_run)
+        tables["SPREAD"] = spread_table(stage_run, array_run, UNIT_NETLIST)
+        tables["MODEL"] = model_table(stage_run)
+        tables["FLOW"] = controller_table(stage_run)
         text = render(Path(template).read_text().replace("@RUN@", run_name), tables)
     except (DatasheetError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)

@@ -84,11 +84,34 @@ and settling from block runs at the same corner. model_agreement compares it wit
 
 @RESULTS_MODEL@
 
+The model's parameters, each from the residue bench's own block runs at that corner and temperature:
+
+@MODEL@
+
 ### Controller
 
 @RESULTS_CONTROLLER@
 
+The flow maps tutsa_config to sg13g2_stdcell and runs the kit's stock OpenROAD flow with a 5 % derate,
+timing the slow corner for setup and the fast corner for hold. The controller stays powered through pd, so
+its leakage is the retention leakage.
+
+@FLOW@
+
 LVS of the controller is not a row, because the stock flow's make lvs fails as installed.
+
+## Configuration
+
+The spread bench draws the kit's mismatch once a run, measures the sixteen unit pairs of the extracted array,
+and runs the controller's search on the model with 64 conversions a group, 500 trials, the 12-bit quantizer
+and measurement noise of the rms that the noise deck gives. Spreads are the largest less the smallest of
+the four true differential group sizes. The INL is that of an ideal 11-bit back-end behind the stage, with
+the interstage gain of the groups applied. The area before is the capacitor area that an unconfigured array
+would need for the configured spread, because the spread falls with the square root of the area.
+
+@SPREAD@
+
+![Spread and INL over the draws](model_spread.png)
 
 ## Power
 
@@ -106,7 +129,9 @@ has no periodic noise analysis, and its devices are silent in a transient.
 
 ## Plots
 
-![Residue transfer](residue_tt.png)
+![Residue transfer, model and transistors](model_transfer_tt.png)
+
+![Residue at tt](residue_tt.png)
 
 ![Wake-up](wake_ss_cold.png)
 

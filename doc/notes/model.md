@@ -164,7 +164,7 @@ The nine draws of the row do not include it.
 
 ![Spread and INL over the draws](../model_spread.png)
 
-`make model-plots` draws doc/model_transfer_tt.png from the residue run named by RESIDUE_RUN and
+`make plots` draws doc/model_transfer_tt.png from the residue run at tt of a sign-off run and
 doc/model_spread.png (spread before and after, INL before and after) from the 101-draw sweep.
 
 ![Residue transfer, model and transistors](../model_transfer_tt.png)
