@@ -33,19 +33,21 @@ Findings
      - Phase margin target of 70 degrees at every corner, unity-gain frequency sized at ss with wcs
        parasitics, two-pole settling in the model.
      - loop bench (pm_deg at every corner and both temperature ends, in tutsa_mdac itself with the array
-       extracted, see D1), residue bench; model pending
+       extracted, see D1), residue bench; model_agreement, whose model settles on the two poles fitted from
+       a step of the amplify network at each corner and temperature
    * - R3
      - One conversion a group cannot resolve a 0.21 mV group error under 0.3 mV rms of noise, so the search
        keeps lucky noise draws.
      - blocker
      - The controller sums N = 2^k conversions a group (64 by default) and measures the best grouping again
        every R trials. The model's search carries seeded noise.
-     - controller averaging count in the cosim run (N = 1); spread bench and controller testbench pending
+     - rtl bench (group length checked at N = 1, 2, 4, 8 and 64), spread bench (nine draws with N = 64 and
+       the noise deck's rms), make spread-seeds (101 draws, Model notes)
    * - R4
      - A spread read from quantized codes judges the quantizer, not the capacitors.
      - major
      - within_40pct is computed from the true differential group sizes.
-     - spread bench pending
+     - spread bench, and the model test that runs the search at four offsets across one quantizer LSB
    * - R5
      - Power-down during a search gives four equal codes, a spread of 0, and a false best grouping.
      - major
@@ -57,7 +59,8 @@ Findings
      - major
      - Two known 4 fF capacitors are placed in parallel with units of two different reset groups, and each
        keep or drop is checked against the spread of the codes received.
-     - cosim bench; the planted inverted comparison is pending
+     - cosim bench; fault_inverted_spread, caught by the rtl bench. The cosim bench has no planted copy of it,
+       because one cosim run takes about 30 minutes at each corner
    * - R7
      - The largest test level of 0.49 V missed the full-scale residue of 0.50 V.
      - major
@@ -85,15 +88,16 @@ Findings
      - major
      - The controller has a start input, a trial limit and a done output. When done, before start and in
        power-down it holds cal = 0 and addr at the best grouping.
-     - cosim bench (done after the trial limit, final grouping); the case of a finished search across a pd
-       pulse is pending for the controller testbench
+     - cosim bench (done after the trial limit, final grouping); rtl bench case rtl_finished_after_wake (a
+       finished search across a pd pulse keeps cal low and addr unchanged)
    * - C2
      - The quantizer's code arrives about 2.5 ns before the rising clk edge that would capture it, and
        later at the slow corner.
      - major
      - The controller captures q on the following falling clk edge and decides in an idle cycle between
        trials.
-     - cosim bench, which samples q 45 ns after the measured phi2 rise; the flow's q input delay is pending
+     - cosim bench, which samples q 45 ns after the measured phi2 rise; flow bench, with q constrained 47.0
+       to 49.5 ns after the falling clk edge and the half-cycle path from the sums to addr timed
 
 Review of the first cut
 -----------------------
@@ -161,7 +165,10 @@ Review of the first cut
      - Mismatch ran only at tt, while ss and -40 C is the weak case for headroom and the OTA offset.
      - minor
      - A make target (mismatch-ss) runs the five mismatch draws of the residue bench at ss_cold and -40 C.
-     - make mismatch-ss, recorded in the Stage integration notes: 0.035 to 0.046 % FS over five draws
+     - make mismatch-ss, recorded in the Stage integration notes: 0.035 to 0.046 % FS over five draws on
+       the schematic, and 0.066 to 0.089 % FS with the array extracted. One extracted draw puts the
+       +0.500 V residue at +0.5215 V from a 22 mV output offset, a function error that stays open
+       (offset_ss_cold)
    * - D7
      - The schematics were written by a script as grids of devices joined by labels, with the project's own
        MOS symbols.

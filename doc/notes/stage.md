@@ -106,6 +106,31 @@ into the left half plane near 300 MHz", before the sub-ADC's gate isolation and 
   range, as the redundancy allows, and the function row counts such a code as good.
 - The sweep's exit status is 1, because model_agreement has no figure yet (it is on the open list).
 
+We ran it again with the array extracted, at commit 171f23e ("Shorten the cosim run"), with
+`signoff sim signoff/tutsa.toml residue --corner ss_cold --samples 5 --at temp=-40 -j 2`, which is the make
+target with two cores.
+
+| Figure | nominal | five draws |
+|---|---|---|
+| residue_error_pct | 0.077 | 0.066 to 0.089 |
+| function_errors | 0 | 0, 1, 0, 0, 0 |
+| offset_mv (output) | -0.03 | -19.5 to +22.1 |
+| reset_spread_pct | 0 | 0.146 to 0.622 |
+| configured_spread_pct | 0 | 0.013 to 0.083 |
+
+- Draw 2 counts one function error. Its output offset is +22.1 mV, so the +0.500 V level gives a residue of
+  +0.5215 V, past the +-0.52 V that the function count allows. Every code in the draw is right, and its
+  residue error with the offset removed is 0.089 %.
+- The offsets at ss_cold and -40 C are about three times those of the same five draws at tt (2.4 to 7.5 mV
+  in the fresh-clone run of e43a6a3). The OTA's input offset reaches the output with a gain of about 4.4, and
+  nothing stores it.
+- No row judges the function count with mismatch at ss_cold, so the sign-off run does not see it. We have not
+  fixed it in this change. The remedies are a larger input pair and first-stage loads, or an offset-storing
+  phase, and either changes the amplifier that every row rests on. It stands in the list of open items as
+  offset_ss_cold.
+- model_agreement printed nothing in this sweep, because the sweep started before the model's block runs
+  were merged.
+
 ## Residue with the array extracted
 
 Every stage bench now simulates tutsa_array from its layout, extracted with capacitance only. The first
@@ -126,6 +151,5 @@ the schematic's in the first landing:
 The worst figure is 0.094 % at ff_hot and 85 C, under the 0.2 % target. The array adds about 119 fF to
 each top plate with the plates in antiphase (tutsa_array configuration), against about 52 fF that the
 schematic estimated, and its p and n sides differ by 5 fF. The five mismatch draws at tt gave 0.063 to
-0.082 % after the search. `make mismatch-ss` was not rerun with the array extracted, so the D6 figures
-above are of the schematic.
+0.082 % after the search. The D6 section above gives `make mismatch-ss` with the array extracted too.
 
