@@ -166,7 +166,7 @@ A copy of the controller with the comparison inverted, built in scratch, gives d
 
 ## Model of the measurement conversion
 
-model/tutsa_model.sv is the first part of the real-number model of the stage. It holds only the measurement path so far, which is what the search needs. On every rising clk edge with cal high it converts once, with the addr of the cycle that the edge ends, because the bench quantizer samples 45 ns into phi2, just before that edge. Without cal it holds its last code, since the normal-mode residue, the settling and the INL are not modelled yet.
+model/tutsa_model.sv is the real-number model of the stage. Its measurement path, described here, is what the search runs on. On every rising clk edge with cal high it converts once, with the addr of the cycle that the edge ends, because the bench quantizer samples 45 ns into phi2, just before that edge. Without cal it holds its last code. The normal-mode residue with its settling, and the INL, are in the Model notes.
 
 With C_0 and C_1 the unit sizes on bus 0 (feedback) and bus 1 (compared), C_T the sum of all sixteen and C_par the top-plate parasitic, a conversion gives
 
