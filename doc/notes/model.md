@@ -144,23 +144,28 @@ conversion, 0.23 codes after 64) is a larger share of what there is to gain. The
 LSB to 0.008 to 0.095 LSB.
 
 `make spread-seeds` runs the same bench over 101 draws and writes build/sweeps/spread/summary.txt (median ratio,
-share within 40 %, failed runs). It was run as `signoff sim signoff/tutsa.toml spread --corner tt --samples 101
--j 1 --out build/sweeps/spread` with the summary script after it (the target itself uses -j 2), and took 12.3
-minutes on one core.
+share within 40 %, failed runs). We ran it at commit ddfcec9 ("Say where the noise deck's operating point
+stuck") on two cores, in about 6 minutes.
 
 | Figure | 101 draws |
 |---|---|
-| runs with figures | 100 (draw 68 failed, below) |
-| median ratio | 21.3 % (quartiles 11.7 and 33.9 %) |
+| runs with figures | 101 |
+| median ratio | 20.8 % (quartiles 13.6 and 33.4 %) |
 | share within 40 % | 0.81 |
-| median reset / configured spread | 0.345 / 0.065 % |
+| median reset / configured spread | 0.344 / 0.070 % |
 | inl_before_lsb | median 0.30, 20 draws above 0.5, worst 0.86 |
-| inl_lsb | median 0.058, worst 0.22 |
+| inl_lsb | median 0.061, worst 0.24 |
 
-Three draws with a small reset spread end above it (ratios of 100 to 115 %). Draw 68 failed in the noise
-deck, whose operating point did not converge with that mismatch draw (timestep too small at node xcsn.1 in
-benches/noise.sp). The spread bench then exits 1 and prints nothing, as it must, and the summary counts it.
-The nine draws of the row do not include it.
+Three draws with a small reset spread end above it (ratios of 100 to 129 %).
+
+An earlier sweep on the branch of the model, before the leaf sheets were redrawn and before the fix below,
+lost draw 68 in the noise deck, whose operating point did not converge for that draw (timestep too small at
+an inner node of xcsn). The spread bench then exited 1 and printed nothing, as it must, and the summary
+counted it. A 1e15 ohm shunt on every node of the noise deck now lets it converge, and left the figures of
+draw 1 unchanged. The redrawn sheets netlist their devices in another order, so a seed now gives the
+amplifier's devices other mismatch values and the measurement noise moves by a few uV. The search is
+random, so single draws then end elsewhere (draw 50 went from 0.126 to 0.023 %), while the medians moved
+little (21.3 to 20.8 %).
 
 ![Spread and INL over the draws](../model_spread.png)
 
