@@ -44,6 +44,16 @@ def printed(log, names):
 # residue sees it, bus wiring and bottom-plate coupling included. The top plates driven in antiphase with every
 # bus held give the whole top-plate capacitance, and what the groups do not account for is parasitic.
 
+def array_instance(groups):
+    """tutsa_array alone on its supplies, its address pins tied to the grouping."""
+    return f"""vdda vdda 0 {{vdd}}
+vlogic_high logic_high 0 {{vddd}}
+vlogic_low logic_low 0 0
+{switchable_ties(groups)}
+xarr {' '.join(f'addr{bit}' for bit in range(32))}
++ topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda 0 tutsa_array"""
+
+
 def array_deck(header, netlist, groups):
     paths = {key: path.replace("xstage.xmdac.", "") for key, path in unit_paths(Path(netlist).read_text()).items()}
     buses = "\n".join(f"vgb{bus}p gb{bus}p 0 dc 0.6 ac 0\nvgb{bus}n 0 gb{bus}n dc -0.6 ac 0" for bus in range(4))
@@ -65,12 +75,7 @@ def array_deck(header, netlist, groups):
 .include "{header}"
 .include "{netlist}"
 
-vdda vdda 0 {{vdd}}
-vlogic_high logic_high 0 {{vddd}}
-vlogic_low logic_low 0 0
-{switchable_ties(groups)}
-xarr {' '.join(f'addr{bit}' for bit in range(32))}
-+ topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda 0 tutsa_array
+{array_instance(groups)}
 {buses}
 * Every n-side source is reversed, so equal ac magnitudes drive the two sides in antiphase.
 vtopp topp 0 dc 0.6 ac 0

@@ -9,7 +9,8 @@ from search import (SearchError, differential_sizes, measurement_noise_uv, noise
                     run_search, unit_paths, unit_size_commands)
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
-from grouping import RESET_GROUPS, groups_of, switchable_ties  # noqa: E402
+from grouping import RESET_GROUPS, groups_of  # noqa: E402
+from model_blocks import array_instance  # noqa: E402
 
 LIMIT = 0.40  # configured over reset spread
 VREF = 0.5  # V, differential
@@ -30,12 +31,7 @@ def array_deck(header, netlist):
 .include "{header}"
 .include "{netlist}"
 
-vdda vdda 0 {{vdd}}
-vlogic_high logic_high 0 {{vddd}}
-vlogic_low logic_low 0 0
-{switchable_ties(RESET_GROUPS)}
-xarr {' '.join(f'addr{bit}' for bit in range(32))}
-+ topp topn gb0p gb0n gb1p gb1n gb2p gb2n gb3p gb3n vdda 0 tutsa_array
+{array_instance(RESET_GROUPS)}
 {chr(10).join(f"rgb{bus}{side} gb{bus}{side} vcm 10" for bus in range(4) for side in "pn")}
 rtopp topp vcm 10
 rtopn topn vcm 10
