@@ -31,19 +31,21 @@ make test
 ```
 
 The first command netlists the xschem leaf cells, draws the capacitor array with Magic
-(build/layout/tutsa_array.gds) and builds the controller's d_cosim library and the model's search
-testbench (Verilator). The second
-runs the unit tests of the project's measurement code and then `signoff run` on each configuration in
-signoff/. The machine must carry ngspice, xschem, Magic, Verilator, Python 3, the IHP SG13G2 PDK under
-`$PDK_ROOT` and the sign-off command `signoff`, which this project needs and does not contain. pytest is
-installed from PyPI when it is missing. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
-Until every row is met it ends with `SIGNOFF OPEN`, and signoff/pending lists what is still open.
+(build/layout/tutsa_array.gds), and builds the controller's d_cosim library, the model's testbenches and the
+controller's testbench (Verilator) and reset test (Icarus). The second runs the unit tests of the project's
+measurement code and then `signoff run` on each configuration in signoff/. The machine must carry ngspice,
+xschem, Magic, Verilator, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`,
+Python 3, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`, which this project needs
+and does not contain. pytest is installed from PyPI when it is missing. Only a last line of `SIGNOFF PASS`
+from `signoff run` is signed off. While anything is open it ends with `SIGNOFF OPEN`, and signoff/pending
+lists what is still open.
 
 Runs that no sign-off row needs are make targets, each writing to build/sweeps: `make rate` (the
 simulation rate), `make mismatch-ss` (five mismatch draws of the residue at ss_cold and -40 C), `make
-thresholds` (the sub-ADC thresholds in the stage at every corner and both temperature ends) and `make
-crossings` (the blocks' benches at the crossed corners of benches/crossings.toml). Their results are
-recorded in doc/notes.
+thresholds` (the sub-ADC thresholds in the stage at every corner and both temperature ends), `make
+crossings` (the blocks' benches at the crossed corners of benches/crossings.toml) and `make spread-seeds`
+(the spread bench over 101 mismatch draws). Their results are recorded in doc/notes. `make plots RUN=...
+SWEEP=...` and `make datasheet RUN=...` draw the plots and write doc/datasheet.md from a sign-off run.
 
 ## Ports
 
@@ -160,11 +162,12 @@ C2, D1 to D8), and the notes on each design failure met so far, with its cause a
 |---|---|
 | xschem/ | leaf schematics and symbols, edited in xschem with the kit's device symbols |
 | spice/ | tutsa_mdac, tutsa_subadc, tutsa_stage |
-| benches/ | ngspice decks, the command benches (residue, threshold) with their measurement code, and the configurations of the make targets (sweeps.toml, crossings.toml) |
-| rtl/ | tutsa_config and its d_cosim wrapper |
-| model/ | the model's measurement conversion and the search testbench around tutsa_config, built with Verilator |
+| benches/ | ngspice decks, the command benches (residue, threshold, spread, rtl, flow) with their measurement code, and the configurations of the make targets (sweeps.toml, crossings.toml) |
+| rtl/ | tutsa_config, its d_cosim wrapper, its self-checking testbench and its reset test |
+| model/ | the real-number model, its testbenches and the spread sweep's summary |
+| flow/ | the OpenROAD flow's configuration, constraints and report script for tutsa_config |
 | layout/ | the Magic script that draws the capacitor array |
-| tools/ | the writer of the reset grouping's address ties, the residue plot and the layout picture |
+| tools/ | the writer of the reset grouping's address ties, the plots, the layout picture and the datasheet writer |
 | signoff/ | the stage's and the array's configurations, the copied limits and the list of open items |
-| doc/ | design review, simulation rate and design notes |
-| tests/ | unit tests of the measurement code and the model, cases/ and faults/ (planted test bugs) |
+| doc/ | datasheet, design review, simulation rate and design notes, plots |
+| tests/ | unit tests of the measurement code, the model and the benches' parsers, cases/ and faults/ (planted test bugs) |

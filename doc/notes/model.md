@@ -124,7 +124,9 @@ after a swap.
 ### Results
 
 `signoff sim signoff/tutsa.toml spread --corner tt --samples 9 -j 1`, the nine draws of the row, took 53 s
-on one core (about 6 s a draw).
+on one core (about 6 s a draw). It ran on the model's branch, before the leaf sheets were redrawn, so the
+draws differ from those of later runs (see the sweep below). The datasheet gives the nine draws of the last
+sign-off run.
 
 | Draw | reset_spread_pct | configured_spread_pct | ratio_pct | within_40pct | first / measured codes | inl_before_lsb | inl_lsb |
 |---|---|---|---|---|---|---|---|
