@@ -121,7 +121,8 @@ Review of the first cut
        found 55.1 degrees at ss_cold, -40 C and D = +3 on the first cut. The 0.5 um NMOS switch halves of D2
        and an 830 ohm zero resistor raised it to 70.8 degrees. The extracted array took it to 68.0 degrees,
        and tutsa_fbsw's output pair at twice its width to 72.1 degrees (Amplifier core notes).
-     - loop bench (loop_pm, cm_loop_pm at every corner and both temperature ends); fault_swapped_miller
+     - loop bench (loop_pm, cm_loop_pm at every corner and both temperature ends); fault_swapped_miller,
+       judged on amplify_settling (Amplifier core notes)
    * - D2
      - The residue at ss_cold and -40 C was 0.273 % against 0.3 %, largest at the D = +-1 levels, and the
        next-stage load of D5 raised it to 0.271 % with a static, history-dependent error of up to 2.7 mV.

@@ -155,6 +155,13 @@ D = +3, under the 70 degree target. We tried two changes.
 
 tests/faults/swapped_miller.patch ties the n-side Miller capacitor CCN to zp instead of zn, as if CCN were a copy of CCP left unrenamed. Applied to a copy of the project (`patch -p1`, `make netlists`), the same loop runs give pm_deg of -21.4 and -18.5 at tt, -46.0 and -23.8 at ss_cold, and -16.9 and -15.6 at ff_hot (-40 C and 85 C), with cm_pm_deg still near 80 degrees.
 
+The sign-off run judges this fault on amplify_settling, not on loop_pm. The fault's loop runs took five of
+the sign-off run's 61.6 minutes (signoff runs the three faults side by side on a share of the cores each, so
+the six loop runs went two at a time), while the six settle runs take seconds. With the patch redrawn for the
+wired OTA sheet, `signoff sim signoff/tutsa.toml settle --corner tt` on a patched copy gave error40_mv of
+68.5 at -40 C and 396 at 85 C against the 1 mV row, and the fault run of the same sign-off gave loop_pm of
+-32.4 to -12.1 degrees at the six corner and temperature pairs.
+
 ## Open points
 
 - The common-mode return ratio at vcmfb also contains a positive path (output common mode through the feedback capacitors to the input pair and the tail's output conductance). In the loop bench it shows as a flat loop gain of about 30 dB with its phase within 1 degree of -180 from 1 kHz to 100 kHz, so the common-mode loop is only conditionally stable below 1 MHz. It costs about 2 degrees near crossover.
