@@ -32,7 +32,9 @@ rpd pd_drive pd 100
 vcal cal_drive 0 0
 rcal cal_drive cal 100
 
-.tran 1n 1330n uic
+* The run ends after the conversion that follows the second 0 V level, so a wake-up of up to about 0.9 us
+* is measured and a longer one fails the row.
+.tran 1n 1130n uic
 .save v(voutp) v(voutn) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vrefp_lad) v(vrefn_lad)
 + v(xstage.phi1e) v(xstage.phi2) v(code0) v(code1) v(code2)
 .control
