@@ -119,9 +119,9 @@ def amplifier_deck(header, netlist):
 .include "{netlist}"
 * The input is tens of microvolts, so the operating points are solved far below the corner's tolerance.
 .option reltol=1e-7 vntol=1e-10
-* A 1e15 ohm shunt on every node lets the first operating point converge where the stepping fails (tt at 27
-* and -40 C); it moved no point of the ss_cold sweep by more than 3 pV.
-.option rshunt=1e15
+* A 1e13 ohm shunt on every node lets the first operating point converge where the stepping fails (tt at 27
+* and -40 C). It moved no point of the sweeps of twelve runs by more than 5 pV.
+.option rshunt=1e13
 
 vsupply vdda 0 {{vdd}}
 vcmsrc vcmsrc 0 0.6
