@@ -120,7 +120,7 @@ def amplifier_deck(header, netlist):
 * The input is tens of microvolts, so the operating points are solved far below the corner's tolerance.
 .option reltol=1e-7 vntol=1e-10
 * A 1e13 ohm shunt on every node lets the first operating point converge where the stepping fails (tt at 27
-* and -40 C). It moved no point of the sweeps of twelve runs by more than 5 pV.
+* and -40 C). Against a 1e15 ohm shunt it moved no point of eleven runs by more than 0.1 nV (inputs of 7 to 150 uV).
 .option rshunt=1e13
 
 vsupply vdda 0 {{vdd}}
