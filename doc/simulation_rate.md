@@ -85,3 +85,24 @@ loaded as in the first run puts the whole run over 60 minutes again, so the marg
 to weigh is KLU for the transient decks only (7 % on the rate bench, and it breaks .noise), and a cosim
 timeline with power-down raised at the start of the lost trial and the run ending after the last decision
 (about 0.2 us, 3 minutes).
+
+### With the model and the controller's own benches
+
+The model's block runs, the spread bench, the controller's testbench and reset test, and the OpenROAD flow
+joined the sign-off run, with two more planted faults. The block runs go beside each residue transient on a
+second core (about 30 s), the nine spread runs take a few seconds each, the rtl bench under half a minute,
+and the flow about 14 minutes on two cores, beside the cosim runs.
+
+The first fresh-clone run of these benches, at commit 6f33be1, took 61.6 minutes: 1.5 minutes of build and
+unit tests, 3,313 s of spec check and 303 s of planted faults. Its spec check also failed, because the
+model's amplifier sweep found no operating point at tt (27 and -40 C) once the redrawn sheets had put the
+devices in another order (Model notes).
+
+| Attempt | Change | Effect |
+|---|---|---|
+| 4 | cosim run of 2.2 us instead of 2.4 us: pd raised in the first cycle of the lost trial and sampled low one edge later, the run ending in the cycle of the last decision | 29.9 minutes at tt on a shared host, with the same keep, drop and wake count; 31 minutes a corner in the run of 6f33be1 |
+| 5 | fault_swapped_miller judged on amplify_settling instead of loop_pm | signoff gives each of the three faults a share of the cores, so the fault's six loop runs went two at a time and took 303 s, against seconds for six settle runs |
+| 6 | wake run of 1.13 us instead of 1.33 us, ending after the conversion that follows its second 0 V level | the same wake-up of 0.2186 us at ss_cold from the run of 6f33be1 cut at 1.13 us; a wake-up of up to about 0.9 us is still measured |
+
+In the run of 6f33be1 the cosim runs started 23.5 minutes into the spec check and took 31 minutes, and the
+threshold runs started at 30.5 minutes and took 20 to 21, so the cosim bench was still the critical path.

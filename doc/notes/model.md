@@ -227,3 +227,9 @@ with the parameters as plusargs (+coupling0_ff to +coupling3_ff, +gain_db, +gain
   steepest measured slope, reads the trajectory between integration steps so that the cost moves smoothly
   with the delay, and restarts twice.
 - A new output port (vout) broke the search testbench's build with PINMISSING. vout is an internal variable.
+- In the first fresh-clone CI run after the merge (commit 6f33be1) the amplifier sweep found no operating point
+  at tt, 27 C and -40 C ("timestep too small" at vcm), so those residue runs printed nothing and the spec check
+  failed. The redrawn leaf sheets netlist the devices in another order, which changes the path of the
+  operating-point search. A node shunt of 1e15 ohm mended 27 C but not -40 C. The sweep now has a 1e13 ohm
+  shunt on every node. Against the 1e15 ohm sweeps of eleven runs of the second CI run it moved no point by
+  more than 0.1 nV, at inputs of 7 to 150 uV, and it converged at all twelve residue runs of that run.
