@@ -125,7 +125,7 @@ def test_spread_table(tmp_path):
     assert "| 2 of 3 |" in table
     assert "| 0.300 | 0.050 |" in table and "| 0.500 | 0.090 |" in table
     # 16 pairs of 128 um2 scaled by (0.4 / 0.1) squared
-    assert "| 32,768 | 42,527 |" in table
+    assert "| 32,768 | 42,527 |" in table and "| 32,768 | 2,048 |" in table
     unit.write_text("XCP topp botp cap_cmim w=8u l=8u m=2\n")
     with pytest.raises(DatasheetError):
         spread_table(tmp_path / "stage", tmp_path / "array", unit)
@@ -141,3 +141,10 @@ def test_spread_table_needs_every_figure(tmp_path):
     unit.write_text("XCP topp botp cap_cmim w=8u l=8u m=1\nXCN topn botn cap_cmim w=8u l=8u m=1\n")
     with pytest.raises(DatasheetError):
         spread_table(tmp_path / "stage", tmp_path / "array", unit)
+
+
+def test_mean_row_as_signoff_writes_it():
+    row = {"name": "spread_ratio_median", "figure": "spread.within_40pct", "min": 0.5, "statistic": "mean"}
+    found = summary(row, [("tt, mean of 9 samples", 0.667)])
+    assert found["corners"]["tt"] == 0.667 and found["mark"] == "pass"
+    assert summary(row, [("tt, mean of 9 samples", 0.333)])["mark"] == "FAIL"

@@ -119,12 +119,17 @@ def meets(spec, value):
     return ("max" not in spec or value <= spec["max"]) and ("min" not in spec or value >= spec["min"])
 
 
+def corner_of(where):
+    """The corner of a place such as 'tt temp=-40', 'tt sample 3' or 'tt, mean of 9 samples'."""
+    return where.split()[0].rstrip(",") if where.split() else ""
+
+
 def summary(spec, entries):
     """Corner columns, min, typ, max and the mark of one row. Samples count under their corner. Typ is tt at
     27 C, the median of tt's mismatch draws, or the worse of tt's two temperature ends where the row runs only
     there. A row judged on its mean shows the mean at each corner and as typ."""
-    by_corner = {corner: [value for where, value in entries if where.split()[0] == corner] for corner in CORNERS}
-    unknown = [where for where, _ in entries if where.split()[0] not in CORNERS]
+    by_corner = {corner: [value for where, value in entries if corner_of(where) == corner] for corner in CORNERS}
+    unknown = [where for where, _ in entries if corner_of(where) not in CORNERS]
     if unknown:
         raise DatasheetError(f"row {spec['name']} has values at unknown places {unknown}")
     numbers = [value for _, value in entries]
@@ -328,8 +333,10 @@ def spread_table(stage_run, array_run, unit_netlist):
              f"| draws within 40 % | | {sum(within):.0f} of {draws} | model |",
              f"| INL at 11 bits, median (LSB) | {median(inl_before):.3f} | {median(inl_after):.3f} | model |",
              f"| INL at 11 bits, worst (LSB) | {max(inl_before):.3f} | {max(inl_after):.3f} | model |",
-             f"| area (um2) | {needed:,.0f} | {read_area(array_run):,.0f} | before: capacitors alone, "
-             f"scaled from the drawn {caps:,.0f} um2; after: the drawn array |"]
+             f"| capacitor area (um2) | {needed:,.0f} | {caps:,.0f} | before: scaled from the drawn caps by the "
+             f"square of the spread ratio; after: the sixteen drawn unit pairs |",
+             f"| area (um2) | {needed:,.0f} | {read_area(array_run):,.0f} | before: capacitors alone; after: the "
+             f"drawn array with its switches, decoders and dummies, extraction |"]
     return "\n".join(lines)
 
 

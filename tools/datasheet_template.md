@@ -1,3 +1,4 @@
+<!-- Written by make datasheet (tools/datasheet.py) from tools/datasheet_template.md and a sign-off run. -->
 # TUTSA datasheet
 
 TUTSA is the 2.5-bit front-end stage of a 10 MS/s pipelined IF digitizer on IHP SG13G2, built from sg13_lv
@@ -61,8 +62,8 @@ grouping would be later work.
 
 ## Results
 
-Every figure in this section comes from @RUN@. The tables are written by `make datasheet` from signoff's
-values.csv of that run. Each column for a corner holds the worst value at that corner over its temperature
+Every table from here on comes from @RUN@. The result tables are written by `make datasheet` from signoff's
+values.csv of that run, and the others from the logs of its benches. Each column for a corner holds the worst value at that corner over its temperature
 ends and mismatch draws. Typ is tt at 27 C, or the worse of the two temperature ends where a row runs only
 there. A stretch row is printed and gates nothing.
 
@@ -88,6 +89,9 @@ The model's parameters, each from the residue bench's own block runs at that cor
 
 @MODEL@
 
+The slew rate is a fitted parameter. Where it lies far above the step's steepest slope (tt at 85 C), the fit
+found no slewing in that run's step.
+
 ### Controller
 
 @RESULTS_CONTROLLER@
@@ -110,6 +114,8 @@ the interstage gain of the groups applied. The area before is the capacitor area
 would need for the configured spread, because the spread falls with the square root of the area.
 
 @SPREAD@
+
+The plot below is of the 101 draws of `make spread-seeds` (model), which the Model notes record.
 
 ![Spread and INL over the draws](model_spread.png)
 
