@@ -188,10 +188,12 @@ Review of the first cut
      - CI ran 64 minutes against an aim of 30, and this review adds loop, threshold, load and mismatch
        search runs.
      - major
-     - The wake run ends 1.2 us after release, the cosim run uses a wake count of 2 (2.4 us), the power-down
-       run is 0.8 us, the rate bench is a make target, the threshold search takes four stage runs, the
-       array's switches are single fingers so that its extraction keeps the schematic's device count, and
-       the array's configuration runs beside the stage's. A leaner unit decoder was weighed and not taken.
-       The fresh-clone runs with the array extracted took 65.8 and 58.1 minutes on hosts of different load
-       (Simulation rate note).
+     - The wake run ends 1.03 us after release, the cosim run uses a wake count of 2 and lasts 2.2 us, the
+       power-down run is 0.8 us, the rate bench is a make target, the threshold search takes four stage runs,
+       the array's switches are single fingers so that its extraction keeps the schematic's device count,
+       the array's configuration runs beside the stage's, the model's block runs go beside each residue
+       transient, and the planted swapped Miller capacitor is judged on amplify_settling. A leaner unit
+       decoder was weighed and not taken. The fresh-clone runs with the array extracted took 65.8 and 58.1
+       minutes on hosts of different load, 61.6 minutes once the model and the controller's benches joined,
+       and 54.3 minutes after the last three cuts (Simulation rate note).
      - the CI time of the whole sign-off run

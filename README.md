@@ -66,17 +66,18 @@ SWEEP=...` and `make datasheet RUN=...` draw the plots and write doc/datasheet.m
 
 ## Results
 
-Every figure below comes from the fresh-clone .ci/run of commit e43a6a3 on 2026-12-20, which ran `signoff
-run signoff/tutsa.toml` and `signoff run signoff/tutsa_array.toml`. The Netlist column says what each bench
-simulated. "Array extracted" means the capacitor array from its drawn layout, extracted by Magic with
-capacitance only, and every other block from its schematic with estimated wire loads. The only model
-figures are the searches that configure each residue run.
+Every figure below comes from the fresh-clone .ci/run of commit ec57a1e on 2026-12-20, which ran `signoff
+run signoff/tutsa.toml` and `signoff run signoff/tutsa_array.toml`. Both ended SIGNOFF PASS. The run took
+54.3 minutes on 8 cores (Simulation rate note). The Netlist column says what each bench simulated. "Array
+extracted" means the capacitor array from its drawn layout, extracted by Magic with capacitance only, and
+every other block from its schematic with estimated wire loads. doc/datasheet.md gives every row at every
+corner with min, typical and max, written by `make datasheet` from the same run.
 
 | Row | Limit | tt (-40 C / 85 C) | ss_cold (-40 C / 85 C) | ff_hot (-40 C / 85 C) | Netlist | Status |
 |---|---|---|---|---|---|---|
 | function_tt, function (errors) | 0 | 0 (27 C), 0 / 0 | 0 / 0 | 0 / 0 | array extracted | met |
 | residue_error (% FS) | 0.3 | 0.078 (27 C), 0.074 / 0.073 | 0.077 / 0.090 | 0.085 / 0.094 | array extracted | met, and under the 0.2 % target everywhere |
-| residue_error_mismatch (% FS, five draws at tt) | 0.3 | 0.063 to 0.082 | | | array extracted | met, after the search |
+| residue_error_mismatch (% FS, five draws at tt) | 0.3 | 0.080 to 0.093 | | | array extracted | met, after the search |
 | loop_pm (deg) | 55 | 76.7 / 77.5 | 72.1 / 78.2 | 75.0 / 75.8 | array extracted | met, in the real MDAC, worse of D = 0 and D = +3 |
 | cm_loop_pm (deg) | 55 | 72.6 / 72.1 | 73.7 / 72.9 | 71.5 / 71.0 | array extracted | met, as above |
 | wakeup (us) | 2 | 0.118 | 0.219 (-40 C) | 0.117 (85 C) | array extracted | met |
@@ -84,38 +85,44 @@ figures are the searches that configure each residue run.
 | pd_current_low_vddd (uA, vddd 1.08 V) | 5 | | | 3.08 (85 C) | array extracted | met, own row |
 | power (mW) | 2.5 | 1.44 | | | array extracted | met |
 | startup (us) | 2 | 0.042 | 0.065 | 0.058 | schematic | met |
+| model_agreement (% FS) | 0.1 | 0.010 / 0.013 | 0.012 / 0.009 | 0.005 / 0.023 | model against the extracted stage | met |
+| spread_ratio_median (share of nine draws within 40 %) | 0.5 | 0.67 | | | model, units from the extracted array | met, median ratio 32 % |
+| inl (LSB at 11 bits, nine draws) | stretch 0.5 | 0.015 to 0.141 | | | model | printed, from 0.18 to 0.53 before configuration |
 | cosim (errors) | 0 | 0 (1 keep, 1 drop, wake count 2) | 0 | 0 | array extracted | met |
+| rtl_bench, rtl_reset (failures, unknown outputs) | 0 | 0, 0 | | | RTL | met |
+| flow_setup, flow_hold (ns), flow_route | 0 | 8.12, 0.091, 0 violations | | | sg13g2_stdcell | met, slow and fast corners with a 5 % derate |
 | threshold_budget (mV) | 62.5 | 39.9 (85 C) | 42.0 (85 C) | 39.5 (85 C) | array extracted | met, own row |
 | clock_order, subadc_codes (errors) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic | met, own rows |
 | amplify_settling (mV at 40 ns) | 1.0 | 0.011 / 0.012 | 0.167 / 0.229 | 0.003 / 0.006 | schematic | met, own row |
 | noise (uV rms at the input, estimate) | stretch | 111 | 94 | 126 | schematic | printed |
-| top_parasitic (fF, tutsa_array.toml) | 150 | 119.0 | 118.9 | 119.0 | array extracted | met, own row |
-| tutsa_array DRC, LVS | 0 errors, match | | | | layout | KLayout deck clean, Magic DRC 0, LVS 736 devices and 44 ports |
-| model_agreement, spread_ratio_median, inl, rtl_bench, rtl_reset, flow_* | | | | | | not built, in signoff/pending |
+| top_parasitic (fF, tutsa_array.toml) | 150 | 118.9 | 118.9 | 118.9 | array extracted | met, own row |
+| tutsa_array DRC, LVS | 0 errors, match | | | | layout | KLayout deck clean, Magic DRC 0, LVS match |
 
-The whole CI run took 58.1 minutes on 8 cores, inside our aim of 60 (Simulation rate note). signoff/tutsa.toml ended SIGNOFF OPEN with only pending rows open, and signoff/tutsa_array.toml
-ended SIGNOFF PASS.
-
-- Against the 0.2 % target, residue_error comes closest at ff_hot and 85 C (0.094 %, 0.106 % under it).
-  With the schematic array the same corner gave 0.090 %. The extraction raised every figure, most at
-  ff_hot and -40 C (from 0.035 to 0.085 %).
-  At the crossed corners of `make crossings`, run afterwards with the array extracted, it is worst at ss
-  transistors with bcs passives and 85 C (0.173 %, 0.027 % under the target), and the loop margin is
-  lowest at the same crossing and -40 C (66.7 degrees) (Corners note).
-- The five mismatch draws reduce the worst spread of the four groups from 0.15 to 0.62 % of a unit to 0.04
-  to 0.11 %, from the true differential sizes (the model's search with N = 64, 500 trials and 443 uV rms of
-  measurement noise).
-- The loop margin is lowest at ss_cold and -40 C with every DAC bus on the references (72.1 degrees). The
-  extracted array took it from 70.8 to 68.0 degrees, and the feedback switches at twice their width gave it
-  back (Amplifier core notes).
-- threshold_budget is the worst of the six sub-ADC thresholds in the stage (3.1 to 3.5 mV from ideal) plus
-  3 sigma of comparator offset (12.1 to 12.8 mV sigma from 16 draws), against the 62.5 mV of redundancy.
+- Against the 0.2 % target, residue_error comes closest at ff_hot and 85 C (0.094 %). At the crossed corners
+  of `make crossings`, run with the array extracted, it is worst at ss transistors with bcs passives and
+  85 C (0.173 %), and the loop margin is lowest at the same crossing and -40 C (66.7 degrees) (Corners note).
+- The model (tutsa_model) takes its group sizes, bus couplings and top-plate parasitic from the extracted
+  array, its gain at swing from a sweep of the amplifier and its two-pole settling from a step of the
+  amplify network, each run by the residue bench at the corner of the run (Model notes). It agrees with the
+  transistors within 0.023 % of full scale.
+- The nine spread draws go from 0.15 to 0.55 % of a unit before configuration to 0.04 to 0.13 % after, from
+  the true differential sizes (the model's search with N = 64, 500 trials and about 440 uV rms of measurement
+  noise). Over 101 draws (`make spread-seeds`) the median ratio is 20.8 % and 82 of 101 end within 40 %.
+- The flow maps tutsa_config to 4,326 sg13g2_stdcell cells (50,573 um2). Its half-cycle path from the
+  falling-edge sums to addr has 23.7 ns of slack, and its retention leakage is 3.15 uW at the slow corner
+  and 1.81 uW at the fast one. LVS of the controller is not run, because the flow's make lvs fails as
+  installed.
 - The planted faults are caught: fault_swapped_miller (a Miller capacitor on the wrong first-stage output)
-  by loop_pm, and missing_via (one unit's bottom-plate via stack left out of the layout script) by the
-  array's LVS.
+  by amplify_settling, fault_small_unit (one unit drawn 5 % small) by spread_ratio_median,
+  fault_inverted_spread (the spread comparison turned round) by rtl_bench, and missing_via (one unit's
+  bottom-plate via stack left out of the layout script) by the array's LVS.
 - The noise figure is an estimate: `.noise` of the amplify-phase network referred to the input by the gain
   of 4, plus the noise that each top-plate reset samples on 1.6 pF and its 150 fF parasitic, read through
   the 1.6 pF. ngspice has no periodic noise analysis.
+- One open finding stands in signoff/pending (offset_ss_cold). In one of five mismatch draws of `make
+  mismatch-ss` at ss_cold and -40 C, a 22 mV output offset puts the +0.500 V residue at +0.5215 V, past the
+  +-0.52 V that the function count allows. No row judges that case, and the amplifier has no offset storage
+  (Stage integration notes).
 
 Residue at tt, 27 C, 1.2 V (residue bench with the array extracted, configured by the search, input read
 1 ns before the sampling edge, judged 45 ns after the rise of phi2, offset -0.070 mV removed, Vref 0.500 V
@@ -135,7 +142,9 @@ at the DAC pins, ladder current 159 uA):
 
 ![Residue at tt](doc/residue_tt.png)
 
-The plot is drawn by `make plots` from the residue bench of a sign-off run; the one above is from the
+![Residue transfer, model and transistors](doc/model_transfer_tt.png)
+
+The plots are drawn by `make plots` from the residue bench of a sign-off run; the ones above are from the
 fresh-clone run named in this section.
 
 ## Layout
@@ -149,11 +158,7 @@ pair. The top plates run on TopMetal1 to a spine on each side, with vssa shields
 run under a cap. The array is 147.0 x 289.3 um. `make doc/tutsa_array.png` renders the picture from the
 GDS, which is built and never committed (Capacitor array layout note).
 
-The controller synthesises to 3,260 generic Yosys cells with its default parameters (not mapped to
-sg13g2_stdcell yet, and not rerun in this change).
-
-What is not built yet, and the rows that it leaves open, is listed in signoff/pending, which `make test`
-prints before the sign-off run. The design review of the architecture and of the first cut (R1 to R10, C1,
+The list of open items, signoff/pending, is printed by `make test` before the sign-off run. The design review of the architecture and of the first cut (R1 to R10, C1,
 C2, D1 to D8), and the notes on each design failure met so far, with its cause and fix, are in doc/.
 
 ## Layout of the repository
