@@ -108,9 +108,8 @@ In the run of 6f33be1 the cosim runs started 23.5 minutes into the spec check an
 threshold runs started at 30.5 minutes and took 20 to 21, so the cosim bench was still the critical path.
 
 The fresh-clone .ci/run of commit ec57a1e, with the three cuts above and the amplifier sweep mended, took
-54.3 minutes: 1.6 minutes of build and unit tests, 3,140 s of spec check, 51 s of planted faults and the
-array's configuration beside them. Both configurations ended SIGNOFF PASS. Its cosim runs started 19.8
-minutes into the spec check, 3.7 minutes earlier than in the run of 6f33be1, and ended it. About half a
-minute of that comes from the shorter wake runs, and the rest from the hosts' load, which we did not
-measure in either run.
+54.3 minutes: 3,140 s of spec check, 51 s of planted faults, and about a minute of build, unit tests and
+the array's configuration, whose log follows. Both configurations ended SIGNOFF PASS. Its cosim runs started 19.8
+minutes into the spec check, 3.7 minutes earlier than in the run of 6f33be1, and ended it. The shorter wake
+runs account for about 0.7 minutes of that (5.4 CPU minutes on 8 cores). We have no measure of the rest.
 
