@@ -71,7 +71,7 @@ the offset, in % of the 1.0 V full scale. The row model_agreement holds it to 0.
 
 Made by `signoff sim signoff/tutsa.toml residue --corner tt --samples 0 --at temp=27`, then `--corner ss_cold
 --at temp=85` and `--corner ff_hot --at temp=85`, with the array extracted. The other four points of the
-row (tt at -40 and 85 C, ss_cold at -40 C, ff_hot at -40 C) were not run in this change. The
+row (tt at -40 and 85 C, ss_cold at -40 C, ff_hot at -40 C) were not run with these commands. The
 fresh-clone CI run of commit ec57a1e then ran the row at all six points, with model_error_pct of 0.0097 and
 0.0134 % at tt (-40 and 85 C), 0.0117 and 0.0091 % at ss_cold, and 0.0055 and 0.0227 % at ff_hot (datasheet).
 
