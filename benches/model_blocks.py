@@ -55,7 +55,7 @@ xarr {' '.join(f'addr{bit}' for bit in range(32))}
 
 
 def array_deck(header, netlist, groups):
-    paths = {key: path.replace("xstage.xmdac.", "") for key, path in unit_paths(Path(netlist).read_text()).items()}
+    paths = unit_paths(Path(netlist).read_text(), "xarr")
     buses = "\n".join(f"vgb{bus}p gb{bus}p 0 dc 0.6 ac 0\nvgb{bus}n 0 gb{bus}n dc -0.6 ac 0" for bus in range(4))
     runs = []
     for bus in range(4):

@@ -45,8 +45,9 @@ def subcircuit_lines(text, name):
     raise SearchError(f"the netlist has no subcircuit {name}")
 
 
-def unit_paths(text):
-    """Probe paths of the 32 unit capacitors, keyed by (unit, side), from the netlist that the stage simulates.
+def unit_paths(text, instance="xstage.xmdac.xarr"):
+    """Probe paths of the 32 unit capacitors, keyed by (unit, side), from the netlist that the stage simulates,
+    below the tutsa_array instance given (the stage's, or xarr in a deck of the array alone).
 
     The schematic has sixteen tutsa_unit instances xu0 to xu15 holding xcp and xcn. An extracted array is flat,
     and its cap_cmim devices are told apart by their bottom-plate nets, named xuU_botp and xuU_botn.
@@ -72,7 +73,7 @@ def unit_paths(text):
     missing = [f"{unit}{side}" for unit in range(16) for side in "pn" if (unit, side) not in paths]
     if missing or len(paths) != 32:
         raise SearchError(f"the array netlist lacks the unit capacitors {' '.join(missing)}")
-    return {key: f"xstage.xmdac.xarr.{path}" for key, path in paths.items()}
+    return {key: f"{instance}.{path}" for key, path in paths.items()}
 
 
 def unit_size_commands(file_name, paths):

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, simulate  # noqa: E402
+from measure import FULL_SCALE, MeasureError, simulate  # noqa: E402
 from search import (SearchError, differential_sizes, measurement_noise_uv, noise_deck, read_units,  # noqa: E402
                     run_search, unit_paths, unit_size_commands)
 
@@ -15,7 +15,6 @@ from model_blocks import array_instance  # noqa: E402
 LIMIT = 0.40  # configured over reset spread
 VREF = 0.5  # V, differential
 BITS = 11
-FULL_SCALE = 1.0  # V, differential peak to peak
 
 
 class SpreadError(Exception):
@@ -26,7 +25,7 @@ class SpreadError(Exception):
 # The extracted array alone, read after 2 ps from uic as in the residue bench, so no operating point is needed.
 
 def array_deck(header, netlist):
-    paths = {key: path.replace("xstage.xmdac.", "") for key, path in unit_paths(Path(netlist).read_text()).items()}
+    paths = unit_paths(Path(netlist).read_text(), "xarr")
     return f"""* unit sizes of the extracted array
 .include "{header}"
 .include "{netlist}"

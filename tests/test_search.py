@@ -100,6 +100,7 @@ def test_unit_paths_of_the_schematic():
     assert len(paths) == 32
     assert paths[15, "n"] == "xstage.xmdac.xarr.xu15.xcn.c1"
     assert paths[0, "p"] == "xstage.xmdac.xarr.xu0.xcp.c1"
+    assert unit_paths(schematic_array(), "xarr")[15, "n"] == "xarr.xu15.xcn.c1"
 
 
 def test_unit_paths_of_an_extracted_array_follow_the_bottom_plates():
