@@ -7,10 +7,12 @@ import sys
 import time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from search import NUMBER  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 WORK_HOME = ROOT / "build/flow"
 STAGE = "ihp-sg13g2/tutsa_config/base"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CORES = 2
 
 
@@ -41,11 +43,14 @@ def slack_of(report, name):
     return min(float(value) for value, _ in slacks)
 
 
+def section(sections, name):
+    if name not in sections:
+        raise FlowError(f"the reports lack {name}")
+    return sections[name]
+
+
 def worst_slack(sections, names):
-    missing = [name for name in names if name not in sections]
-    if missing:
-        raise FlowError(f"the reports lack {' '.join(missing)}")
-    return min(slack_of(sections[name], name) for name in names)
+    return min(slack_of(section(sections, name), name) for name in names)
 
 
 def leakage_of(report, name):
@@ -98,17 +103,12 @@ def figures(checks, route_log):
     leakage = {}
     for corner in ("slow", "fast"):
         name = f"power_{corner}"
-        if name not in sections:
-            raise FlowError(f"the reports lack {name}")
-        leakage[corner] = leakage_of(sections[name], name)
+        leakage[corner] = leakage_of(section(sections, name), name)
     found["leakage_uw"] = max(leakage.values()) * 1e6
     found["leakage_slow_uw"] = leakage["slow"] * 1e6
     found["leakage_fast_uw"] = leakage["fast"] * 1e6
-    for name in ("area", "cells"):
-        if name not in sections:
-            raise FlowError(f"the reports lack {name}")
-    found["area_um2"], found["utilization_pct"] = area_of(sections["area"])
-    found["cells"] = cells_of(sections["cells"])
+    found["area_um2"], found["utilization_pct"] = area_of(section(sections, "area"))
+    found["cells"] = cells_of(section(sections, "cells"))
     return found
 
 

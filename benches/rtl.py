@@ -5,8 +5,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from search import NUMBER  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SIMULATION_SECONDS = 600
 
 
