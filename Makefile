@@ -14,11 +14,14 @@ all: netlists layout benches/reset_grouping.inc cosim model rtl $(BUILD)/loop/tu
 # NETLISTS
 netlists: $(NETLISTS)
 
-# xschem comments out the top .subckt card and its continuation lines; the higher levels include these files, so they are restored.
+# The kit's xschemrc takes its kit folder from the PDK variable, and a PDK naming another kit makes it fail
+# part-way, which also drops the rest of our xschemrc. PDK is therefore set for the netlister alone.
+# Where xschem still comments out the top .subckt card, the card and its own *+ lines are restored and the
+# lines after them (a wrapped *.PININFO comment among them) are left as comments.
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
-	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o ../$(BUILD)/xschem -N $*.spice $*.sch > ../$(BUILD)/xschem/$*.log 2>&1
-	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.subckt/,/^[^*]/s/^\*+/+/' $@
+	cd xschem && PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o ../$(BUILD)/xschem -N $*.spice $*.sch > ../$(BUILD)/xschem/$*.log 2>&1
+	sed -i -e 's/^\*\*\.ends/.ends/' -e '/^\*\*\.subckt/{s/^\*\*//' -e ':card' -e 'n' -e 's/^\*+/+/' -e 't card' -e '}' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; exit 1; }
 
 # BENCH DATA

@@ -5,8 +5,10 @@ The architecture of the stage (TUTSA architecture) was read against the specific
 was drawn. Each finding below is a failing case that was worked out by hand or by a short estimate, with the
 fix that went into the architecture and the test or run that now covers it. A second set of cases (C1, C2)
 came from a later reading of the architecture and was not simulated. A third set (D1 to D8) came from a
-reading of the first cut's netlists, benches and waveforms, with the runs named in each row. "Pending"
-means that the covering part is not built yet and stands in the list of open items.
+reading of the first cut's netlists, benches and waveforms, with the runs named in each row. A fourth set
+(E1 to E5) came from a review of the landed stage at 617918b, whose figures come from that review's own
+runs of the extracted array, the sampling network and a fresh-clone .ci/run, not from benches of this
+project. "Pending" means that the covering part is not built yet and stands in the list of open items.
 
 Findings
 --------
@@ -197,3 +199,40 @@ Review of the first cut
        minutes on hosts of different load, 61.6 minutes once the model and the controller's benches joined,
        and 54.3 minutes after the last three cuts (Simulation rate note).
      - the CI time of the whole sign-off run
+   * - E1
+     - A fresh clone run from a bare environment (`env -i PATH="$PATH" HOME="$(mktemp -d)" bash -c
+       .ci/run`) ended SIGNOFF FAIL, and every stage deck stopped with "too few nodes" at tutsa_dacdec,
+       whose card had gained two ports from a wrapped `*.PININFO` comment.
+     - blocker
+     - The netlist rule sets PDK=ihp-sg13g2 for xschem alone, because a PDK naming another kit made the
+       kit's xschemrc fail part-way and drop the rest of ours. Where the top card is still commented out,
+       only its own `*+` lines are restored (Stage integration notes).
+     - tests/test_netlists.py, which netlists every cell from an empty HOME with PWD set, without PDK and
+       with a PDK naming no installed kit, and compares each `.subckt` card with its symbol's pins
+   * - E2
+     - A coherent full-scale sine at fs x 31/64 through the landed sampling network gave -56.1 dBc of third
+       harmonic at tt and -37.6 dBc at ss_cold and -40 C, with 2.8 ns of tracking lag. The unit switches
+       alone gave -48.4 dBc there.
+     - blocker
+     - Pending: bootstrapped NMOS sampling of every unit and bus from one tutsa_boot a side, with a
+       sampling bench and rows of at least 72 dB SFDR and 68 dB SNDR.
+     - pending (sampling_if)
+   * - E3
+     - The buses' differential coupling to the top plates is 0.864, 0.259, 0.226 and 1.140 fF for gb0 to
+       gb3, which the measurement never sees. Counted in the nine spread draws, the configured spread is
+       0.955 % of a unit against 0.93 % for the reset grouping.
+     - major
+     - Pending: spread and INL from the group sizes that the stage sees in normal mode, and buses shielded
+       and balanced to 0.02 fF, with p and n loads within 5 fF.
+     - pending (bus_coupling)
+   * - E4
+     - The array is 147.0 x 289.3 um (42,527 um2) for 2,100 um2 of active MIM.
+     - major
+     - Pending: each unit's switches and decoder under its own capacitor, 12,000 um2 or less.
+     - pending (array_area)
+   * - E5
+     - addr and cal drive the unit decoders directly, so with vddd off or low the 32 address inverters sit
+       between the rails. One inverter at ff, 85 C and 1.32 V draws 1.9 uA with its input at 0.3 V.
+     - major
+     - Pending: addr and cal gated with pd on the vdda side, and pdown runs with vddd at 0 V and 0.4 V.
+     - pending (decoder_inputs_low_vddd)

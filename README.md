@@ -30,15 +30,15 @@ make
 make test
 ```
 
-The first command netlists the xschem leaf cells, draws the capacitor array with Magic
-(build/layout/tutsa_array.gds), and builds the controller's d_cosim library, the model's testbenches and the
-controller's testbench (Verilator) and reset test (Icarus). The second runs the unit tests of the project's
-measurement code and then `signoff run` on each configuration in signoff/. The machine must carry ngspice,
-xschem, Magic, Verilator, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`,
-Python 3, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`, which this project needs
-and does not contain. pytest is installed from PyPI when it is missing. Only a last line of `SIGNOFF PASS`
-from `signoff run` is signed off. While anything is open it ends with `SIGNOFF OPEN`, and signoff/pending
-lists what is still open.
+The first command netlists the xschem leaf cells (with PDK=ihp-sg13g2 for xschem alone, because the kit's
+xschemrc reads that variable), draws the capacitor array with Magic (build/layout/tutsa_array.gds), and builds
+the controller's d_cosim library, the model's testbenches and the controller's testbench (Verilator) and reset
+test (Icarus). The second runs the unit tests of the project's measurement code and then `signoff run` on each
+configuration in signoff/. The machine must carry ngspice, xschem, Magic, Verilator, Icarus Verilog, Yosys,
+OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, Python 3, the IHP SG13G2 PDK under `$PDK_ROOT` and
+the sign-off command `signoff`, which this project needs and does not contain. pytest is installed from PyPI
+when it is missing. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While anything is
+open it ends with `SIGNOFF OPEN`, and signoff/pending lists what is still open.
 
 Runs that no sign-off row needs are make targets, each writing to build/sweeps: `make rate` (the
 simulation rate), `make mismatch-ss` (five mismatch draws of the residue at ss_cold and -40 C), `make
@@ -123,6 +123,11 @@ corner with min, typical and max, written by `make datasheet` from the same run.
   mismatch-ss` at ss_cold and -40 C, a 22 mV output offset puts the +0.500 V residue at +0.5215 V, past the
   +-0.52 V that the function count allows. No row judges that case, and the amplifier has no offset storage
   (Stage integration notes).
+- Four findings of a later review stand open beside it (Design review E2 to E5, signoff/pending). The
+  sampling through transmission gates distorts a moving input, and no bench applies one yet. The spread and
+  INL figures above count each group's unit capacitors alone, while the rows spread_ratio_median and inl
+  now name the group sizes that the stage sees in normal mode, each bus's coupling to the top plates
+  included. The array is 42,527 um2, and addr and cal reach the unit decoders without gating by pd.
 
 Residue at tt, 27 C, 1.2 V (residue bench with the array extracted, configured by the search, input read
 1 ns before the sampling edge, judged 45 ns after the rise of phi2, offset -0.070 mV removed, Vref 0.500 V

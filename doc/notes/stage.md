@@ -24,6 +24,24 @@
 - Fix: unit switches 4 um and 8 um, feedback switches 16 um and 32 um, input switches 12 um and 24 um, vcm
   switches 8 um and 16 um, with wider drivers for their gates. The error at ss_cold and -40 C fell to 4.3 %.
 
+### Netlists from a bare environment gave tutsa_dacdec two extra ports
+- Seen: a fresh clone of 617918b run as `env -i PATH="$PATH" HOME="$(mktemp -d)" bash -c .ci/run` ended
+  SIGNOFF FAIL, because every stage deck stopped with "too few nodes" at the tutsa_dacdec instance. Its card
+  had 23 ports against the 21 of the symbol.
+- Cause: the kit's xschemrc takes its kit folder from the PDK variable. This machine's shells set PDK to
+  another installed kit, so the kit's xschemrc failed at its last lines and dropped the rest of ours
+  (`set top_is_subckt 1` among them). xschem then commented out the top card, and the netlist rule
+  uncommented it. In a bare environment PDK is unset, our xschemrc runs whole, and xschem writes the card
+  itself with a `*.PININFO` comment under it, which for tutsa_dacdec wraps onto a `*+` line. The rule's sed
+  range ran on to the first line not starting with `*` and turned that line into `+ sn3:O sz3:O`, which
+  ngspice joins to the card, since it drops comments before it joins continuations.
+- Fix: the netlist rule sets PDK=ihp-sg13g2 for xschem alone, and restores only the commented card's own
+  `*+` lines. The netlists of all eleven cells are the same from the machine's shell and from a bare
+  environment with an empty HOME, and equal the landed ones once comments are left out, apart from the
+  closing `.end` that xschem no longer writes for a top cell written as a subcircuit. tests/test_netlists.py
+  netlists every cell from an empty HOME, without PDK and with PDK=nokit, and compares each card with the
+  pins of its symbol. With the old rule its tutsa_dacdec case fails.
+
 ## Residue error at ss_cold and -40 C
 
 These are the three recorded attempts on the circuit, each a run of
