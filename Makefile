@@ -15,14 +15,12 @@ all: netlists layout benches/reset_grouping.inc cosim model rtl $(BUILD)/loop/tu
 netlists: $(NETLISTS)
 
 # The kit's xschemrc takes its kit folder from the PDK variable, and a PDK naming another kit makes it fail
-# part-way, which also drops the rest of our xschemrc. PDK is therefore set for the netlister alone.
-# Where xschem still comments out the top .subckt card, the card and its own *+ lines are restored and the
-# lines after them (a wrapped *.PININFO comment among them) are left as comments.
+# part-way and drop the rest of our xschemrc, top_is_subckt among it. PDK is therefore set for xschem alone.
+# The higher levels include these files, so a netlist whose top card is commented out fails here.
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
 	cd xschem && PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o ../$(BUILD)/xschem -N $*.spice $*.sch > ../$(BUILD)/xschem/$*.log 2>&1
-	sed -i -e 's/^\*\*\.ends/.ends/' -e '/^\*\*\.subckt/{s/^\*\*//' -e ':card' -e 'n' -e 's/^\*+/+/' -e 't card' -e '}' $@
-	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
 
 # BENCH DATA
 # The loop bench breaks the amplify loop at the OTA's outputs and its vcmfb pin. Only the OTA's own

@@ -204,9 +204,10 @@ Review of the first cut
        .ci/run`) ended SIGNOFF FAIL, and every stage deck stopped with "too few nodes" at tutsa_dacdec,
        whose card had gained two ports from a wrapped `*.PININFO` comment.
      - blocker
-     - The netlist rule sets PDK=ihp-sg13g2 for xschem alone, because a PDK naming another kit made the
-       kit's xschemrc fail part-way and drop the rest of ours. Where the top card is still commented out,
-       only its own `*+` lines are restored (Stage integration notes).
+     - The cause was the PDK variable, not HOME. A PDK naming another kit made the kit's xschemrc fail
+       part-way and drop the rest of ours, so xschem commented out the top card and a sed range restored
+       it. The netlist rule now sets PDK=ihp-sg13g2 for xschem alone, xschem writes the card itself, and
+       no line is rewritten (Stage integration notes).
      - tests/test_netlists.py, which netlists every cell from an empty HOME with PWD set, without PDK and
        with a PDK naming no installed kit, and compares each `.subckt` card with its symbol's pins
    * - E2

@@ -35,12 +35,14 @@
   itself with a `*.PININFO` comment under it, which for tutsa_dacdec wraps onto a `*+` line. The rule's sed
   range ran on to the first line not starting with `*` and turned that line into `+ sn3:O sz3:O`, which
   ngspice joins to the card, since it drops comments before it joins continuations.
-- Fix: the netlist rule sets PDK=ihp-sg13g2 for xschem alone, and restores only the commented card's own
-  `*+` lines. The netlists of all eleven cells are the same from the machine's shell and from a bare
-  environment with an empty HOME, and equal the landed ones once comments are left out, apart from the
-  closing `.end` that xschem no longer writes for a top cell written as a subcircuit. tests/test_netlists.py
-  netlists every cell from an empty HOME, without PDK and with PDK=nokit, and compares each card with the
-  pins of its symbol. With the old rule its tutsa_dacdec case fails.
+- Fix: the netlist rule sets PDK=ihp-sg13g2 for xschem alone, so our xschemrc runs whole and xschem
+  writes the card itself. The rule rewrites no line, and fails where a netlist has no uncommented card for
+  its cell. The netlists of all eleven cells from the machine's shell and from a bare environment with an
+  empty HOME differ only in their path comments, and equal the landed ones once comments are left out,
+  apart from the closing `.end` that xschem no longer writes for a top cell written as a subcircuit.
+  tests/test_netlists.py netlists every cell from an empty HOME, without PDK and with PDK=nokit, and
+  compares each card with the pins of its symbol. With the old rule its tutsa_dacdec case fails, and
+  without the PDK setting its PDK=nokit cases fail.
 
 ## Residue error at ss_cold and -40 C
 
