@@ -209,7 +209,9 @@ Review of the first cut
        it. The netlist rule now sets PDK=ihp-sg13g2 for xschem alone, xschem writes the card itself, and
        no line is rewritten (Stage integration notes).
      - tests/test_netlists.py, which netlists every cell from an empty HOME with PWD set, without PDK and
-       with a PDK naming no installed kit, and compares each `.subckt` card with its symbol's pins
+       with a PDK naming no installed kit, and compares each `.subckt` card with its symbol's pins; the
+       fresh-clone .ci/run of 98b34c9 from a bare environment, SIGNOFF PASS on both configurations in 57.5
+       minutes (Simulation rate note)
    * - E2
      - A coherent full-scale sine at fs x 31/64 through the landed sampling network gave -56.1 dBc of third
        harmonic at tt and -37.6 dBc at ss_cold and -40 C, with 2.8 ns of tracking lag. The unit switches

@@ -113,3 +113,10 @@ the array's configuration, whose log follows. Both configurations ended SIGNOFF 
 minutes into the spec check, 3.7 minutes earlier than in the run of 6f33be1, and ended it. The shorter wake
 runs account for about 0.7 minutes of that (5.4 CPU minutes on 8 cores). We have no measure of the rest.
 
+
+The fresh-clone .ci/run of commit 98b34c9, the first from a bare environment (`env -i PATH="$PATH"
+HOME="$(mktemp -d)"`) since the netlist rule sets PDK for xschem, took 57.5 minutes on this host with
+nothing else running: 3,312 s of spec check and 56 s of planted faults. Both configurations ended SIGNOFF
+PASS, with 23 of 23 spec items. The netlists of that run equal those of ec57a1e once comments are left out,
+apart from the closing `.end`, so we read the 2.9 minutes over the run of ec57a1e as host time and did not
+look further.
