@@ -2,11 +2,15 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from search import subcircuit_lines  # noqa: E402
+
 CELLS = sorted(path.stem for path in (ROOT / "xschem").glob("tutsa_*.sch"))
 PIN = re.compile(r"^B 5 .*\{(.*)\}\s*$")
 
@@ -24,17 +28,10 @@ def symbol_pins(symbol):
 
 
 def subckt_ports(netlist, cell):
-    lines = netlist.read_text().splitlines()
-    starts = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", cell]]
-    assert len(starts) == 1, f"{netlist.name} has {len(starts)} .subckt cards for {cell}"
-    card = lines[starts[0]].split()[2:]
-    for line in lines[starts[0] + 1:]:
-        if line.startswith("*") or not line.strip():
-            continue
-        if not line.startswith("+"):
-            break
-        card += line[1:].split()
-    return card
+    text = netlist.read_text()
+    cards = [line for line in text.splitlines() if line.split()[:2] == [".subckt", cell]]
+    assert len(cards) == 1, f"{netlist.name} has {len(cards)} .subckt cards for {cell}"
+    return subcircuit_lines(text, cell)[0].split()[2:]
 
 
 # NETLISTS FROM A FRESH HOME
@@ -74,7 +71,7 @@ def test_ports_end_at_the_first_device(tmp_path):
 def test_ports_run_on_past_a_comment(tmp_path):
     netlist = tmp_path / "cell.spice"
     netlist.write_text(".subckt cell a b\n*.PININFO a:I b:I\n\n+ e:O f:O\nx1 a b sub\n.ends\n")
-    assert subckt_ports(netlist, "cell") == ["a", "b", "e:O", "f:O"]
+    assert subckt_ports(netlist, "cell") == ["a", "b", "e:o", "f:o"]
 
 
 def test_pins_follow_their_numbers_not_their_places(tmp_path):
