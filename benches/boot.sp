@@ -64,7 +64,7 @@ xline boot 0 cparasitic c=80f
 bvgs vgs 0 v=v(boot)-v(vin)
 bboot boot_abs 0 v=abs(v(boot))
 
-* Each device's largest voltage between two of its terminals
+* Each device's largest voltage between gate, drain and source, NMOS bulk on vssa not counted
 bcap cap_v 0 v=abs(v(xboot.top)-v(xboot.bot))
 bpre pre_v 0 v=max(max(abs(v(xboot.top)-v(boot)), abs(v(boot)-v(xboot.prex))), abs(v(xboot.top)-v(xboot.prex)))
 bpd pd_v 0 v=max(max(abs(v(pd)-v(xboot.prex)), abs(v(pd)-v(vdda))), abs(v(xboot.prex)-v(vdda)))

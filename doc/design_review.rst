@@ -264,3 +264,9 @@ Review of the first cut
      - pdown bench with cal and addr on the controller's supply, rows pd_current_low_vddd (1.08 V),
        pd_current_vddd_0v4 and pd_current_vddd_0v at ff_hot (1.07 uA at each, against 11.3 uA with cal
        ungated at 0.4 V)
+   * - F1
+     - The INL figures remove no straight line, and boot_device_voltage leaves out the bulk, which boot
+       lifts 2.03 V above.
+     - minor
+     - Both are named for what they count.
+     - datasheet, Model notes, Sampling notes

@@ -155,7 +155,7 @@ def test_spread_table_takes_the_sizes_with_buses_and_gives_the_units_beside(tmp_
     assert "| 2 of 3 |" in table
     assert "| 0.300 | 0.050 |" in table and "| 0.500 | 0.090 |" in table
     assert "units alone: worst group spread, median (% of a unit) | 0.380 | 0.070 |" in table
-    assert "units alone: INL at 11 bits, median (LSB) | 0.280 | 0.040 |" in table
+    assert "units alone: largest code-step error at 11 bits (INL with no line removed), median (LSB) | 0.280 | 0.040 |" in table
 
 
 def test_spread_table_needs_every_figure(tmp_path):

@@ -319,6 +319,10 @@ def read_area(array_run):
         raise DatasheetError(f"no drawn area of tutsa_array in {array_run}: {error}") from None
 
 
+# The INL of the spread bench removes no straight line, so its gain error is counted.
+STEP_ERROR = "largest code-step error at 11 bits (INL with no line removed)"
+
+
 def spread_table(stage_run):
     """Spread and INL before and after configuration over the draws of the spread bench, from the group sizes
     that the stage sees in normal mode (units and bus coupling), with the units alone beside them."""
@@ -334,14 +338,14 @@ def spread_table(stage_run):
              f"{median(draws['configured_spread_pct']):.3f} | model, units and bus coupling from the extracted array |",
              f"| configured over unconfigured spread, median | | {median(draws['ratio_pct']):.1f} % | model |",
              f"| draws within 40 % | | {sum(draws['within_40pct']):.0f} of {count} | model |",
-             f"| INL at 11 bits, median (LSB) | {median(draws['inl_before_lsb']):.3f} | "
+             f"| {STEP_ERROR}, median (LSB) | {median(draws['inl_before_lsb']):.3f} | "
              f"{median(draws['inl_lsb']):.3f} | model |",
-             f"| INL at 11 bits, worst (LSB) | {max(draws['inl_before_lsb']):.3f} | {max(draws['inl_lsb']):.3f} | "
+             f"| {STEP_ERROR}, worst (LSB) | {max(draws['inl_before_lsb']):.3f} | {max(draws['inl_lsb']):.3f} | "
              f"model |",
              f"| units alone: worst group spread, median (% of a unit) | "
              f"{median(draws['units_reset_spread_pct']):.3f} | {median(draws['units_configured_spread_pct']):.3f} | "
              f"model, for information |",
-             f"| units alone: INL at 11 bits, median (LSB) | {median(draws['units_inl_before_lsb']):.3f} | "
+             f"| units alone: {STEP_ERROR}, median (LSB) | {median(draws['units_inl_before_lsb']):.3f} | "
              f"{median(draws['units_inl_lsb']):.3f} | model, for information |"]
     return "\n".join(lines)
 

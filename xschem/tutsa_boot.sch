@@ -7,9 +7,11 @@ E {}
 T {tutsa_boot} 60 -260 0 0 0.4 0.4 {}
 T {While phi1 is high, boot sits one booster voltage (about 0.9 vdda) above vin, so the sampling NMOS
 of the sixteen units and of the four buses of one side keep a nearly constant gate-source voltage.
-cal or pd hold boot at vssa. Limit of every sg13_lv device: 1.5 V between any two terminals
+cal or pd hold boot at vssa. Limit of every sg13_lv device: 1.5 V between gate, drain and source
 ("Maximum drain-source voltage: 1.5" in the kit's sg13g2_moslv_parm.lib). At ff, 1.32 V, 85 C and
-vin 0.85 V boot reaches about 2.03 V. The cascode MBC sees the most, about 1.4 V for 0.1 ns at the fall of phi1.} 60 -200 0 0 0.2 0.2 {layer=8}
+vin 0.85 V boot reaches about 2.03 V above the grounded NMOS bulk, while the switches and the booster
+conduct and the drain junction of MBC is reverse-biased. The cascode MBC sees the most, about 1.4 V
+for 0.1 ns at the fall of phi1.} 60 -200 0 0 0.2 0.2 {layer=8}
 C {devices/ipin.sym} 60 -50 0 0 {name=p_phi1 lab=phi1}
 C {devices/ipin.sym} 60 -20 0 0 {name=p_cal lab=cal}
 C {devices/ipin.sym} 60 10 0 0 {name=p_pd lab=pd}

@@ -94,7 +94,7 @@ min, typical and max, written by `make datasheet` from the same run.
 | startup (us) | 2 | 0.042 | 0.065 | 0.058 | schematic | met |
 | model_agreement (% FS) | 0.1 | 0.067 / 0.085 | 0.075 / 0.083 | 0.009 / 0.063 | model against the extracted stage | met, with less margin than the first cut's 0.023 % |
 | spread_ratio_median (share of nine draws within 40 %) | 0.5 | 0.89 | | | model, units and bus coupling from the extracted array | met, median ratio 14.8 % |
-| inl (LSB at 11 bits, nine draws) | stretch 0.5 | 0.011 to 0.110 | | | model, bus coupling included | printed, from 0.16 to 0.81 before configuration |
+| inl (LSB at 11 bits, nine draws) | stretch 0.5 | 0.011 to 0.110 | | | model, bus coupling included | printed, largest code-step error with no straight line removed, from 0.16 to 0.81 before configuration |
 | cosim (errors) | 0 | 0 | 0 | 0 | array extracted | met |
 | rtl_bench, rtl_reset (failures, unknown outputs) | 0 | 0, 0 | | | RTL | met |
 | flow_setup, flow_hold (ns), flow_route | 0 | 8.12, 0.091, 0 violations | | | sg13g2_stdcell | met |

@@ -184,18 +184,19 @@ only, as the measurement does, because every measurement maps its groups onto th
 mode each bus's coupling to the top plates stays with its own group, so the array is simulated again on the
 configured grouping, and each group's size is taken from its bus to the top plates on both groupings. Spreads
 are the largest less the smallest of these four differential group sizes. The INL is that of an ideal 11-bit
-back-end behind the stage, with the interstage gain of the groups applied. The figures of the units alone are
-given for information.
+back-end behind the stage, with the interstage gain of the groups applied. It is the largest error of a code's
+DAC step, with no straight line removed, so it includes the gain error that the mismatch leaves. The figures
+of the units alone are given for information.
 
 | Figure | Before | After | View |
 |---|---|---|---|
 | worst group spread, median of 9 draws (% of a unit) | 0.426 | 0.069 | model, units and bus coupling from the extracted array |
 | configured over unconfigured spread, median | | 14.8 % | model |
 | draws within 40 % | | 8 of 9 | model |
-| INL at 11 bits, median (LSB) | 0.359 | 0.033 | model |
-| INL at 11 bits, worst (LSB) | 0.812 | 0.110 | model |
+| largest code-step error at 11 bits (INL with no line removed), median (LSB) | 0.359 | 0.033 | model |
+| largest code-step error at 11 bits (INL with no line removed), worst (LSB) | 0.812 | 0.110 | model |
 | units alone: worst group spread, median (% of a unit) | 0.426 | 0.070 | model, for information |
-| units alone: INL at 11 bits, median (LSB) | 0.360 | 0.033 | model, for information |
+| units alone: largest code-step error at 11 bits (INL with no line removed), median (LSB) | 0.360 | 0.033 | model, for information |
 
 The area of the configured array is compared with that of an unconfigured array of the same spread. Because
 the spread falls with the square root of the capacitor area, the unconfigured capacitors are the drawn ones

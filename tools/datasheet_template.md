@@ -122,8 +122,9 @@ only, as the measurement does, because every measurement maps its groups onto th
 mode each bus's coupling to the top plates stays with its own group, so the array is simulated again on the
 configured grouping, and each group's size is taken from its bus to the top plates on both groupings. Spreads
 are the largest less the smallest of these four differential group sizes. The INL is that of an ideal 11-bit
-back-end behind the stage, with the interstage gain of the groups applied. The figures of the units alone are
-given for information.
+back-end behind the stage, with the interstage gain of the groups applied. It is the largest error of a code's
+DAC step, with no straight line removed, so it includes the gain error that the mismatch leaves. The figures
+of the units alone are given for information.
 
 @SPREAD@
 

@@ -120,8 +120,8 @@ e_D = Vref (D C_0 - d_1 C_1 - d_2 C_2 - d_3 C_3) / C_T,    D = code - 3
 ```
 
 constant over the code's input range and 0 at code 3. inl_lsb is the largest |e_D| in LSB of 11 bits
-(1 V / 2048). tests/test_spread.py checks it against hand values for one large unit on bus 0, 1 and 3 and
-after a swap.
+(1 V / 2048). No straight line is removed, so the gain error that the mismatch leaves is counted in it.
+tests/test_spread.py checks it against hand values for one large unit on bus 0, 1 and 3 and after a swap.
 
 ### Results
 

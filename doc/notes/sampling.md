@@ -53,13 +53,16 @@ garbled inputs.
 
 Schematic array, `signoff sim` of the boot bench at the three corners and both ends:
 
-| Corner | Vgs range (V) | Least Vgs / vdda | Worst device voltage (V) | Forward bias (mV) | Turn-on / turn-off (ns) |
+| Corner | Vgs range (V) | Least Vgs / vdda | Worst gate, drain or source voltage (V) | Forward bias (mV) | Turn-on / turn-off (ns) |
 |---|---|---|---|---|---|
 | tt | 1.056 to 1.084 | 88.0 % | 1.39 | 126 | 1.1 / 0.6 |
 | ss_cold | 0.938 to 0.968 | 86.9 % | 1.38 | 129 | 2.0 / 0.85 |
 | ff_hot | 1.169 to 1.198 | 88.5 % | 1.40 | 120 | 0.7 / 0.5 |
 
-At ff, 1.32 V and vin at 0.85 V, boot reaches 2.03 V. The driver draws 0.07 to 0.13 uA in pd.
+At ff, 1.32 V and vin at 0.85 V, boot reaches 2.03 V above the grounded bulk of the switches, the booster
+and the cascode. The switches and the booster conduct whenever their gate is high, so their oxide sees only
+the gate-source voltage, and the cascode's drain junction is reverse-biased. The driver draws 0.07 to
+0.13 uA in pd.
 
 Sampling bench, 16 conversions at fs x 7/16, schematic array:
 
